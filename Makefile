@@ -1,0 +1,66 @@
+PYTHON ?= python3
+CONFIG := signoff/angle_range.toml
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
+export TMPDIR := /tmp
+
+.PHONY: all synth cosim cdac tables decks converter rtl-test rtl-test-raw test signoff check clean
+
+all: synth cosim
+
+# SAR LOGIC
+build/sar_logic.json build/sar_logic_gates.v &: rtl/sar_logic.sv rtl/synth.tcl
+	mkdir -p build
+	yosys -q -l build/sar_logic_yosys.log -c rtl/synth.tcl
+
+build/sar_logic.spice: build/sar_logic.json scripts/synth_spice.py
+	$(PYTHON) scripts/synth_spice.py --json build/sar_logic.json --out $@
+
+build/sar_logic_cosim.vvp: tb/sar_logic_cosim.sv rtl/sar_logic.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ tb/sar_logic_cosim.sv rtl/sar_logic.sv
+
+synth: build/sar_logic.spice
+
+cosim: build/sar_logic_cosim.vvp
+
+# GENERATED SOURCES
+cdac:
+	$(PYTHON) spice/cdac.py
+
+tables:
+	$(PYTHON) design/gmid.py
+
+decks:
+	$(PYTHON) benches/droop_deck.py
+	$(PYTHON) benches/clock.py 134
+	$(PYTHON) benches/clock.py 37
+
+# RUNS
+converter: synth
+	signoff sim $(CONFIG) converter --corner tt
+
+# The raw runs print the logic bench's figures for signoff. The checked runs
+# fail the build on any failure or unknown output.
+rtl-test-raw: build/sar_logic_gates.v
+	mkdir -p build
+	iverilog -g2012 -o build/sar_logic_tb.vvp tb/sar_logic_tb.sv rtl/sar_logic.sv
+	vvp -n build/sar_logic_tb.vvp
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/sar_logic_gate_tb.vvp \
+	  tb/sar_logic_tb.sv $(SC_HD_VERILOG) build/sar_logic_gates.v
+	vvp -n build/sar_logic_gate_tb.vvp
+
+rtl-test: build/sar_logic_gates.v
+	$(MAKE) -s rtl-test-raw | tee build/logic_tests.log
+	test "$$(grep -c -E '^(failures|unknown_outputs) = 0$$' build/logic_tests.log)" = 4
+
+test: rtl-test
+	$(PYTHON) -m pytest -q tests
+
+signoff: synth cosim
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

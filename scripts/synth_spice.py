@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import sys
+
+PORT_ORDER = (
+    ["clk", "rst_n", "narrow", "cmp", "smp", "smp_top", "conv"]
+    + [f"dp{k}" for k in range(9, -1, -1)]
+    + [f"dn{k}" for k in range(9, -1, -1)]
+    + ["clkc", "narrow_q"]
+    + [f"dout{k}" for k in range(9, -1, -1)]
+    + ["eoc", "dout_narrow", "vdd", "vss"]
+)
+SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+CONSTANT = {"0": "vss", "1": "vdd"}
+FORBIDDEN = re.compile(r"__(dl|sdl|lpflow|decap|fill|tap|probe|diode)")
+FLOP = re.compile(r"__(df|edf|sdf)")
+
+
+def fail(message):
+    sys.exit(f"synth_spice: {message}")
+
+
+def kit_subckts(path):
+    pins = {}
+    with open(path) as kit:
+        for line in kit:
+            if line.lower().startswith(".subckt sky130_fd_sc_hd__"):
+                fields = line.split()
+                pins[fields[1]] = fields[2:]
+    if not pins:
+        fail(f"no sky130_fd_sc_hd cells found in {path}")
+    return pins
+
+
+def spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+
+
+def net_names(module):
+    names = {}
+
+    # ports, bus bits as name plus index
+    for port, info in module["ports"].items():
+        bits = info["bits"]
+        for index, bit in enumerate(bits):
+            spice = port if len(bits) == 1 else f"{port}{index}"
+            if spice not in PORT_ORDER:
+                fail(f"port bit {spice} is not in the subcircuit port list")
+            if isinstance(bit, str):
+                fail(f"port bit {spice} is the constant {bit}, it needs a tie cell")
+            if bit in names:
+                fail(f"ports {names[bit]} and {spice} are the same net")
+            names[bit] = spice
+    missing = set(PORT_ORDER) - set(names.values()) - {"vdd", "vss"}
+    if missing:
+        fail(f"ports missing from the netlist: {sorted(missing)}")
+
+    # internal nets, public names first
+    taken = set(names.values()) | {"vdd", "vss"}
+    for hidden in (0, 1):
+        for name, info in module["netnames"].items():
+            if info.get("hide_name", 0) != hidden:
+                continue
+            bits = info["bits"]
+            for index, bit in enumerate(bits):
+                if isinstance(bit, str) or bit in names:
+                    continue
+                if hidden:
+                    spice = f"net{bit}"
+                elif len(bits) == 1:
+                    spice = spice_name(name)
+                else:
+                    spice = f"{spice_name(name)}_{index}"
+                while spice in taken:
+                    spice += "_"
+                names[bit] = spice
+                taken.add(spice)
+    return names
+
+
+def instance_line(index, cell, kit_pins, names):
+    cell_type = cell["type"]
+    connections = cell["connections"]
+    unknown = set(connections) - set(kit_pins)
+    if unknown:
+        fail(f"{cell_type} has pins {sorted(unknown)} that the kit subcircuit lacks")
+    nodes = []
+    for pin in kit_pins:
+        if pin in SUPPLY:
+            nodes.append(SUPPLY[pin])
+            continue
+        if pin not in connections or len(connections[pin]) != 1:
+            fail(f"{cell_type} pin {pin} is not connected to exactly one net")
+        bit = connections[pin][0]
+        if isinstance(bit, str):
+            if bit not in CONSTANT:
+                fail(f"{cell_type} pin {pin} is driven by {bit}")
+            nodes.append(CONSTANT[bit])
+        else:
+            nodes.append(names[bit])
+    return f"x{index} {' '.join(nodes)} {cell_type}"
+
+
+def check_written(path, kit):
+    # Reread every instance and compare its nodes with the kit's own pin order.
+    with open(path) as netlist:
+        for line in netlist:
+            if not line.startswith("x"):
+                continue
+            fields = line.split()
+            cell_type, nodes = fields[-1], fields[1:-1]
+            pins = kit.get(cell_type)
+            if pins is None:
+                fail(f"{cell_type} is not a kit cell")
+            if len(nodes) != len(pins):
+                fail(f"{fields[0]} has {len(nodes)} nodes, the kit's {cell_type} has {len(pins)}")
+            for pin, node in zip(pins, nodes):
+                if pin in SUPPLY and node != SUPPLY[pin]:
+                    fail(f"{fields[0]} pin {pin} is on {node}, not {SUPPLY[pin]}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the synthesised SAR logic as a SPICE netlist of kit cells.")
+    parser.add_argument("--json", default="build/sar_logic.json")
+    parser.add_argument("--out", default="build/sar_logic.spice")
+    parser.add_argument("--top", default="sar_logic")
+    args = parser.parse_args()
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        fail("PDK_ROOT is not set")
+    kit_path = os.path.join(pdk_root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    kit = kit_subckts(kit_path)
+
+    with open(args.json) as source:
+        design = json.load(source)
+    if args.top not in design["modules"]:
+        fail(f"module {args.top} not in {args.json}")
+    module = design["modules"][args.top]
+    names = net_names(module)
+
+    lines = []
+    flops = 0
+    for index, (name, cell) in enumerate(sorted(module["cells"].items()), start=1):
+        cell_type = cell["type"]
+        if cell_type not in kit:
+            fail(f"cell {name} of type {cell_type} has no subcircuit in {kit_path}")
+        if FORBIDDEN.search(cell_type):
+            fail(f"cell {name} of type {cell_type} is not allowed in this netlist")
+        if FLOP.search(cell_type):
+            flops += 1
+        lines.append(instance_line(index, cell, kit[cell_type], names))
+
+    with open(args.out, "w") as netlist:
+        netlist.write("* Generated by scripts/synth_spice.py from rtl/sar_logic.sv through Yosys (rtl/synth.tcl), do not edit\n")
+        netlist.write(f".subckt {args.top} {' '.join(PORT_ORDER)}\n")
+        netlist.write("\n".join(lines) + "\n")
+        netlist.write(f".ends {args.top}\n")
+    check_written(args.out, kit)
+
+    print(f"cells = {len(lines)}")
+    print(f"flops = {flops}")
+
+
+if __name__ == "__main__":
+    main()

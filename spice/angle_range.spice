@@ -1,0 +1,71 @@
+.subckt angle_range vdd vss vinp vinn vcm refp_wide refn_wide refp_narrow refn_narrow clk rst_n narrow
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_narrow eoc
+
+* SAR CONTROL
+xlogic clk rst_n narrow cmp smp smp_top conv
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ clkc narrow_q dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc dout_narrow
++ vdd vss sar_logic
+
+* ANALOG FRONT END
+xfront vdd vss vinp vinn vcm refp_wide refn_wide refp_narrow refn_narrow narrow_q smp smp_top conv
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 clkc cmp sar_frontend
+
+* ESTIMATED WIRE LOADS
+Cw_smp smp vss 30f
+Cw_conv conv vss 30f
+Cw_smp_top smp_top vss 10f
+Cw_clkc clkc vss 5f
+Cw_cmp cmp vss 5f
+.ends angle_range
+
+.subckt sar_frontend vdd vss vinp vinn vcm refp_wide refn_wide refp_narrow refn_narrow narrow_q smp smp_top conv
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 clkc cmp
+
+* REFERENCE RANGE
+xrange refp refn refp_wide refn_wide refp_narrow refn_narrow narrow_q vdd vss range_select
+
+* P SIDE
+xbp9 bp9 vinp refp refn smp conv dp9 vdd vss bit_switch
+xbp8 bp8 vinp refp refn smp conv dp8 vdd vss bit_switch
+xbp7 bp7 vinp refp refn smp conv dp7 vdd vss bit_switch
+xbp6 bp6 vinp refp refn smp conv dp6 vdd vss bit_switch
+xbp5 bp5 vinp refp refn smp conv dp5 vdd vss bit_switch
+xbp4 bp4 vinp refp refn smp conv dp4 vdd vss bit_switch
+xbp3 bp3 vinp refp refn smp conv dp3 vdd vss bit_switch
+xbp2 bp2 vinp refp refn smp conv dp2 vdd vss bit_switch
+xbp1 bp1 vinp refp refn smp conv dp1 vdd vss bit_switch
+xbp0 bp0 vinp refp refn smp conv dp0 vdd vss bit_switch
+* dummy unit of the p side always goes to refn
+xbpd bpd vinp refp refn smp conv vss vdd vss bit_switch
+xcdacp top_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd vss cdac
+xtopp top_p vcm smp_top vdd vss topplate_switch
+
+* N SIDE
+xbn9 bn9 vinn refp refn smp conv dn9 vdd vss bit_switch
+xbn8 bn8 vinn refp refn smp conv dn8 vdd vss bit_switch
+xbn7 bn7 vinn refp refn smp conv dn7 vdd vss bit_switch
+xbn6 bn6 vinn refp refn smp conv dn6 vdd vss bit_switch
+xbn5 bn5 vinn refp refn smp conv dn5 vdd vss bit_switch
+xbn4 bn4 vinn refp refn smp conv dn4 vdd vss bit_switch
+xbn3 bn3 vinn refp refn smp conv dn3 vdd vss bit_switch
+xbn2 bn2 vinn refp refn smp conv dn2 vdd vss bit_switch
+xbn1 bn1 vinn refp refn smp conv dn1 vdd vss bit_switch
+xbn0 bn0 vinn refp refn smp conv dn0 vdd vss bit_switch
+* dummy unit of the n side always goes to refp
+xbnd bnd vinn refp refn smp conv vdd vdd vss bit_switch
+xcdacn top_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd vss cdac
+xtopn top_n vcm smp_top vdd vss topplate_switch
+
+* COMPARATOR
+* inp faces the n side, so q = 1 keeps the bit
+xcmp top_n top_p clkc cmp cmpb vdd vss comparator
+
+* ESTIMATED WIRE LOADS
+* reference and input trunks run past 11 switches a side
+Cw_refp refp vss 80f
+Cw_refn refn vss 80f
+Cw_vinp vinp vss 40f
+Cw_vinn vinn vss 40f
+Cw_vcm vcm vss 30f
+.ends sar_frontend

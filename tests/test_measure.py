@@ -1,0 +1,163 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+CYCLE = 1 / 32768
+WIDE = 0.5
+NARROW = 0.125
+
+
+@pytest.fixture(autouse=True)
+def corner(monkeypatch):
+    for name, value in {"vdd": 1.8, "vrefp_wide": 1.15, "vrefn_wide": 0.65,
+                        "vrefp_narrow": 0.9625, "vrefn_narrow": 0.8375}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
+
+
+def write_run(path, frames, vdd_current=-100e-9, ref_current=-10e-9):
+    """A run of frames, each (vdiff, narrow_pin, code, narrow_out), at 64 points a cycle."""
+    steps = 64
+    time = np.arange(len(frames) * 32 * steps + steps) * CYCLE / steps
+    cycle = (time / CYCLE).astype(int)
+    columns = {"time": time}
+    phase = cycle % 32
+    columns[measure.SAMPLE_NODE] = np.where((phase >= 1) & (phase < 19), VDD, 0.0)
+    columns["v(eoc)"] = np.where((phase == 31) & (cycle < len(frames) * 32), VDD, 0.0)
+    frame_of = np.minimum(cycle // 32, len(frames) - 1)
+    shown = np.maximum((cycle - 31) // 32, -1)
+    for bit in range(10):
+        columns[f"v(dout{bit})"] = np.array(
+            [VDD * ((frames[k][2] >> bit) & 1) if k >= 0 else 0.0 for k in shown])
+    columns["v(dout_narrow)"] = np.array([VDD * frames[k][3] if k >= 0 else 0.0 for k in shown])
+    columns["v(vinp_src)"] = np.array([0.9 + frames[k][0] / 2 for k in frame_of])
+    columns["v(vinn_src)"] = np.array([0.9 - frames[k][0] / 2 for k in frame_of])
+    columns["v(narrow_src)"] = np.array([VDD * frames[k][1] for k in frame_of])
+    for name, (volts, amps) in measure.SOURCES.items():
+        level = {"vdd": VDD, "vcm": 0.9}.get(name, 1.0)
+        columns[volts] = np.full_like(time, level)
+        columns[amps] = np.full_like(time, vdd_current if name == "vdd" else ref_current)
+    names = list(columns)
+    rows = np.column_stack([columns[n] for n in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    return path
+
+
+def centre(code, vref):
+    return (code - 512 + 0.5) * 2 * vref / 1024
+
+
+# IDEAL QUANTISER
+
+def test_ideal_code_known_values():
+    lsb = 2 * WIDE / 1024
+    assert measure.ideal_code(0.0, WIDE) == 512
+    assert measure.ideal_code(-1e-9, WIDE) == 511
+    assert measure.ideal_code(300.5 * lsb, WIDE) == 812
+    assert measure.ideal_code(300.5 * lsb / 4, NARROW) == 812
+    assert measure.ideal_code(-0.6, WIDE) == 0
+    assert measure.ideal_code(0.6, WIDE) == 1023
+
+
+def test_ideal_code_sign():
+    assert measure.ideal_code(0.1, WIDE) > 512 > measure.ideal_code(-0.1, WIDE)
+
+
+# FRAMES AND CODE ERROR
+
+def test_frames_read_codes_and_inputs(tmp_path):
+    plan = [(centre(812, WIDE), 0, 812, 0), (centre(300, WIDE), 0, 301, 0),
+            (centre(700, NARROW), 1, 700, 1), (centre(350, NARROW), 1, 348, 1)]
+    data = measure.read_wrdata(write_run(tmp_path / "run.dat", plan))
+    found = measure.frames(data, VDD)
+    assert [f["code"] for f in found] == [812, 301, 700, 348]
+    assert [f["narrow"] for f in found] == [0, 0, 1, 1]
+    assert found[2]["vdiff"] == pytest.approx(centre(700, NARROW), abs=1e-9)
+    errors = [measure.code_error(f, WIDE, NARROW) for f in found]
+    assert errors == [0, 1, 0, 2]
+
+
+def test_worst_error_either_order(tmp_path, capsys):
+    for plan in ([(centre(812, WIDE), 0, 815, 0), (centre(300, WIDE), 0, 300, 0)],
+                 [(centre(300, WIDE), 0, 300, 0), (centre(812, WIDE), 0, 815, 0)]):
+        path = write_run(tmp_path / "run.dat", plan)
+        assert measure.main(["converter", "--data", str(path), "--frames", "2"]) == 0
+        assert "error_lsb = 3" in capsys.readouterr().out
+
+
+def test_wrong_range_is_a_whole_scale_error(tmp_path):
+    data = measure.read_wrdata(write_run(tmp_path / "run.dat", [(centre(700, NARROW), 1, 700, 0)]))
+    frame = measure.frames(data, VDD)[0]
+    assert measure.code_error(frame, WIDE, NARROW) == 1024
+
+
+def test_missing_frame_fails(tmp_path):
+    path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)])
+    assert measure.main(["converter", "--data", str(path), "--frames", "4"]) == 1
+
+
+# POWER
+
+def test_power_known_value(tmp_path, capsys):
+    plan = [(0.1, 0, 716, 0), (0.1, 0, 716, 0)]
+    path = write_run(tmp_path / "run.dat", plan, vdd_current=-50e-9, ref_current=-2e-9)
+    assert measure.main(["converter", "--data", str(path), "--frames", "2"]) == 0
+    expected = 1.8 * 50 + 0.9 * 2 + 1.0 * 2 * 4
+    line = [x for x in capsys.readouterr().out.splitlines() if x.startswith("power_nw")][0]
+    assert float(line.split("=")[1]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_power_sign_of_returned_charge(tmp_path):
+    path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)] * 2, vdd_current=+50e-9, ref_current=0)
+    data = measure.read_wrdata(path)
+    assert measure.average_power(data, 0, 32 * CYCLE) == pytest.approx(-90e-9, rel=1e-3)
+
+
+# OFFSET
+
+def test_offset_from_code():
+    lsb = 2 * NARROW / 1024
+    frame = {"code": 520, "narrow": 1, "vdiff": 0.0}
+    assert measure.offset_mv(frame, NARROW) == pytest.approx(8.5 * lsb * 1e3)
+    frame = {"code": 500, "narrow": 1, "vdiff": 0.0}
+    assert measure.offset_mv(frame, NARROW) == pytest.approx(-11.5 * lsb * 1e3)
+
+
+def test_offset_refuses_wide_frame():
+    with pytest.raises(measure.MeasureError):
+        measure.offset_mv({"code": 512, "narrow": 0, "vdiff": 0.0}, NARROW)
+
+
+# BAD INPUT
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["converter", "--data", str(tmp_path / "none.dat")]) == 1
+
+
+def test_garbled_file_fails():
+    assert measure.main(["converter", "--data", str(CASES / "garbled.dat")]) == 1
+
+
+def test_truncated_row_fails():
+    assert measure.main(["converter", "--data", str(CASES / "truncated.dat")]) == 1
+
+
+def test_level_between_rails_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.logic_level(np.array([0.0, 1.0]), np.array([0.9, 0.9]), 0.5, VDD)
+
+
+def test_missing_parameter_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD")
+    path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)])
+    assert measure.main(["converter", "--data", str(path), "--frames", "1"]) == 1
