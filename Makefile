@@ -4,9 +4,9 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth cosim cdac tables decks converter rtl-test rtl-test-raw test signoff check clean
+.PHONY: all synth cdac tables decks converter rtl-test rtl-test-raw test signoff check clean
 
-all: synth cosim
+all: synth
 
 # SAR LOGIC
 build/sar_logic.json build/sar_logic_gates.v &: rtl/sar_logic.sv rtl/synth.tcl
@@ -16,13 +16,7 @@ build/sar_logic.json build/sar_logic_gates.v &: rtl/sar_logic.sv rtl/synth.tcl
 build/sar_logic.spice: build/sar_logic.json scripts/synth_spice.py
 	$(PYTHON) scripts/synth_spice.py --json build/sar_logic.json --out $@
 
-build/sar_logic_cosim.vvp: tb/sar_logic_cosim.sv rtl/sar_logic.sv
-	mkdir -p build
-	iverilog -g2012 -o $@ tb/sar_logic_cosim.sv rtl/sar_logic.sv
-
 synth: build/sar_logic.spice
-
-cosim: build/sar_logic_cosim.vvp
 
 # GENERATED SOURCES
 cdac:
@@ -57,7 +51,7 @@ rtl-test: build/sar_logic_gates.v
 test: rtl-test
 	$(PYTHON) -m pytest -q tests
 
-signoff: synth cosim
+signoff: synth
 	signoff run $(CONFIG)
 
 check: test signoff
