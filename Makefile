@@ -4,7 +4,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth cdac tables decks converter rtl-test rtl-test-raw test signoff check clean
+.PHONY: all synth cdac tables decks converter offset rtl-test rtl-test-raw test signoff check clean
 
 all: synth
 
@@ -31,8 +31,19 @@ decks:
 	$(PYTHON) benches/clock.py 37
 
 # RUNS
-converter: synth
-	signoff sim $(CONFIG) converter --corner tt
+# The converter and offset decks stay out of the sign-off configuration until
+# their CPU time fits CI, so these targets add them to a copy of it.
+build/long.toml: $(CONFIG)
+	mkdir -p build
+	cp $(CONFIG) $@
+	printf '\n[[bench]]\nname = "converter"\ndeck = "benches/converter.sp"\npost = "python3 model/measure.py converter --frames 4"\nminutes = 120\n' >> $@
+	printf '\n[[bench]]\nname = "offset"\ndeck = "benches/offset.sp"\npost = "python3 model/measure.py offset"\nminutes = 60\n' >> $@
+
+converter: synth build/long.toml
+	signoff sim build/long.toml converter --corner tt
+
+offset: synth build/long.toml
+	signoff sim build/long.toml offset --corner tt
 
 # The raw runs print the logic bench's figures for signoff. The checked runs
 # fail the build on any failure or unknown output.

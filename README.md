@@ -16,7 +16,7 @@ The input is sampled on the bottom plates of two binary-weighted arrays of 1024 
 
 ## Results
 
-All figures are from the schematic. The runs are `signoff sim signoff/angle_range.toml BENCH --corner CORNER` with the `[spice]` options of the configuration unless the row says otherwise. Rows not yet measured are listed in `signoff/pending` or are judged by the next `signoff run`.
+All figures are from the schematic. The runs are `signoff sim signoff/angle_range.toml BENCH --corner CORNER` with the `[spice]` options of the configuration unless the row says otherwise. Rows not yet measured are listed in `signoff/pending`. The converter and offset decks are not yet in the sign-off configuration, because their runs on transistors exceed CI's time.
 
 | figure | specification | result | corner | run |
 |---|---|---|---|---|
@@ -42,6 +42,7 @@ All figures are from the schematic. The runs are `signoff sim signoff/angle_rang
 | `switch_ron` and `topplate_leak` decks | about 7 s each |
 | SAR logic alone, 40 cycles, chosen options | 7.0 min |
 | `converter` deck at tt, chosen options | more than 24 min (stopped by the 30-minute limit before it finished) |
+| `offset` deck, one sample at tt, chosen options | more than 14 min (stopped before it finished) |
 | netlist expansion of the whole converter | about 140 s a run |
 
 ## Layout of the repository
@@ -66,7 +67,8 @@ The project needs ngspice, Yosys (with `read_slang`), Icarus Verilog, Python 3 w
 
 | command | what it does |
 |---|---|
-| `make converter` | synthesises the logic, runs the whole converter on transistors at tt and prints its codes, `error_lsb` and `power_nw` |
+| `make converter` | synthesises the logic, runs the whole converter on transistors at tt and prints its codes, `error_lsb` and `power_nw` (not yet seen to finish) |
+| `make offset` | runs the offset deck with its 30 mismatch samples at tt |
 | `make check` | runs the tests (measurement code, RTL bench) and `signoff run` on `signoff/angle_range.toml` |
 
 `make check` is the test command, and `.ci/run` calls it. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
