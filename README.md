@@ -16,18 +16,18 @@ The input is sampled on the bottom plates of two binary-weighted arrays of 1024 
 
 ## Results
 
-All figures are from the schematic. The runs are `signoff sim signoff/angle_range.toml BENCH --corner CORNER` with the `[spice]` options of the configuration unless the row says otherwise. Rows not yet measured are listed in `signoff/pending`. The converter and offset decks are not yet in the sign-off configuration, because their runs on transistors exceed CI's time.
+All figures are from the schematic. Rows marked `signoff run` come from the whole sign-off run of a clean clone (`.ci/run`, verdict SIGNOFF OPEN). Other rows name their run. Rows not yet measured are listed in `signoff/pending`. The converter and offset decks are not yet in the sign-off configuration, because their runs on transistors exceed CI's time.
 
 | figure | specification | result | corner | run |
 |---|---|---|---|---|
-| differential top-plate droop | <= 100 uV | 1.8 uV | ff_hot | `droop` deck |
-| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 90.3, 85.9, 98.1 uV rms | tt, ss_cold, ff_hot | `comparator_noise` deck (tt through signoff; ss_cold and ff_hot through the block's own wrapper with reltol 1e-4) |
-| comparator energy a decision | | 1.62 pJ | tt | `comparator_noise` deck |
+| differential top-plate droop | <= 100 uV | 1.8 uV | ff_hot | `signoff run`, `droop` deck |
+| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 90.2, 82.9, 101.8 uV rms | tt, ss_cold, ff_hot | `signoff run`, `comparator_noise` deck |
+| comparator energy a decision | | 1.62 pJ | tt | `comparator_noise` deck, `signoff sim` |
 | comparator offset sigma, 17 seeds | | 0.99 mV (mean -0.42 mV) | tt | block mismatch run outside signoff |
-| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (design target) | 11.3 kOhm | ss_cold | `switch_ron` deck |
-| top-plate switch leakage difference | <= 1.5 pA (design target) | 0.006 pA | ff_hot | `topplate_leak` deck |
-| logic bench failures, RTL and gate netlist | 0 | 0 | none | `make rtl-test` |
-| outputs unknown after reset | 0 | 0 | none | `make rtl-test` |
+| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (design target) | 11.3 kOhm | ss_cold | `signoff run`, `switch_ron` deck |
+| top-plate switch leakage difference | <= 1.5 pA (design target) | 0.006 pA | ff_hot | `signoff run`, `topplate_leak` deck |
+| logic bench failures, RTL and gate netlist | 0 | 0 | none | `signoff run`, `logic` bench |
+| outputs unknown after reset | 0 | 0 | none | `signoff run`, `logic` bench |
 | SAR logic power on transistors, one frame | | 50.6 nW | tt | 40-cycle logic deck outside signoff, gear, reltol 1e-4, trtol 1 |
 | code error of the whole converter, four frames | <= 1 LSB | not yet recorded | tt, ss_cold, ff_hot | `converter` deck |
 | power of the whole converter | <= 350 nW | not yet recorded | tt | `converter` deck |
@@ -39,6 +39,7 @@ All figures are from the schematic. The runs are `signoff sim signoff/angle_rang
 |---|---|
 | `droop` deck, front end for four frames, chosen options | 8.9 min |
 | `comparator_noise` deck | 10 s |
+| whole `signoff run` without the converter and offset decks | 7.7 min of wall time on 8 cores |
 | `switch_ron` and `topplate_leak` decks | about 7 s each |
 | SAR logic alone, 40 cycles, chosen options | 7.0 min |
 | `converter` deck at tt, chosen options | more than 24 min (stopped by the 30-minute limit before it finished) |
