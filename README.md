@@ -32,6 +32,7 @@ All figures are from the schematic. Rows marked `signoff run` come from the whol
 | code error of the whole converter, four frames | <= 1 LSB | not yet recorded | tt, ss_cold, ff_hot | `converter` deck |
 | power of the whole converter | <= 350 nW | not yet recorded | tt | `converter` deck |
 | converter offset, 30 samples, mean plus three sigma | <= 6 mV | not yet recorded | tt | `offset` deck |
+| whole converter, one narrow frame at zero input, no mismatch | | code 512 with `dout_narrow` = 1, offset 0.12 mV (half an LSB of resolution) | tt | `make offset` with `--samples 0` (`signoff sim`) |
 
 ## CPU time
 
@@ -42,8 +43,8 @@ All figures are from the schematic. Rows marked `signoff run` come from the whol
 | whole `signoff run` without the converter and offset decks | 7.7 min of wall time on 8 cores |
 | `switch_ron` and `topplate_leak` decks | about 7 s each |
 | SAR logic alone, 40 cycles, chosen options | 7.0 min |
-| `converter` deck at tt, chosen options | more than 24 min (stopped by the 30-minute limit before it finished) |
-| `offset` deck, one sample at tt, chosen options | more than 14 min (stopped before it finished) |
+| `converter` deck at tt, chosen options | more than 44 min (not finished when recorded) |
+| `offset` deck, one sample at tt, chosen options | 35.5 min |
 | netlist expansion of the whole converter | about 140 s a run |
 
 ## Layout of the repository
