@@ -43,7 +43,7 @@ All figures are from the schematic. Rows marked `signoff run` come from the whol
 | whole `signoff run` without the converter and offset decks | 7.7 min of wall time on 8 cores |
 | `switch_ron` and `topplate_leak` decks | about 7 s each |
 | SAR logic alone, 40 cycles, chosen options | 7.0 min |
-| `converter` deck at tt, chosen options | more than 44 min (not finished when recorded) |
+| `converter` deck at tt, chosen options | more than 100 min (not finished when recorded) |
 | `offset` deck, one sample at tt, chosen options | 35.5 min |
 | netlist expansion of the whole converter | about 140 s a run |
 
