@@ -4,19 +4,27 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth cdac tables decks converter offset rtl-test rtl-test-raw test signoff check clean
+.PHONY: all synth clocks cdac tables decks converter offset rtl-test rtl-test-raw test signoff check clean
 
-all: synth
+all: synth clocks
 
 # SAR LOGIC
 build/sar_logic.json build/sar_logic_gates.v &: rtl/sar_logic.sv rtl/synth.tcl
 	mkdir -p build
 	yosys -q -l build/sar_logic_yosys.log -c rtl/synth.tcl
 
-build/sar_logic.spice: build/sar_logic.json scripts/synth_spice.py
-	$(PYTHON) scripts/synth_spice.py --json build/sar_logic.json --out $@
+build/sar_logic_cells.spice build/sar_logic_cosim.spice &: build/sar_logic.json scripts/synth_spice.py
+	$(PYTHON) scripts/synth_spice.py --json build/sar_logic.json \
+	  --out build/sar_logic_cells.spice --cosim build/sar_logic_cosim.spice
 
-synth: build/sar_logic.spice
+# The shim steps Icarus in units of the design's timescale, so the gate
+# netlist is compiled behind a timescale of its own.
+build/sar_logic.vvp: build/sar_logic_gates.v
+	printf '`timescale 1ns/1ps\n' > build/timescale.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sar_logic -o $@ \
+	  build/timescale.v $(SC_HD_VERILOG) build/sar_logic_gates.v
+
+synth: build/sar_logic_cells.spice build/sar_logic_cosim.spice build/sar_logic.vvp
 
 # GENERATED SOURCES
 cdac:
@@ -27,23 +35,20 @@ tables:
 
 decks:
 	$(PYTHON) benches/droop_deck.py
-	$(PYTHON) benches/clock.py 134
-	$(PYTHON) benches/clock.py 37
+
+# BENCH CLOCKS
+build/clock_%.inc: benches/clock.py
+	mkdir -p build
+	$(PYTHON) benches/clock.py $* $@
+
+clocks: build/clock_37.inc build/clock_134.inc
 
 # RUNS
-# The converter and offset decks stay out of the sign-off configuration until
-# their CPU time fits CI, so these targets add them to a copy of it.
-build/long.toml: $(CONFIG)
-	mkdir -p build
-	cp $(CONFIG) $@
-	printf '\n[[bench]]\nname = "converter"\ndeck = "benches/converter.sp"\npost = "python3 model/measure.py converter --frames 4"\nminutes = 120\n' >> $@
-	printf '\n[[bench]]\nname = "offset"\ndeck = "benches/offset.sp"\npost = "python3 model/measure.py offset"\nminutes = 60\n' >> $@
+converter: synth clocks
+	signoff sim $(CONFIG) converter --corner tt
 
-converter: synth build/long.toml
-	signoff sim build/long.toml converter --corner tt
-
-offset: synth build/long.toml
-	signoff sim build/long.toml offset --corner tt
+offset: synth clocks
+	signoff sim $(CONFIG) offset --corner tt
 
 # The raw runs print the logic bench's figures for signoff. The checked runs
 # fail the build on any failure or unknown output.
@@ -62,7 +67,7 @@ rtl-test: build/sar_logic_gates.v
 test: rtl-test
 	$(PYTHON) -m pytest -q tests
 
-signoff: synth
+signoff: synth clocks
 	signoff run $(CONFIG)
 
 check: test signoff

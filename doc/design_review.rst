@@ -126,3 +126,114 @@ Second review
        differential change. The bottom plates are back on the input at both
        readings, so what changed is charge that leaked.
      - ``droop`` row at ff_hot.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - serious
+     - One frame with the logic on kit cells took 35.5 CPU minutes at tt, so
+       function, power and offset never reached CI.
+     - The converter and offset benches co-simulate the control: the Yosys
+       gate netlist in Icarus through ``d_cosim``, with kit cells on
+       transistors at the boundary.
+     - ``converter`` and ``offset`` benches in the configuration, CPU per
+       run in the README. The zero-input narrow frame gave code 512 with the
+       logic on kit cells and with the co-simulated control.
+   * - R2
+     - serious
+     - With the control co-simulated, the logic's energy is not simulated,
+       so a deck bench cannot give the power row.
+     - ``converter`` is a command bench. At tt it adds one frame of the
+       logic on kit cells, whose outputs drive the boundary cells' inputs,
+       and prints each part of the power.
+     - power row at tt, parts printed.
+   * - R3
+     - moderate
+     - The ``[spice]`` options were chosen for the kit flip-flops and cost
+       CPU on every bench.
+     - The logic deck sets its own options. The tolerance study of the
+       co-simulated front end is not redone yet.
+     - Open.
+   * - R4
+     - moderate
+     - ``clkc = !clk & dec_en`` is glitch-free only by delay, which unit
+       delays in Icarus cannot show.
+     - The flow times the gate as a clock gate.
+     - Open, with the flow (``signoff/pending``).
+   * - R5
+     - moderate
+     - ``d_cosim`` only warns when its library fails to load or its ports
+       differ, and then holds its outputs at zero.
+     - Every co-simulated bench counts its frames, checks when ``smp_top``
+       and ``eoc`` move, and fails on the warnings of ``d_cosim`` and the
+       shim.
+     - Tests of the measurement code with a dead control, a warning in the
+       log and a late ``eoc``.
+   * - R6
+     - serious
+     - The CPU table counted benches, not runs.
+     - The README's CPU table is written by runs, from a clean-clone
+       ``.ci/run``.
+     - README, CPU table.
+   * - R7
+     - serious
+     - A co-simulated deck that rebuilt the top level by hand would leave
+       ``spice/angle_range.spice`` out of CI.
+     - The configuration's ``sar_logic`` cell is the co-simulation wrapper,
+       typed out by ``scripts/synth_spice.py`` in the kit-cell netlist's
+       port order. The decks instantiate ``angle_range`` unchanged.
+     - Test of the wrapper's ports against the RTL's.
+   * - R8
+     - moderate
+     - The logic deck printed only energy, and the bench clock drove 47
+       clock pins directly.
+     - The logic deck checks its frame (``smp``, ``smp_top``, ``conv``,
+       ``eoc`` and ``clkc`` at their cycles, ``dout`` equal to the code that
+       its comparator pattern spells), integrates one frame after reset, and
+       takes ``clk`` through a kit clock buffer.
+     - Tests of that check with a right frame, a wrong code and a late
+       ``eoc``.
+   * - R9
+     - moderate
+     - The comparator's noise bench probes inner nets that a layout must
+       label.
+     - Label every probed net in the layout's top cell.
+     - Open, with the layout.
+   * - R10
+     - moderate
+     - A crossing of passives against transistors cannot become a row.
+     - Crossings that ``at`` can hold become rows, the rest a recorded make
+       target.
+     - Open, with the crossings.
+   * - R11
+     - serious
+     - Near either end of the range the comparator's common-mode kickback,
+       through the unequal impedances of the two DAC sides, decides 0.48 mV
+       (wide) and 0.12 mV (narrow) wrongly.
+     - Mend the kickback, its coupling or the imbalance.
+     - Open (``signoff/pending``).
+   * - R12
+     - moderate
+     - At ff_hot the front end leaks about 290 nW.
+     - Longer driver channels where the half cycle allows. The converter
+       bench prints the front end's power parts at every corner.
+     - Power parts at every corner. The driver change is open.
+   * - R13
+     - moderate
+     - With trtol 1 the comparator alone, clocked through a kit ``buf_2``,
+       decided small inputs wrongly.
+     - ngspice sets trtol to 1 for any deck with XSPICE devices unless
+       ``xtrtol`` says otherwise, so the co-simulated decks run at trtol 1
+       whatever ``[spice]`` says. The tolerance study will judge the
+       smallest right decision with ``xtrtol``.
+     - Open, with the tolerance study.

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Reads a converter run written by ngspice's wrdata and prints its figures."""
 import argparse
 import math
 import os
@@ -12,6 +11,12 @@ BITS = 10
 CODES = 2 ** BITS
 RANGE_MISMATCH_LSB = CODES
 SAMPLE_NODE = "v(xdut.smp_top)"
+CYCLE = 1 / 32768
+FRAME_CYCLES = 32
+TIMING_TOLERANCE = 0.05 * CYCLE
+# The bench's sources. refn and vcm take charge back during conversion, and a
+# source that takes back energy counts zero, because a reference buffer does
+# not return the energy that it sinks.
 SOURCES = {
     "vdd": ("v(vdd)", "i(vvdd)"),
     "refp_wide": ("v(refp_wide_src)", "i(vrefp_wide)"),
@@ -22,8 +27,33 @@ SOURCES = {
 }
 
 
+# d_cosim and the Icarus shim only warn when the control is dead or late, and
+# then hold every output at zero.
+COSIM_FAULTS = (
+    "mismatched XSPICE/co-simulator",
+    "d_cosim failed to load",
+    "Cannot open shared library",
+    "no entry function",
+    "Unable to open input file",
+    "impossible delay",
+    "simulated event is in the past",
+    "requested output in the past",
+    "Event queue overflow",
+)
+
+
 class MeasureError(Exception):
     pass
+
+
+def check_cosim_log(path):
+    """Fails on any warning of the co-simulated control in an ngspice log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    for line in path.read_text(errors="replace").splitlines():
+        if any(fault in line for fault in COSIM_FAULTS):
+            raise MeasureError(f"co-simulated control: {line.strip()}")
 
 
 # READING
@@ -117,6 +147,23 @@ def frames(data, vdd):
     return result
 
 
+def check_frame_timing(data, vdd, found):
+    """The control moved as the frame says: smp_top falls once a frame, 11.5
+    cycles before eoc rises, and frames follow each other every 32 cycles."""
+    time = column(data, "time")
+    sample_edges = crossings(time, column(data, SAMPLE_NODE), vdd / 2, rising=False)
+    if len(sample_edges) != len(found):
+        raise MeasureError(f"smp_top fell {len(sample_edges)} times in {len(found)} frames")
+    for index, (sampled, frame) in enumerate(zip(sample_edges, found)):
+        if abs(frame["end"] - sampled - 11.5 * CYCLE) > TIMING_TOLERANCE:
+            raise MeasureError(f"frame {index}: eoc rose {(frame['end'] - sampled) / CYCLE:.2f} cycles "
+                               f"after smp_top fell, 11.5 expected")
+    for index in range(1, len(found)):
+        period = found[index]["end"] - found[index - 1]["end"]
+        if abs(period - FRAME_CYCLES * CYCLE) > TIMING_TOLERANCE:
+            raise MeasureError(f"frame {index} ended {period / CYCLE:.2f} cycles after the one before")
+
+
 def code_error(frame, vref_wide, vref_narrow):
     """Code error against the ideal quantiser of the range on the pin. A frame
     converted in the other range counts as a whole-scale error."""
@@ -134,19 +181,22 @@ def offset_mv(frame, vref_narrow):
     return ((frame["code"] - CODES // 2 + 0.5) * lsb - frame["vdiff"]) * 1e3
 
 
-def average_power(data, start, stop):
-    """Power delivered by the bench's supplies over [start, stop]."""
+def delivered_power(data, volts_name, amps_name, start, stop):
+    """Average power that one source delivers over [start, stop]. ngspice's
+    branch current flows into the positive terminal, so delivery is negative."""
     time = column(data, "time")
     window = (time >= start) & (time <= stop)
     if stop <= start or np.count_nonzero(window) < 3:
         raise MeasureError("power window holds too few points")
-    total = 0.0
-    for volts_name, amps_name in SOURCES.values():
-        volts = column(data, volts_name)[window]
-        amps = column(data, amps_name)[window]
-        energy = -np.trapezoid(volts * amps, time[window])
-        total += energy
-    return total / (stop - start)
+    volts = column(data, volts_name)[window]
+    amps = column(data, amps_name)[window]
+    return -np.trapezoid(volts * amps, time[window]) / (stop - start)
+
+
+def source_powers(data, start, stop):
+    """Power of each bench source over [start, stop], a source that takes energy back counting zero."""
+    return {name: max(delivered_power(data, volts, amps, start, stop), 0.0)
+            for name, (volts, amps) in SOURCES.items()}
 
 
 # COMMANDS
@@ -158,44 +208,100 @@ def parameter(name):
     return float(value)
 
 
-def converter(data, expected_frames):
+def converter(data, log, expected_frames):
+    """Code error of every frame, and the power of each source over the first whole wide frame."""
+    check_cosim_log(log)
     vdd = parameter("vdd")
     vref_wide = parameter("vrefp_wide") - parameter("vrefn_wide")
     vref_narrow = parameter("vrefp_narrow") - parameter("vrefn_narrow")
     found = frames(data, vdd)
     if len(found) != expected_frames:
         raise MeasureError(f"{len(found)} frames converted, {expected_frames} expected")
+    check_frame_timing(data, vdd, found)
     for index, frame in enumerate(found):
         print(f"frame {index}: vdiff {frame['vdiff'] * 1e3:+.4f} mV, narrow {frame['narrow']}, "
               f"code {frame['code']}")
-    print(f"error_lsb = {max(code_error(f, vref_wide, vref_narrow) for f in found)}")
+    error = max(code_error(f, vref_wide, vref_narrow) for f in found)
     wide = [k for k in range(1, len(found)) if not found[k]["narrow"]]
     if not wide:
         raise MeasureError("no whole wide-range frame for power")
-    power = average_power(data, found[wide[0] - 1]["end"], found[wide[0]]["end"])
-    print(f"power_nw = {power * 1e9:.2f}")
+    return error, source_powers(data, found[wide[0] - 1]["end"], found[wide[0]]["end"])
 
 
-def offset(data):
-    found = frames(data, parameter("vdd"))
+# Edges of the logic deck's frame, in cycles from the rising edge of cycle 0
+LOGIC_EDGES = (
+    ("v(smp)", True, 1), ("v(smp)", False, 20),
+    ("v(smp_top)", True, 1), ("v(smp_top)", False, 19.5),
+    ("v(conv)", True, 21), ("v(conv)", False, 32),
+    ("v(eoc)", True, 31), ("v(eoc)", False, 32),
+)
+FIRST_DECISION = 21
+
+
+def logic_power(data, vdd):
+    """Supply power of the logic over one frame, after checking that the frame is right
+    and that dout holds the code that the comparator pattern spelled."""
+    time = column(data, "time")
+    ends = crossings(time, column(data, "v(eoc)"), vdd / 2, rising=True)
+    if len(ends) != 1:
+        raise MeasureError(f"eoc rose {len(ends)} times in the logic deck, once expected")
+    start = ends[0] - 31 * CYCLE
+    for node, rising, cycle in LOGIC_EDGES:
+        edges = crossings(time, column(data, node), vdd / 2, rising)
+        if len(edges) != 1 or abs(edges[0] - start - cycle * CYCLE) > TIMING_TOLERANCE:
+            seen = ", ".join(f"{(t - start) / CYCLE:.2f}" for t in edges)
+            raise MeasureError(f"{node} {'rose' if rising else 'fell'} at cycles [{seen}], {cycle} expected")
+    clocks = crossings(time, column(data, "v(clkc)"), vdd / 2, rising=True)
+    wanted = start + (np.arange(FIRST_DECISION, FIRST_DECISION + BITS) + 0.5) * CYCLE
+    if len(clocks) != BITS or np.max(np.abs(clocks - wanted)) > TIMING_TOLERANCE:
+        raise MeasureError(f"clkc rose {len(clocks)} times, not once in each decision cycle")
+
+    expected = 0
+    for k in range(BITS):
+        taken = start + (FIRST_DECISION + 1 + k - 0.01) * CYCLE
+        expected |= logic_level(time, column(data, "v(cmp_src)"), taken, vdd) << (BITS - 1 - k)
+    read_at = start + 31.5 * CYCLE
+    code = sum(logic_level(time, column(data, f"v(dout{bit})"), read_at, vdd) << bit for bit in range(BITS))
+    if code != expected:
+        raise MeasureError(f"dout is {code}, the comparator spelled {expected}")
+    if logic_level(time, column(data, "v(dout_narrow)"), read_at, vdd) != 0:
+        raise MeasureError("dout_narrow is 1 for a wide frame")
+    return delivered_power(data, "v(vlogic)", "i(vlogic)", start - 0.1 * CYCLE, start + 31.9 * CYCLE), code
+
+
+def offset(data, log):
+    check_cosim_log(log)
+    vdd = parameter("vdd")
+    found = frames(data, vdd)
     if len(found) != 1:
         raise MeasureError(f"{len(found)} frames converted, 1 expected")
+    check_frame_timing(data, vdd, found)
     print(f"offset_mv = {offset_mv(found[0], parameter('vrefp_narrow') - parameter('vrefn_narrow')):.4f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["converter", "offset"])
+    parser.add_argument("what", choices=["converter", "offset", "logic"])
     parser.add_argument("--data", default=None, help="wrdata file, default $SIGNOFF_DIR/WHAT.dat")
+    parser.add_argument("--log", default=None, help="ngspice log, default $SIGNOFF_DIR/run.log")
     parser.add_argument("--frames", type=int, default=4)
     args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data_name = {"logic": "logic_power.dat"}.get(args.what, f"{args.what}.dat")
     try:
-        path = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{args.what}.dat"
-        data = read_wrdata(path)
+        data = read_wrdata(args.data or folder / data_name)
+        log = args.log or folder / "run.log"
         if args.what == "converter":
-            converter(data, args.frames)
+            error, powers = converter(data, log, args.frames)
+            print(f"error_lsb = {error}")
+            for name, power in powers.items():
+                print(f"power_{name}_nw = {power * 1e9:.2f}")
+        elif args.what == "logic":
+            power, code = logic_power(data, parameter("vdd"))
+            print(f"logic_code = {code}")
+            print(f"power_logic_nw = {power * 1e9:.2f}")
         else:
-            offset(data)
+            offset(data, log)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

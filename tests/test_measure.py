@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import measure  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+CLEAN_LOG = CASES / "cosim_clean.log"
 VDD = 1.8
 CYCLE = 1 / 32768
 WIDE = 0.5
@@ -29,7 +30,8 @@ def write_run(path, frames, vdd_current=-100e-9, ref_current=-10e-9):
     cycle = (time / CYCLE).astype(int)
     columns = {"time": time}
     phase = cycle % 32
-    columns[measure.SAMPLE_NODE] = np.where((phase >= 1) & (phase < 19), VDD, 0.0)
+    half = (time / CYCLE * 2).astype(int) % 64
+    columns[measure.SAMPLE_NODE] = np.where((half >= 2) & (half < 39), VDD, 0.0)
     columns["v(eoc)"] = np.where((phase == 31) & (cycle < len(frames) * 32), VDD, 0.0)
     frame_of = np.minimum(cycle // 32, len(frames) - 1)
     shown = np.maximum((cycle - 31) // 32, -1)
@@ -91,7 +93,7 @@ def test_worst_error_either_order(tmp_path, capsys):
     for plan in ([(centre(812, WIDE), 0, 815, 0), (centre(300, WIDE), 0, 300, 0)],
                  [(centre(300, WIDE), 0, 300, 0), (centre(812, WIDE), 0, 815, 0)]):
         path = write_run(tmp_path / "run.dat", plan)
-        assert measure.main(["converter", "--data", str(path), "--frames", "2"]) == 0
+        assert measure.main(["converter", "--data", str(path), "--log", str(CLEAN_LOG), "--frames", "2"]) == 0
         assert "error_lsb = 3" in capsys.readouterr().out
 
 
@@ -103,24 +105,97 @@ def test_wrong_range_is_a_whole_scale_error(tmp_path):
 
 def test_missing_frame_fails(tmp_path):
     path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)])
-    assert measure.main(["converter", "--data", str(path), "--frames", "4"]) == 1
+    assert measure.main(["converter", "--data", str(path), "--log", str(CLEAN_LOG), "--frames", "4"]) == 1
 
 
 # POWER
 
+def power_parts(text):
+    return {line.split("=")[0].strip(): float(line.split("=")[1])
+            for line in text.splitlines() if line.startswith("power_")}
+
+
 def test_power_known_value(tmp_path, capsys):
     plan = [(0.1, 0, 716, 0), (0.1, 0, 716, 0)]
     path = write_run(tmp_path / "run.dat", plan, vdd_current=-50e-9, ref_current=-2e-9)
-    assert measure.main(["converter", "--data", str(path), "--frames", "2"]) == 0
-    expected = 1.8 * 50 + 0.9 * 2 + 1.0 * 2 * 4
-    line = [x for x in capsys.readouterr().out.splitlines() if x.startswith("power_nw")][0]
-    assert float(line.split("=")[1]) == pytest.approx(expected, rel=1e-3)
+    assert measure.main(["converter", "--data", str(path), "--log", str(CLEAN_LOG), "--frames", "2"]) == 0
+    parts = power_parts(capsys.readouterr().out)
+    assert parts["power_vdd_nw"] == pytest.approx(1.8 * 50, rel=1e-3)
+    assert parts["power_vcm_nw"] == pytest.approx(0.9 * 2, rel=1e-3)
+    assert parts["power_refp_wide_nw"] == pytest.approx(1.0 * 2, rel=1e-3)
 
 
 def test_power_sign_of_returned_charge(tmp_path):
-    path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)] * 2, vdd_current=+50e-9, ref_current=0)
+    path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)] * 2, vdd_current=+50e-9, ref_current=-2e-9)
     data = measure.read_wrdata(path)
-    assert measure.average_power(data, 0, 32 * CYCLE) == pytest.approx(-90e-9, rel=1e-3)
+    assert measure.delivered_power(data, "v(vdd)", "i(vvdd)", 0, 32 * CYCLE) == pytest.approx(-90e-9, rel=1e-3)
+    powers = measure.source_powers(data, 0, 32 * CYCLE)
+    assert powers["vdd"] == 0.0
+    assert powers["refn_wide"] == pytest.approx(2e-9, rel=1e-3)
+
+
+# DEAD OR MISTIMED CONTROL
+
+def test_cosim_warning_fails(tmp_path):
+    path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)] * 2)
+    assert measure.main(["converter", "--data", str(path), "--log", str(CLEAN_LOG), "--frames", "2"]) == 0
+    assert measure.main(["converter", "--data", str(path), "--log", str(CASES / "cosim_dead.log"),
+                         "--frames", "2"]) == 1
+
+
+def test_control_that_never_moved_fails(tmp_path):
+    path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)])
+    data = measure.read_wrdata(path)
+    data[measure.SAMPLE_NODE][:] = 0.0
+    data["v(eoc)"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.converter(data, CLEAN_LOG, 1)
+
+
+def test_late_end_of_conversion_fails(tmp_path):
+    path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)])
+    data = measure.read_wrdata(path)
+    phase = (data["time"] / CYCLE * 2).astype(int) % 64
+    data[measure.SAMPLE_NODE][:] = np.where((phase >= 2) & (phase < 37), VDD, 0.0)
+    with pytest.raises(measure.MeasureError, match="11.5 expected"):
+        measure.converter(data, CLEAN_LOG, 1)
+
+
+# LOGIC DECK
+
+def logic_run(code=694, shown=None, eoc_cycle=31, amps=-20e-9):
+    """One frame of the logic deck at 64 points a cycle, cycle 0 at 4.5 cycles."""
+    steps = 64
+    time = np.arange(37 * steps) * CYCLE / steps
+    cycle = time / CYCLE - 4.5
+    def high(first, last):
+        return np.where((cycle >= first) & (cycle < last), VDD, 0.0)
+    data = {"time": time, "v(vlogic)": np.full_like(time, VDD), "i(vlogic)": np.full_like(time, amps),
+            "v(smp)": high(1, 20), "v(smp_top)": high(1, 19.5), "v(conv)": high(21, 32),
+            "v(eoc)": high(eoc_cycle, eoc_cycle + 1), "v(dout_narrow)": np.zeros_like(time)}
+    data["v(clkc)"] = sum(high(c + 0.5, c + 1) for c in range(21, 31))
+    data["v(cmp_src)"] = sum(high(21.5 + k, 22.5 + k) * ((code >> (9 - k)) & 1) for k in range(10))
+    shown = code if shown is None else shown
+    for bit in range(10):
+        data[f"v(dout{bit})"] = high(31, 40) * ((shown >> bit) & 1)
+    return data
+
+
+def test_logic_frame_known_code_and_power():
+    power, code = measure.logic_power(logic_run(code=694), VDD)
+    assert code == 694
+    assert power == pytest.approx(36e-9, rel=1e-3)
+    assert measure.logic_power(logic_run(code=329), VDD)[1] == 329
+
+
+def test_logic_frame_wrong_code_fails():
+    with pytest.raises(measure.MeasureError, match="spelled 694"):
+        measure.logic_power(logic_run(code=694, shown=695), VDD)
+
+
+def test_logic_frame_wrong_cycle_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.logic_power(logic_run(eoc_cycle=30), VDD)
 
 
 # OFFSET
@@ -141,15 +216,15 @@ def test_offset_refuses_wide_frame():
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):
-    assert measure.main(["converter", "--data", str(tmp_path / "none.dat")]) == 1
+    assert measure.main(["converter", "--data", str(tmp_path / "none.dat"), "--log", str(CLEAN_LOG)]) == 1
 
 
 def test_garbled_file_fails():
-    assert measure.main(["converter", "--data", str(CASES / "garbled.dat")]) == 1
+    assert measure.main(["converter", "--data", str(CASES / "garbled.dat"), "--log", str(CLEAN_LOG)]) == 1
 
 
 def test_truncated_row_fails():
-    assert measure.main(["converter", "--data", str(CASES / "truncated.dat")]) == 1
+    assert measure.main(["converter", "--data", str(CASES / "truncated.dat"), "--log", str(CLEAN_LOG)]) == 1
 
 
 def test_level_between_rails_fails():
@@ -160,4 +235,4 @@ def test_level_between_rails_fails():
 def test_missing_parameter_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)])
-    assert measure.main(["converter", "--data", str(path), "--frames", "1"]) == 1
+    assert measure.main(["converter", "--data", str(path), "--log", str(CLEAN_LOG), "--frames", "1"]) == 1

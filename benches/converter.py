@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+
+FRAMES = 4
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise measure.MeasureError(f"{name} is not set")
+    return value
+
+
+def simulate(deck, folder):
+    """Runs a bench deck under the corner's header and netlist and returns its log."""
+    lines = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines[1:1] = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    run = folder / deck.name
+    run.write_text("\n".join(lines) + "\n")
+    log = run.with_suffix(".log")
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, run.name], cwd=folder, stdout=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
+    return log
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    try:
+        log = simulate(ROOT / "benches/converter.sp", folder)
+        error, powers = measure.converter(measure.read_wrdata(folder / "converter.dat"), log, FRAMES)
+        print(f"error_lsb = {error}")
+        for name, power in powers.items():
+            print(f"power_{name}_nw = {power * 1e9:.2f}")
+
+        # The logic's energy is not simulated in the co-simulated deck, so the
+        # power row adds one frame of the logic on kit cells, at tt only.
+        if environment("SIGNOFF_CORNER") == "tt":
+            simulate(ROOT / "benches/logic_power.sp", folder)
+            logic, _ = measure.logic_power(measure.read_wrdata(folder / "logic_power.dat"),
+                                           measure.parameter("vdd"))
+            print(f"power_logic_nw = {logic * 1e9:.2f}")
+            print(f"power_nw = {(sum(powers.values()) + logic) * 1e9:.2f}")
+    except measure.MeasureError as error:
+        print(f"converter: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,12 +14,21 @@ angle-range is a 10-bit, 1.024 kS/s fully differential SAR ADC for the biopotent
 
 The input is sampled on the bottom plates of two binary-weighted arrays of 1024 `cap_mim_m3_1` units (19.8 fF at tt). The top plates are held at `vcm` by leakage-controlled switches that open half a cycle before the input gates. Conventional charge redistribution then searches the code, one decision a cycle, with a two-stage dynamic comparator (integrating preamp, regenerative latch, NAND SR latch). The SAR control is synthesised from SystemVerilog to `sky130_fd_sc_hd` cells.
 
+## Simulation
+
+The whole-frame benches (`converter`, `offset`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the same netlist on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That deck checks its own frame and fails on a wrong one. Figures from these benches are stated as schematic, control co-simulated from its gate netlist.
+
 ## Results
 
-All figures are from the schematic. Rows marked `signoff run` come from the whole sign-off run of a clean clone (`.ci/run`, verdict SIGNOFF OPEN). Other rows name their run. Rows not yet measured are listed in `signoff/pending`. The converter and offset decks are not yet in the sign-off configuration, because their runs on transistors exceed CI's time.
+All figures are from the schematic. Rows marked `signoff run` come from the whole sign-off run of a clean clone (`.ci/run`, verdict SIGNOFF OPEN). Other rows name their run. Rows not yet met are listed in `signoff/pending`.
 
 | figure | specification | result | corner | run |
 |---|---|---|---|---|
+| code error of the whole converter, four frames, control co-simulated | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | `signoff run`, `converter` bench |
+| power of the whole converter, control co-simulated plus logic deck | <= 350 nW (stretch 200) | 89.4 nW | tt | `signoff run`, `converter` bench |
+| power parts at tt: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 23.8, 19.8 and 45.9 nW | tt | `signoff run`, `converter` bench |
+| front-end power parts at the other corners: `vdd`, `refp_wide` | | 16.9 and 23.3 nW, 391.8 and 16.7 nW | ss_cold, ff_hot | `converter` bench, `signoff sim` |
+| converter offset, 30 samples, mean plus and minus three sigma | within 6 mV | -2.42 to +2.40 mV (sigma 0.80 mV) | tt | `signoff run`, `offset` bench |
 | differential top-plate droop | <= 100 uV | 1.8 uV | ff_hot | `signoff run`, `droop` deck |
 | comparator input-referred noise, estimate from .noise | <= 150 uV rms | 90.2, 82.9, 101.8 uV rms | tt, ss_cold, ff_hot | `signoff run`, `comparator_noise` deck |
 | comparator energy a decision | | 1.62 pJ | tt | `comparator_noise` deck, `signoff sim` |
@@ -28,24 +37,22 @@ All figures are from the schematic. Rows marked `signoff run` come from the whol
 | top-plate switch leakage difference | <= 1.5 pA (design target) | 0.006 pA | ff_hot | `signoff run`, `topplate_leak` deck |
 | logic bench failures, RTL and gate netlist | 0 | 0 | none | `signoff run`, `logic` bench |
 | outputs unknown after reset | 0 | 0 | none | `signoff run`, `logic` bench |
-| SAR logic power on transistors, one frame | | 50.6 nW | tt | 40-cycle logic deck outside signoff, gear, reltol 1e-4, trtol 1 |
-| code error of the whole converter, four frames | <= 1 LSB | not yet recorded | tt, ss_cold, ff_hot | `converter` deck |
-| power of the whole converter | <= 350 nW | not yet recorded | tt | `converter` deck |
-| converter offset, 30 samples, mean plus three sigma | <= 6 mV | not yet recorded | tt | `offset` deck |
-| whole converter, one narrow frame at zero input, no mismatch | | code 512 with `dout_narrow` = 1, offset 0.12 mV (half an LSB of resolution) | tt | `make offset` with `--samples 0` (`signoff sim`) |
+
+The four frames of the converter bench hold wide codes 812 and 300 and narrow codes 700 and 350, each input at the centre of its code, with the input common mode at `vcm` - 0.1 V and `vcm` + 0.1 V in each range and a range change between the second and third frames. At ff_hot the front end's `vdd` power is mostly leakage of the bit switches' drivers.
 
 ## CPU time
 
-| run | CPU |
-|---|---|
-| `droop` deck, front end for four frames, chosen options | 8.9 min |
-| `comparator_noise` deck | 10 s |
-| whole `signoff run` without the converter and offset decks | 7.7 min of wall time on 8 cores |
-| `switch_ron` and `topplate_leak` decks | about 7 s each |
-| SAR logic alone, 40 cycles, chosen options | 7.0 min |
-| `converter` deck at tt, chosen options | more than 100 min (not finished when recorded) |
-| `offset` deck, one sample at tt, chosen options | 35.5 min |
-| netlist expansion of the whole converter | about 140 s a run |
+CPU minutes a run, single-threaded, on this machine. The whole `.ci/run` of a clean clone took CI_WALL of wall time on 8 cores.
+
+| run | runs in CI | CPU a run |
+|---|---|---|
+| `converter` bench at tt, four co-simulated frames and the logic deck | 1 | CONV_TT |
+| `converter` bench at ss_cold and ff_hot, four co-simulated frames | 2 | 24.4 and 22.5 min (SPARSE, `signoff sim`) |
+| logic deck alone, 36.6 cycles on kit cells | part of the tt run | 17.6 min (KLU), 27 min (SPARSE) |
+| `offset` deck, one co-simulated frame a sample | 30 | 4.6 min (KLU), 5.7 min (SPARSE) |
+| `droop` deck, front end for four frames | 1 | 8.9 min |
+| `comparator_noise` deck | 3 | 10 s |
+| `switch_ron` and `topplate_leak` decks | 3 each | about 7 s |
 
 ## Layout of the repository
 
@@ -53,24 +60,24 @@ All figures are from the schematic. Rows marked `signoff run` come from the whol
 |---|---|
 | `spice/` | one block a file (hand-written), `cdac.spice` typed out by `cdac.py`, and the top level `angle_range.spice` |
 | `rtl/`, `tb/` | SAR logic, its synthesis script and its Icarus bench |
-| `scripts/` | the writer of the logic's SPICE netlist of kit cells |
-| `benches/` | ngspice decks, `droop.sp` typed out by `droop_deck.py` |
+| `scripts/` | the writer of the logic's SPICE netlist of kit cells and of its co-simulation wrapper |
+| `benches/` | ngspice decks, `droop.sp` typed out by `droop_deck.py`, the converter bench's command `converter.py`, and `clock.py`, which make runs to write the bench clocks under `build/` |
 | `model/` | measurement code of the converter benches |
 | `design/` | gm/ID tables and their generator |
-| `signoff/` | sign-off configuration, the locked limits copy and `pending` |
+| `signoff/` | sign-off configuration, the copies of the locked limits and `pending` |
 | `doc/` | block notes, design review, design failure notes |
-| `tests/` | tests of the measurement code and their cases |
+| `tests/` | tests of the measurement code and of the wrapper's ports, and their cases |
 
 ## Tools
 
-The project needs ngspice, Yosys (with `read_slang`), Icarus Verilog, Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `.ci/run` installs the Python packages and checks for the rest.
+The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with `read_slang`), Icarus Verilog, Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `.ci/run` installs the Python packages and checks for the rest.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make converter` | synthesises the logic, runs the whole converter on transistors at tt and prints its codes, `error_lsb` and `power_nw` (not yet seen to finish) |
+| `make converter` | synthesises the logic and runs the converter bench at tt: four co-simulated frames, their codes, `error_lsb` and the power with its parts |
 | `make offset` | runs the offset deck with its 30 mismatch samples at tt |
-| `make check` | runs the tests (measurement code, RTL bench) and `signoff run` on `signoff/angle_range.toml` |
+| `make check` | runs the tests (measurement code, wrapper ports, RTL bench) and `signoff run` on `signoff/angle_range.toml` |
 
 `make check` is the test command, and `.ci/run` calls it. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.

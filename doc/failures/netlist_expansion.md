@@ -9,5 +9,5 @@ Two things. First, ngspice took the 50 ns print step as its largest time step, s
 ## Fix
 The benches set a 1 us largest step, and the PWL sources put breakpoints at every edge. The expansion time is a fixed cost of each run, so the converter bench stays at four frames and the offset bench at one.
 
-## Still open
-With the options that the logic needs (gear, trtol 1), one offset frame of the whole converter took 35.5 CPU minutes at tt and each run holds 1.7 GB. Thirty offset samples and three four-frame converter runs do not fit CI, so both decks are out of the sign-off configuration and their rows are pending. The way out is the architecture's fallback, the SAR control from its RTL through d_cosim, whose first trial did not run right.
+## Later fix
+With the options that the logic needs (gear, trtol 1), one offset frame with the logic on kit cells took 35.5 CPU minutes at tt and each run held 1.7 GB. The whole-frame benches now co-simulate the control from its gate netlist (see the note on the co-simulated control), which leaves 916 MOSFETs (670 in the front end, 246 in the boundary cells) and the 2,048 capacitor units in the transient. The logic on kit cells runs alone, one frame at tt, for its power.
