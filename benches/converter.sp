@@ -40,7 +40,7 @@ Vrst rst_src 0 PWL(0 0 {2*T} 0 {2*T+5n} {vdd})
 Vnarrow narrow_src 0 PWL(0 0 {tchg2} 0 {tchg2+5n} {vdd})
 
 .control
-* KLU saves about a tenth of the CPU of SPARSE here.
+* KLU takes less CPU than SPARSE on this deck.
 option klu
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)

@@ -27,7 +27,7 @@ All figures are from the schematic. Rows marked `signoff run` come from the whol
 | code error of the whole converter, four frames, control co-simulated | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | `signoff run`, `converter` bench |
 | power of the whole converter, control co-simulated plus logic deck | <= 350 nW (stretch 200) | 89.4 nW | tt | `signoff run`, `converter` bench |
 | power parts at tt: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 23.8, 19.8 and 45.9 nW | tt | `signoff run`, `converter` bench |
-| front-end power parts at the other corners: `vdd`, `refp_wide` | | 16.9 and 23.3 nW, 391.8 and 16.7 nW | ss_cold, ff_hot | `converter` bench, `signoff sim` |
+| front-end power parts at the other corners: `vdd`, `refp_wide` | | 16.9 and 23.3 nW, 391.8 and 16.7 nW | ss_cold, ff_hot | `signoff run`, `converter` bench |
 | converter offset, 30 samples, mean plus and minus three sigma | within 6 mV | -2.42 to +2.40 mV (sigma 0.80 mV) | tt | `signoff run`, `offset` bench |
 | differential top-plate droop | <= 100 uV | 1.8 uV | ff_hot | `signoff run`, `droop` deck |
 | comparator input-referred noise, estimate from .noise | <= 150 uV rms | 90.2, 82.9, 101.8 uV rms | tt, ss_cold, ff_hot | `signoff run`, `comparator_noise` deck |
@@ -42,17 +42,17 @@ The four frames of the converter bench hold wide codes 812 and 300 and narrow co
 
 ## CPU time
 
-CPU minutes a run, single-threaded, on this machine. The whole `.ci/run` of a clean clone took CI_WALL of wall time on 8 cores.
+CPU minutes a run, single-threaded, from the clean-clone `.ci/run` on 8 cores unless the row names another run. That `.ci/run` took 37 minutes of wall time, 155 CPU minutes, and its `signoff run` 37 minutes. signoff started the offset samples first and the converter's tt run 12 minutes in, so that run, at 25 minutes, set the end.
 
 | run | runs in CI | CPU a run |
 |---|---|---|
-| `converter` bench at tt, four co-simulated frames and the logic deck | 1 | CONV_TT |
-| `converter` bench at ss_cold and ff_hot, four co-simulated frames | 2 | 24.4 and 22.5 min (SPARSE, `signoff sim`) |
-| logic deck alone, 36.6 cycles on kit cells | part of the tt run | 17.6 min (KLU), 27 min (SPARSE) |
-| `offset` deck, one co-simulated frame a sample | 30 | 4.6 min (KLU), 5.7 min (SPARSE) |
-| `droop` deck, front end for four frames | 1 | 8.9 min |
-| `comparator_noise` deck | 3 | 10 s |
-| `switch_ron` and `topplate_leak` decks | 3 each | about 7 s |
+| `converter` bench at tt, four co-simulated frames, then the logic deck | 1 | 24.9 min (11.6 and 13.3) |
+| `converter` bench at ss_cold and ff_hot, four co-simulated frames | 2 | 11.5 and 12.2 min |
+| `offset` deck, one co-simulated frame a sample | 30 | 2.7 to 5.2 min |
+| `droop` deck, front end for four frames | 1 | 5.3 min |
+| `comparator_noise` deck | 3 | 20 s |
+| `switch_ron`, `topplate_leak` and `logic` benches | 1 each | about 1 s |
+| logic deck alone with SPARSE in place of KLU, beside other runs | 0 | 27 min (`signoff sim`) |
 
 ## Layout of the repository
 
