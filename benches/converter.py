@@ -38,9 +38,7 @@ def main():
     try:
         log = simulate(ROOT / "benches/converter.sp", folder)
         error, powers = measure.converter(measure.read_wrdata(folder / "converter.dat"), log, FRAMES)
-        print(f"error_lsb = {error}")
-        for name, power in powers.items():
-            print(f"power_{name}_nw = {power * 1e9:.2f}")
+        measure.print_converter(error, powers)
 
         # The logic's energy is not simulated in the co-simulated deck, so the
         # power row adds one frame of the logic on kit cells, at tt only.

@@ -228,6 +228,12 @@ def converter(data, log, expected_frames):
     return error, source_powers(data, found[wide[0] - 1]["end"], found[wide[0]]["end"])
 
 
+def print_converter(error, powers):
+    print(f"error_lsb = {error}")
+    for name, power in powers.items():
+        print(f"power_{name}_nw = {power * 1e9:.2f}")
+
+
 # Edges of the logic deck's frame, in cycles from the rising edge of cycle 0
 LOGIC_EDGES = (
     ("v(smp)", True, 1), ("v(smp)", False, 20),
@@ -292,10 +298,7 @@ def main(argv=None):
         data = read_wrdata(args.data or folder / data_name)
         log = args.log or folder / "run.log"
         if args.what == "converter":
-            error, powers = converter(data, log, args.frames)
-            print(f"error_lsb = {error}")
-            for name, power in powers.items():
-                print(f"power_{name}_nw = {power * 1e9:.2f}")
+            print_converter(*converter(data, log, args.frames))
         elif args.what == "logic":
             power, code = logic_power(data, parameter("vdd"))
             print(f"logic_code = {code}")
