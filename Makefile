@@ -13,9 +13,11 @@ build/sar_logic.json build/sar_logic_gates.v &: rtl/sar_logic.sv rtl/synth.tcl
 	mkdir -p build
 	yosys -q -l build/sar_logic_yosys.log -c rtl/synth.tcl
 
-build/sar_logic_cells.spice build/sar_logic_cosim.spice &: build/sar_logic.json scripts/synth_spice.py
-	$(PYTHON) scripts/synth_spice.py --json build/sar_logic.json \
-	  --out build/sar_logic_cells.spice --cosim build/sar_logic_cosim.spice
+LOGIC_SPICE := build/sar_logic_cells.spice build/sar_logic_cosim.spice build/sar_logic_loads.spice
+
+$(LOGIC_SPICE) &: build/sar_logic.json scripts/synth_spice.py
+	$(PYTHON) scripts/synth_spice.py --json build/sar_logic.json --out build/sar_logic_cells.spice \
+	  --cosim build/sar_logic_cosim.spice --loads build/sar_logic_loads.spice
 
 # The shim steps Icarus in units of the design's timescale, so the gate
 # netlist is compiled behind a timescale of its own.
@@ -24,7 +26,7 @@ build/sar_logic.vvp: build/sar_logic_gates.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sar_logic -o $@ \
 	  build/timescale.v $(SC_HD_VERILOG) build/sar_logic_gates.v
 
-synth: build/sar_logic_cells.spice build/sar_logic_cosim.spice build/sar_logic.vvp
+synth: $(LOGIC_SPICE) build/sar_logic.vvp
 
 # GENERATED SOURCES
 cdac:

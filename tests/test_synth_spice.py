@@ -39,3 +39,11 @@ def test_cosim_wrapper_ports_and_bridges():
     for port in synth_spice.OUTPUTS:
         cell = [line for line in lines if line.startswith(f"xout_{port} ")]
         assert len(cell) == 1 and cell[0].split()[6] == port
+
+
+def test_boundary_loads_match_the_wrapper():
+    loads = synth_spice.boundary_loads(KIT).splitlines()
+    assert loads[1].split()[2:] == synth_spice.OUTPUTS + ["vdd", "vss"]
+    wrapper = synth_spice.cosim_wrapper("sar_logic", KIT).splitlines()
+    cell_types = {line.split()[0]: line.split()[-1] for line in wrapper if line.startswith("xout_")}
+    assert {line.split()[0]: line.split()[-1] for line in loads if line.startswith("xout_")} == cell_types

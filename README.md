@@ -60,7 +60,7 @@ CPU minutes a run, single-threaded, from the clean-clone `.ci/run` on 8 cores un
 |---|---|
 | `spice/` | one block a file (hand-written), `cdac.spice` typed out by `cdac.py`, and the top level `angle_range.spice` |
 | `rtl/`, `tb/` | SAR logic, its synthesis script and its Icarus bench |
-| `scripts/` | the writer of the logic's SPICE netlist of kit cells and of its co-simulation wrapper |
+| `scripts/` | the writer of the logic's SPICE netlist of kit cells, of its co-simulation wrapper and of the wrapper's output cells alone (the logic deck's load) |
 | `benches/` | ngspice decks, `droop.sp` typed out by `droop_deck.py`, the converter bench's command `converter.py`, and `clock.py`, which make runs to write the bench clocks under `build/` |
 | `model/` | measurement code of the converter benches |
 | `design/` | gm/ID tables and their generator |
