@@ -31,7 +31,7 @@ cqb qb 0 10f
 * inputs at vcm through 1 kOhm with the DAC's 20 pF. The held nodes turn the
 * preamp's output noise into a current, read through hp and hn. The sources
 * reach the nodes by their flattened names, so an extracted netlist must keep
-* the labels dip and din.
+* the labels dip, din and clkd.
 vddn vddn 0 {vdd}
 vckn ckn 0 {vdd}
 vnzp snp 0 dc {vcm} ac 1
@@ -99,7 +99,7 @@ set level_mid = $&level_mid
 * in the second and falls in the third.
 alter vofs dc = $offset
 alter vamp dc = 0.1m
-save v(vdd) v(q) v(clkc) v(ck) v(xcmp.dip) v(xcmp.lp) v(xcmp.ln) i(vdd) i(vck)
+save v(xcmp.clkd) v(vdd) v(q) v(clkc) v(ck) v(xcmp.dip) v(xcmp.lp) v(xcmp.ln) i(vdd) i(vck)
 tran 5n 80u
 let t_clk2 = -1
 let t_clk3 = -1
@@ -107,6 +107,10 @@ let t_rise = -1
 let t_fall = -1
 let t_trip = -1
 meas tran t_clk2 when v(clkc)=$level_mid rise=2
+
+* integration starts when the delayed precharge clock releases dip and din
+let t_rel = -1
+meas tran t_rel when v(xcmp.clkd)=$level_mid rise=2
 meas tran t_clk3 when v(clkc)=$level_mid rise=3
 meas tran t_rise when v(q)=$level_hi rise=1
 meas tran t_fall when v(q)=$level_lo fall=1
@@ -116,14 +120,14 @@ let latch_sum = v(xcmp.lp) + v(xcmp.ln)
 meas tran t_trip when latch_sum=$level_lo rise=2
 let decision_rise = t_rise - t_clk2
 let decision_fall = t_fall - t_clk3
-let valid = (t_clk2 gt 0) and (t_clk3 gt 0) and (decision_rise gt 0) and (decision_fall gt 0) and (t_trip gt t_clk2) and (t_trip lt t_rise)
+let valid = (t_clk2 gt 0) and (t_clk3 gt 0) and (decision_rise gt 0) and (decision_fall gt 0) and (t_rel gt t_clk2) and (t_trip gt t_rel) and (t_trip lt t_rise)
 if valid
   let {$scratch}.decision = decision_rise
   if decision_fall gt decision_rise
     let {$scratch}.decision = decision_fall
   end
-  let {$scratch}.t_int = t_trip - t_clk2
-  let t_mid = t_clk2 + (t_trip - t_clk2)/2
+  let {$scratch}.t_int = t_trip - t_rel
+  let t_mid = t_rel + (t_trip - t_rel)/2
   let v_mid = -1
   meas tran v_mid find v(xcmp.dip) at=$&t_mid
   let {$scratch}.v_mid = v_mid
