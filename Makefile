@@ -4,7 +4,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth clocks cdac tables decks converter offset rtl-test rtl-test-raw test signoff check clean
+.PHONY: all synth clocks cdac tables decks converter offset frame-cells rtl-test rtl-test-raw test signoff check clean
 
 all: synth clocks
 
@@ -13,11 +13,13 @@ build/sar_logic.json build/sar_logic_gates.v &: rtl/sar_logic.sv rtl/synth.tcl
 	mkdir -p build
 	yosys -q -l build/sar_logic_yosys.log -c rtl/synth.tcl
 
-LOGIC_SPICE := build/sar_logic_cells.spice build/sar_logic_cosim.spice build/sar_logic_loads.spice
+LOGIC_SPICE := build/sar_logic_cells.spice build/sar_logic_cosim.spice build/sar_logic_loads.spice \
+  build/sar_logic_on_cells.spice
 
 $(LOGIC_SPICE) &: build/sar_logic.json scripts/synth_spice.py
 	$(PYTHON) scripts/synth_spice.py --json build/sar_logic.json --out build/sar_logic_cells.spice \
-	  --cosim build/sar_logic_cosim.spice --loads build/sar_logic_loads.spice
+	  --cosim build/sar_logic_cosim.spice --loads build/sar_logic_loads.spice \
+	  --on-cells build/sar_logic_on_cells.spice
 
 # The shim steps Icarus in units of the design's timescale, so the gate
 # netlist is compiled behind a timescale of its own.
@@ -43,7 +45,7 @@ build/clock_%.inc: benches/clock.py
 	mkdir -p build
 	$(PYTHON) benches/clock.py $* $@
 
-clocks: build/clock_37.inc build/clock_134.inc
+clocks: build/clock_37.inc build/clock_230.inc
 
 # RUNS
 converter: synth clocks
@@ -51,6 +53,15 @@ converter: synth clocks
 
 offset: synth clocks
 	signoff sim $(CONFIG) offset --corner tt
+
+# The offset deck's frame with the logic on kit cells in place of the
+# co-simulated control, at the logic deck's options. About 30 CPU minutes.
+build/frame_cells.toml: $(CONFIG)
+	sed -e 's#^schematic = "build/sar_logic_cosim.spice"#schematic = "build/sar_logic_on_cells.spice"#' \
+	  -e 's#^options = .*#options = "method=gear reltol=1e-4 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15"#' $< > $@
+
+frame-cells: synth clocks build/frame_cells.toml
+	signoff sim build/frame_cells.toml offset --corner tt --samples 0
 
 # The raw runs print the logic bench's figures for signoff. The checked runs
 # fail the build on any failure or unknown output.

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 
-FRAMES = 4
+FRAMES = 7
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
@@ -19,31 +19,42 @@ def environment(name):
     return value
 
 
-def simulate(deck, folder):
-    """Runs a bench deck under the corner's header and netlist and returns its log."""
+def start(deck, folder):
+    """Starts a bench deck under the corner's header and netlist, one ngspice thread."""
     lines = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
     lines[1:1] = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
     run = folder / deck.name
     run.write_text("\n".join(lines) + "\n")
     log = run.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, run.name], cwd=folder, stdout=subprocess.DEVNULL)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
+    process = subprocess.Popen(["ngspice", "-b", "-o", log.name, run.name], cwd=folder, stdout=subprocess.DEVNULL)
+    return deck, process, log
+
+
+def finish(run):
+    """Waits for a deck started by start() and returns its log."""
+    deck, process, log = run
+    code = process.wait()
+    if code != 0:
+        raise measure.MeasureError(f"ngspice failed on {deck.name} (exit {code}), see {log}")
     return log
 
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    # The logic's energy is not simulated in the co-simulated deck, so the
+    # power row adds one frame of the logic on kit cells, at tt only. It runs
+    # beside the co-simulated deck, each in one thread.
+    typical = environment("SIGNOFF_CORNER") == "tt"
+    runs = []
     try:
-        log = simulate(ROOT / "benches/converter.sp", folder)
-        error, powers = measure.converter(measure.read_wrdata(folder / "converter.dat"), log, FRAMES)
+        runs.append(start(ROOT / "benches/converter.sp", folder))
+        if typical:
+            runs.append(start(ROOT / "benches/logic_power.sp", folder))
+        logs = [finish(run) for run in runs]
+        error, powers = measure.converter(measure.read_wrdata(folder / "converter.dat"), logs[0], FRAMES)
         measure.print_converter(error, powers)
-
-        # The logic's energy is not simulated in the co-simulated deck, so the
-        # power row adds one frame of the logic on kit cells, at tt only.
-        if environment("SIGNOFF_CORNER") == "tt":
-            simulate(ROOT / "benches/logic_power.sp", folder)
+        if typical:
             logic, _ = measure.logic_power(measure.read_wrdata(folder / "logic_power.dat"),
                                            measure.parameter("vdd"))
             print(f"power_logic_nw = {logic * 1e9:.2f}")
@@ -51,6 +62,11 @@ def main():
     except measure.MeasureError as error:
         print(f"converter: {error}", file=sys.stderr)
         return 1
+    finally:
+        for _, process, _ in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     return 0
 
 

@@ -161,9 +161,11 @@ Review of the first landing
      - moderate
      - The ``[spice]`` options were chosen for the kit flip-flops and cost
        CPU on every bench.
-     - The logic deck sets its own options. The tolerance study of the
-       co-simulated front end is not redone yet.
-     - Open.
+     - The logic deck sets its own options. The tolerance study was redone
+       on the co-simulated front end with three sets, and ``[spice]`` now
+       holds gear with the default trtol and ``xtrtol`` 7.
+     - Tolerance study: droop 11.0 against 10.5 uV ten times tighter, the
+       offset deck's code unchanged, CPU of each set.
    * - R4
      - moderate
      - ``clkc = !clk & dec_en`` is glitch-free only by delay, which unit
@@ -218,10 +220,17 @@ Review of the first landing
    * - R11
      - serious
      - Near either end of the range the comparator's common-mode kickback,
-       through the unequal impedances of the two DAC sides, decides 0.48 mV
+       through the unequal impedances of the two DAC sides, decided 0.48 mV
        (wide) and 0.12 mV (narrow) wrongly.
-     - Mend the kickback, its coupling or the imbalance.
-     - Open (``signoff/pending``).
+     - The precharge of the integration nodes is released about 100 ns
+       after the tail turns on, so the tail's step is over before
+       integration. Cascodes hold the pair's drains, and a slower ramp on
+       larger integration capacitors with a 16/2 pair halves the overlap
+       current. Cause and fix in the failure note on comparator kickback.
+     - Own row ``kickback`` at every corner (inputs floating on 20 pF
+       through 4 and 8 kOhm, ``clkc`` through a kit ``buf_2``), a planted
+       fault that undoes the delay and fails it, and converter frames at
+       codes 1021 and 2 in both ranges.
    * - R12
      - moderate
      - At ff_hot the front end leaks about 290 nW.
@@ -233,7 +242,8 @@ Review of the first landing
      - With trtol 1 the comparator alone, clocked through a kit ``buf_2``,
        decided small inputs wrongly.
      - ngspice sets trtol to 1 for any deck with XSPICE devices unless
-       ``xtrtol`` says otherwise, so the co-simulated decks run at trtol 1
-       whatever ``[spice]`` says. The tolerance study will judge the
-       smallest right decision with ``xtrtol``.
-     - Open, with the tolerance study.
+       ``xtrtol`` says otherwise. The logic deck keeps trtol 1 for itself,
+       and ``[spice]`` sets the default trtol and ``xtrtol`` 7.
+     - Tolerance study: the kickback deck's smallest right decision is the
+       same at trtol 1, at the default trtol and ten times tighter, at every
+       corner.

@@ -47,3 +47,17 @@ def test_boundary_loads_match_the_wrapper():
     wrapper = synth_spice.cosim_wrapper("sar_logic", KIT).splitlines()
     cell_types = {line.split()[0]: line.split()[-1] for line in wrapper if line.startswith("xout_")}
     assert {line.split()[0]: line.split()[-1] for line in loads if line.startswith("xout_")} == cell_types
+
+
+def test_cells_wrapper_keeps_the_boundary():
+    cells = synth_spice.cells_wrapper("sar_logic", KIT, "sar_logic_cells").splitlines()
+    cosim = synth_spice.cosim_wrapper("sar_logic", KIT).splitlines()
+    assert cells[1] == cosim[1]
+    assert [l for l in cells if l.startswith(("xin_", "xout_"))] == [l for l in cosim if l.startswith(("xin_", "xout_"))]
+    core = [l for l in cells if l.startswith("xcore ")]
+    assert len(core) == 1
+    nodes = core[0].split()[1:-1]
+    expected = ([f"{bit}_in" for bit in synth_spice.INPUTS] + [f"{bit}_out" for bit in synth_spice.OUTPUTS]
+                + ["vdd", "vss"])
+    assert nodes == expected
+    assert core[0].split()[-1] == "sar_logic_cells"
