@@ -1,12 +1,13 @@
 PYTHON ?= python3
+PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/angle_range.toml
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth clocks cdac tables decks converter offset rtl-test rtl-test-raw test signoff check clean
+.PHONY: all synth clocks cdac tables decks layout layout-plot converter offset rtl-test rtl-test-raw test signoff signoff-comparator check clean
 
-all: synth clocks
+all: synth clocks layout
 
 # SAR LOGIC
 build/sar_logic.json build/sar_logic_gates.v &: rtl/sar_logic.sv rtl/synth.tcl
@@ -37,6 +38,17 @@ tables:
 
 decks:
 	$(PYTHON) benches/droop_deck.py
+
+# LAYOUT
+# The script reruns every time: it takes a fraction of a second, and a planted
+# layout fault rebuilds the GDS in its copy through this target.
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/comparator.py build/gds/comparator.gds
+
+# The klayout module draws the plot, so this runs where PYTHON_EXE has it.
+layout-plot: layout
+	$(PLOT_PYTHON) layout/plot.py build/gds/comparator.gds doc/comparator_layout.png
 
 # BENCH CLOCKS
 build/clock_%.inc: benches/clock.py
@@ -71,6 +83,9 @@ test: rtl-test
 
 signoff: synth clocks
 	signoff run $(CONFIG)
+
+signoff-comparator: layout
+	signoff run signoff/comparator.toml
 
 check: test signoff
 

@@ -1,0 +1,437 @@
+import sys
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+M1 = (68, 20)
+VIA1 = (68, 44)
+M2 = (69, 20)
+VIA2 = (69, 44)
+M3 = (70, 20)
+VIA3 = (70, 44)
+M4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LABEL = {M1: (68, 5), M4: (71, 5)}
+PIN = {M1: (68, 16)}
+
+lib = gdstk.Library("angle_range", unit=1e-6, precision=1e-9)
+top = lib.new_cell("comparator")
+
+
+# SHAPES
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                            (snap(max(x0, x1)), snap(max(y0, y1))),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def wire(layer, points, width):
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+WIDTH = {LI: 0.17, M1: 0.23, M2: 0.23, M3: 0.5, M4: 0.5}
+
+
+def route(layer, *points):
+    wire(layer, points, WIDTH[layer])
+
+
+def label(layer, x, y, text, port=False):
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+    if port:
+        square(PIN[layer], x, y, 0.2)
+
+
+# CONTACT STACK
+# One cut a level, with pads that meet each layer's enclosure and area.
+LEVELS = ["poly", "li", "m1", "m2", "m3", "m4"]
+CUT = {"poly": (LICON, 0.17), "li": (MCON, 0.17), "m1": (VIA1, 0.15), "m2": (VIA2, 0.2), "m3": (VIA3, 0.2)}
+PAD = {"poly": (POLY, 0.33), "li": (LI, 0.33), "m1": (M1, 0.32), "m2": (M2, 0.37), "m3": (M3, 0.5),
+       "m4": (M4, 0.5)}
+
+
+def via(x, y, bottom, upper):
+    levels = LEVELS[LEVELS.index(bottom):LEVELS.index(upper) + 1]
+    for level in levels:
+        layer, size = PAD[level]
+        square(layer, x, y, size)
+    for level in levels[:-1]:
+        layer, size = CUT[level]
+        square(layer, x, y, size)
+    if bottom == "poly":
+        square(NPC, x, y, 0.37)
+
+
+# TRANSISTOR
+# A row of vertical gates on one diffusion. Each strip is 0 (an inner node of
+# a series stack, no contact), 1 (contacts and li), 2 (also a met1 strap) or
+# 3 (one contact at the lower end).
+SD = 0.29
+
+
+def mos(kind, x, y, w, gates, strips, widths=None):
+    widths = widths or [SD] * len(strips)
+    xs, centres, spans = x, [], []
+    for i, level in enumerate(strips):
+        centres.append(xs + widths[i] / 2)
+        xs += widths[i]
+        if i < len(gates):
+            spans.append((xs, xs + gates[i]))
+            xs += gates[i]
+    box(DIFF, x, y, xs, y + w)
+    box(NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, xs + 0.125, y + w + 0.125)
+    for x0, x1 in spans:
+        box(POLY, x0, y - 0.13, x1, y + w + 0.13)                  # end caps
+    licons = int((w - 0.29) / 0.34 + 1e-6) + 1
+    first = y + w / 2 - (licons - 1) * 0.17
+    for xc, level in zip(centres, strips):
+        if level == 0:
+            continue
+        if level == 3:
+            square(LICON, xc, y + 0.145, 0.17)
+            box(LI, xc - 0.085, y - 0.02, xc + 0.085, y + 0.31)
+            continue
+        for k in range(licons):
+            square(LICON, xc, first + k * 0.34, 0.17)
+        lo, hi = first - 0.175, first + (licons - 1) * 0.34 + 0.175
+        box(LI, xc - 0.085, lo, xc + 0.085, hi)
+        if level == 2:
+            strap(xc, lo, hi)
+    return {"s": centres, "g": [(a + b) / 2 for a, b in spans], "span": spans,
+            "y0": y, "y1": y + w, "x0": x, "x1": xs}
+
+
+def strap(xc, y0, y1):
+    """mcons inside the li from y0 to y1, under a met1 strap"""
+    count = max(1, int((y1 - y0 - 0.17) / 0.36 + 1e-6) + 1)
+    first = (y0 + y1) / 2 - (count - 1) * 0.18
+    for k in range(count):
+        square(MCON, xc, first + k * 0.36, 0.17)
+    box(M1, xc - 0.13, first - 0.175, xc + 0.13, first + (count - 1) * 0.36 + 0.175)
+
+
+def gate_pad(m, i, y, upper="li"):
+    """extend gate i of m to a contact centred at y"""
+    x0, x1 = m["span"][i]
+    box(POLY, x0, min(y, m["y0"]), x1, max(y, m["y1"]))
+    via((x0 + x1) / 2, y, "poly", upper)
+
+
+def to_trunk(x, y, trunk):
+    """met1 at x, y to a met3 trunk through a met2 jog"""
+    via(x, y, "m1", "m2")
+    route(M2, (x, y), (trunk, y))
+    via(trunk, y, "m2", "m3")
+
+
+# TAPS
+# A row or column of licons and mcons under an li and met1 strap.
+def tap(kind, x0, y0, x1, y1):
+    box(TAP, x0, y0, x1, y1)
+    box(PSDM if kind == "p" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    along = x1 - x0 > y1 - y0
+    place = (lambda u, v: (u, v)) if along else (lambda u, v: (v, u))
+    (u0, v0), (u1, v1) = place(x0, y0), place(x1, y1)
+    mid = (v0 + v1) / 2
+    count = int((u1 - u0 - 0.41) / 0.34 + 1e-6) + 1
+    start = (u0 + u1) / 2 - (count - 1) * 0.17
+    for k in range(count):
+        square(LICON, *place(start + k * 0.34, mid), 0.17)
+    lo, hi = start - 0.17, start + (count - 1) * 0.34 + 0.17
+    mcons = int((hi - lo - 0.17) / 0.36 + 1e-6) + 1
+    first = (lo + hi) / 2 - (mcons - 1) * 0.18
+    for k in range(mcons):
+        square(MCON, *place(first + k * 0.36, mid), 0.17)
+    for layer in (LI, M1):
+        box(layer, *place(lo, mid - 0.165), *place(hi, mid + 0.165))
+
+
+# FRAME
+XL, XR = -12.0, 13.5
+YW, YT = 24.6, 31.0                       # nwell bottom and top
+tap("p", XL, 0, XR, 0.41)
+tap("p", XL, 0.41, XL + 0.41, 24.3)
+tap("p", XR - 0.41, 0.41, XR, 24.3)
+for x in (XL, XR - 0.41):
+    box(LI, x + 0.04, 0.2, x + 0.37, 0.7)
+    box(M1, x + 0.04, 0.2, x + 0.37, 0.7)
+box(NWELL, XL, YW, XR, YT)
+tap("n", XL + 0.4, 30.35, XR - 0.4, 30.76)
+VSSL, VSSR = XL + 0.205, XR - 0.205       # column straps
+CLKC, CLKX, VDD = -11.55, -10.29, 12.565  # met3 trunks
+
+# DELAY STACK
+# xmd2 to xmd5 share one poly comb, so clkc lands once.
+d1 = mos("n", -10.435, 1.0, 0.42, [10, 10], [1, 0, 1])          # vss xmd5 dx3 xmd4 dx2
+d2 = mos("n", -10.435, 2.38, 0.42, [10, 10], [2, 0, 1])         # clkx xmd2 dx1 xmd3 dx2
+box(POLY, d1["span"][0][0], 1.55, d1["span"][1][1], 2.25)
+via(0, 1.9, "poly", "m1")
+route(M1, (0, 1.9), (-11.0, 1.9))
+to_trunk(-11.0, 1.9, CLKC)
+box(LI, d1["s"][2] - 0.085, 1.2, d1["s"][2] + 0.085, 2.6)        # dx2
+box(LI, d1["s"][0] - 0.085, 0.2, d1["s"][0] + 0.085, 1.2)        # vss
+via(d2["s"][0], 2.59, "m1", "m3")
+
+# TAIL
+t2 = mos("n", -0.935, 3.6, 0.42, [0.5, 8], [1, 0, 1])           # vss xmts tsw xmt3 tm2
+t1 = mos("n", -8.435, 5.2, 0.42, [8, 8], [2, 0, 1])             # tail xmt1 tm1 xmt2 tm2
+gate_pad(t2, 0, 4.39, "m1")
+route(M1, (t2["g"][0], 4.39), (-11.0, 4.39))
+to_trunk(-11.0, 4.39, CLKC)
+box(LI, t2["s"][0] - 0.085, 0.2, t2["s"][0] + 0.085, 3.7)        # vss
+box(LI, t1["s"][2] - 0.085, 3.7, t1["s"][2] + 0.085, 5.5)        # tm2
+gate_pad(t2, 1, 4.39)
+gate_pad(t1, 0, 5.99)
+gate_pad(t1, 1, 5.99)
+route(LI, (t1["g"][0], 5.99), (t1["g"][1], 5.99))
+route(LI, (t2["g"][1], 4.39), (t2["g"][1], 5.99))
+via(t1["g"][1], 5.99, "li", "m1")
+route(M1, (t1["g"][1], 5.99), (VDD, 5.99))
+via(VDD, 5.99, "m1", "m3")
+via(t1["s"][0], 5.41, "m1", "m2")
+route(M2, (t1["s"][0], 5.41), (t1["s"][0], 9.0), (2.29, 9.0))
+
+# INPUT PAIR
+# Fingers A B B A, xm1 on A and xm2 on B, with a dummy finger at each end on
+# its own diffusion, wholly on vss. The drains of A are the two outer strips,
+# so the drain strip of B is twice as wide to carry the same junction.
+# The dummies are contacted at their lower ends only, away from dap.
+pair = mos("n", -4.87, 8.2, 8, [2] * 4, [1, 2, 1, 2, 1], [SD, SD, 2 * SD, SD, SD])
+s, g = pair["s"], pair["g"]
+for x0 in (-7.75, 5.17):
+    dummy = mos("n", x0, 8.2, 8, [2], [3, 3])
+    gate_pad(dummy, 0, 6.6)
+    for x in dummy["s"]:
+        box(LI, x - 0.085, 6.6, x + 0.085, 8.4)
+box(NSDM, -7.875, 8.075, 7.875, 16.325)
+for i in (1, 2):
+    gate_pad(pair, i, 7.83)
+route(LI, (g[1], 7.83), (g[2], 7.83))
+via(g[2], 7.83, "li", "m1")
+route(M1, (g[2], 7.83), (10.6, 7.83))
+label(M1, 10.4, 7.83, "inn", port=True)
+for i in (0, 3):
+    gate_pad(pair, i, 7.2)
+route(LI, (g[0], 7.2), (g[3], 7.2))
+via(g[0], 7.2, "li", "m1")
+route(M1, (g[0], 7.2), (-10.6, 7.2))
+label(M1, -10.4, 7.2, "inp", port=True)
+route(LI, (VSSL, 6.6), (VSSR, 6.6))
+for i in (1, 3):
+    via(s[i], 9.0, "m1", "m2")                                   # tail
+# dap and dan above the diffusion
+for i in (0, 4):
+    square(MCON, s[i], 15.7, 0.17)
+    box(M1, s[i] - 0.16, 15.55, s[i] + 0.16, 16.45)
+    via(s[i], 16.45, "m1", "m2")
+route(M2, (s[0], 16.45), (s[4], 16.45))                          # dap
+square(MCON, s[2], 15.7, 0.17)
+box(M1, s[2] - 0.16, 15.55, s[2] + 0.16, 16.95)
+via(s[2], 16.95, "m1", "m2")
+
+# CASCODES
+c1 = mos("n", -2.08, 17.2, 4, [0.5], [2, 2])                    # dip xmc1 dap
+c2 = mos("n", 1.0, 17.2, 4, [0.5], [2, 2])                      # dan xmc2 din
+gate_pad(c1, 0, 16.9)
+gate_pad(c2, 0, 16.9)
+route(LI, (c1["g"][0], 16.9), (c2["g"][0], 16.9))
+via(c2["g"][0], 16.9, "li", "m1")
+route(M1, (c2["g"][0], 16.9), (VDD, 16.9))
+via(VDD, 16.9, "m1", "m3")
+# The dan bar runs past its cascode, so it loads dan about as the dap bar loads dap.
+route(M2, (-0.75, 16.95), (s[4], 16.95))                         # dan
+route(M2, (c2["s"][0], 16.95), (c2["s"][0], 17.5))
+via(c2["s"][0], 17.5, "m1", "m2")
+route(M2, (c1["s"][1], 16.45), (c1["s"][1], 17.5))              # dap
+via(c1["s"][1], 17.5, "m1", "m2")
+
+# DELAY CAPACITOR
+cd = mos("n", -10.0, 17.2, 2, [6], [1, 1])
+gate_pad(cd, 0, 16.83, "m2")
+route(M2, (cd["g"][0], 16.83), (CLKX, 16.83))
+via(CLKX, 16.83, "m2", "m3")
+route(LI, (cd["s"][1], 19.0), (cd["s"][1], 19.5), (cd["s"][0], 19.5), (cd["s"][0], 18.2), (VSSL, 18.2))
+
+# LATCH
+# xmrp and xmrn sit on the same axis as the pair, the cross-coupled inverters
+# xmlnp, xmlpp and xmlnn, xmlpn share their gates across the well edge.
+l1 = mos("n", -2.435, 21.9, 0.5, [2, 2], [2, 2, 2])              # lp xmrp vss xmrn ln
+# A narrow stub keeps the gate contacts of xmrp and xmrn clear of the cascode gates.
+for sign in (-1, 1):
+    box(POLY, sign * 0.6 - 0.165, 21.53, sign * 0.6 + 0.165, 21.9)
+    via(sign * 0.6, 21.53, "poly", "m1")
+route(M1, (c1["s"][0], 21.0), (c1["s"][0], 21.53), (-0.6, 21.53))
+route(M1, (c2["s"][1], 21.0), (c2["s"][1], 21.53), (0.6, 21.53))
+route(M1, (c1["s"][0], 21.53), (-3.5, 21.53))
+route(M1, (c2["s"][1], 21.53), (3.5, 21.53))
+via(-3.5, 21.53, "m1", "m3")
+via(3.5, 21.53, "m1", "m3")
+via(0, 22.15, "m1", "m2")
+route(M2, (0, 22.15), (VSSL, 22.15))
+via(VSSL, 22.15, "m1", "m2")
+l2 = mos("n", -2.935, 22.9, 1.1, [2.5, 2.5], [2, 2, 2])          # lp xmlnp vss xmlnn ln
+box(NSDM, l2["x0"] - 0.125, l1["y0"] - 0.125, l2["x1"] + 0.125, l2["y1"] + 0.125)
+box(M1, -0.13, 22.2, 0.13, 23.2)
+route(M1, (l1["s"][0], 22.2), (l1["s"][0], 22.65), (l2["s"][0], 22.65), (l2["s"][0], 23.1))
+route(M1, (l1["s"][2], 22.2), (l1["s"][2], 22.65), (l2["s"][2], 22.65), (l2["s"][2], 23.1))
+p3 = mos("p", -4.435, 25.15, 1.9, [4, 4], [2, 2, 2])             # lp xmlpp lt xmlpn ln
+box(POLY, p3["span"][0][0], 24.13, p3["span"][0][1], 25.02)
+box(POLY, p3["span"][1][0], 24.13, p3["span"][1][1], 25.02)
+via(-1.395, 24.3, "poly", "m1")
+via(1.395, 24.8, "poly", "m1")
+route(M1, (l2["s"][0], 23.9), (l2["s"][0], 24.8), (1.395, 24.8))
+route(M1, (l2["s"][0], 24.8), (p3["s"][0], 24.8), (p3["s"][0], 25.4))
+route(M1, (l2["s"][2], 23.9), (l2["s"][2], 24.3), (-1.395, 24.3))
+route(M1, (l2["s"][2], 24.3), (p3["s"][2], 24.3), (p3["s"][2], 25.4))
+label(M1, l2["s"][0], 23.45, "lp")
+label(M1, l2["s"][2], 23.45, "ln")
+
+# LATCH SUPPLY
+pb = mos("p", -0.145, 27.6, 0.42, [10, 0.5], [2, 0, 2])          # lt xmll lsw xmls vdd
+box(M1, -0.13, 26.9, 0.13, 27.7)
+box(PSDM, -0.27, 27.0, 4.56, 27.6)
+gate_pad(pb, 0, 28.39, "m3")
+route(M3, (pb["g"][0], 28.39), (pb["g"][0], 23.1))
+via(pb["g"][0], 23.1, "m1", "m3")
+gate_pad(pb, 1, 27.23, "m2")
+route(M2, (pb["g"][1], 27.23), (pb["g"][1], 30.1), (CLKX, 30.1))
+via(CLKX, 30.1, "m2", "m3")
+route(M1, (pb["s"][2], 27.8), (pb["s"][2], 30.55))
+
+# PRECHARGE AND CLOCK DELAY
+pc = mos("p", -0.585, 29.3, 0.42, [0.15, 0.15], [2, 2, 2])        # dip xmpp vdd xmpn din
+box(POLY, pc["span"][0][0], 28.735, pc["span"][1][1], 29.17)
+via(0, 28.9, "poly", "m2")
+route(M1, (0, 29.5), (0, 30.55))
+via(-3.5, 29.51, "m1", "m3")
+via(3.5, 29.51, "m1", "m3")
+route(M1, (-3.5, 29.51), (pc["s"][0], 29.51))
+route(M1, (3.5, 29.51), (pc["s"][2], 29.51))
+route(M3, (-3.5, 21.53), (-3.5, 30.5))
+route(M3, (3.5, 21.53), (3.5, 30.5))
+label(M1, -2.0, 29.51, "dip")
+label(M1, 2.0, 29.51, "din")
+d7 = mos("n", -8.0, 23.84, 0.42, [1], [2, 2])                   # clkd xmd7 vss
+d6 = mos("p", -8.0, 25.15, 1, [0.5], [2, 2])                    # clkd xmd6 vdd
+box(POLY, d7["span"][0][0], 24.26, d7["span"][0][1], 24.9)
+box(POLY, d6["span"][0][0], 24.9, d6["span"][0][1], 25.15)
+via(-7.05, 24.6, "poly", "m2")
+route(M2, (-7.05, 24.6), (CLKX, 24.6))
+via(CLKX, 24.6, "m2", "m3")
+route(M1, (d7["s"][1], 24.05), (d7["s"][1], 22.15))
+via(d7["s"][1], 22.15, "m1", "m2")
+route(M1, (d7["s"][0], 24.05), (d7["s"][0], 27.3))
+via(d7["s"][0], 27.3, "m1", "m2")
+route(M2, (d7["s"][0], 27.3), (-0.6, 27.3), (-0.6, 28.9), (0, 28.9))
+route(M2, (-0.6, 27.3), (4.2, 27.3))                             # crosses both trunks
+route(M1, (d6["s"][1], 25.6), (d6["s"][1], 30.55))
+label(M1, d7["s"][0], 26.5, "clkd")
+d1p = mos("p", -8.5, 29.3, 0.42, [0.5], [2, 2])                  # clkx xmd1 vdd
+gate_pad(d1p, 0, 28.9, "m2")
+route(M2, (d1p["g"][0], 28.9), (CLKC, 28.9))
+via(CLKC, 28.9, "m2", "m3")
+via(d1p["s"][0], 29.51, "m1", "m2")
+route(M2, (d1p["s"][0], 29.51), (CLKX, 29.51))
+via(CLKX, 29.51, "m2", "m3")
+route(M1, (d1p["s"][1], 29.5), (d1p["s"][1], 30.55))
+route(M3, (CLKC, 1.9), (CLKC, 28.9))
+route(M3, (CLKX, 2.59), (CLKX, 30.1))
+
+# SR LATCH
+# Inverters on both sides of the NAND pair, N below and P above the well edge
+# on shared gates.
+YN, YP, YG = 23.84, 25.11, 24.59
+si_n = mos("n", 4.9, YN, 0.42, [1], [2, 2])                     # vss xmisn sb
+si_p = mos("p", 4.9, YP, 0.42, [1], [2, 2])                     # vdd xmisp sb
+nd_n = mos("n", 7.08, YN, 0.42, [0.5] * 4, [2, 0, 2, 0, 2])       # q xmq3 xq xmq4 vss xmb4 xb xmb3 qb
+nd_p = mos("p", 7.08, YP, 0.42, [0.5] * 4, [2, 2, 2, 2, 2])       # vdd xmq1 q xmq2 vdd xmb2 qb xmb1 vdd
+ri_n = mos("n", 11.13, YN, 0.42, [1], [2, 2])                   # rb xmirn vss
+ri_p = mos("p", 11.13, YP, 0.42, [1], [2, 2])                   # rb xmirp vdd
+box(NSDM, si_n["x0"] - 0.125, YN - 0.125, ri_n["x1"] + 0.125, YN + 0.545)
+box(PSDM, si_n["x0"] - 0.125, YP - 0.125, ri_n["x1"] + 0.125, YP + 0.545)
+box(PSDM, p3["x1"], p3["y0"] - 0.125, si_p["x0"], YP + 0.545)
+for m in (si_n, nd_n, ri_n):
+    for x0, x1 in m["span"]:
+        box(POLY, x0, YN + 0.42, x1, YP)
+via(si_n["g"][0], YG, "poly", "m2")
+via(l2["s"][0], YG, "m1", "m2")
+route(M2, (-4.2, YG), (si_n["g"][0], YG))                        # lp, across both trunks
+via(ri_n["g"][0], YG, "poly", "m1")
+route(M1, (ri_n["g"][0], YG), (ri_n["g"][0], 24.1))
+via(ri_n["g"][0], 24.1, "m1", "m2")
+via(p3["s"][2], 24.1, "m1", "m2")
+route(M2, (p3["s"][2], 24.1), (ri_n["g"][0], 24.1))              # ln
+sb, rb = si_n["s"][1], ri_n["s"][0]
+route(M1, (sb, 24.0), (sb, 25.3))
+route(M1, (rb, 24.0), (rb, 25.3))
+via(sb, YG, "li", "m1")
+via(rb, YG, "li", "m1")
+via(nd_n["g"][0], YG, "poly", "li")
+via(nd_n["g"][3], YG, "poly", "li")
+route(LI, (sb, YG), (nd_n["g"][0], YG))
+route(LI, (rb, YG), (nd_n["g"][3], YG))
+q, qb = nd_n["s"][0], nd_n["s"][4]
+route(M1, (q, 24.0), (q, 24.75), (nd_p["s"][1], 24.75), (nd_p["s"][1], 25.3))
+route(M1, (qb, 24.0), (qb, 24.75), (nd_p["s"][3], 24.75), (nd_p["s"][3], 25.3))
+gate_pad(nd_n, 1, YN - 0.37)
+route(LI, (qb, 23.9), (qb, YN - 0.37), (nd_n["g"][1], YN - 0.37))
+gate_pad(nd_p, 2, YP + 0.79)
+route(LI, (nd_p["s"][1], 25.4), (nd_p["s"][1], YP + 0.79), (nd_p["g"][2], YP + 0.79))
+for x in (si_n["s"][0], nd_n["s"][2], ri_n["s"][1]):
+    route(M1, (x, 24.0), (x, 23.1))
+route(M1, (si_n["s"][0], 23.1), (VSSR, 23.1))
+for x in (si_p["s"][0], nd_p["s"][0], nd_p["s"][2], nd_p["s"][4], ri_p["s"][1]):
+    route(M1, (x, 25.3), (x, 26.2))
+route(M1, (si_p["s"][0], 26.2), (VDD, 26.2))
+via(VDD, 26.2, "m1", "m3")
+via(VDD, 30.55, "m1", "m3")
+route(M3, (VDD, 5.99), (VDD, 30.55))
+label(M1, q, 24.05, "q", port=True)
+label(M1, qb, 24.05, "qb", port=True)
+
+# INTEGRATION CAPACITORS
+# Both bottom plates are vss on one met3 plate. The dip and din trunks end
+# more than 1.34 um short of the capacitors and reach the top plates on met4.
+CY = 32.2
+for sign, name in ((-1, "dip"), (1, "din")):
+    x0 = 0.42 if sign > 0 else -8.42
+    box(CAPM, x0, CY, x0 + 8, CY + 8)
+    box(M4, x0, CY, x0 + 8, CY + 8)
+    for i in range(9):
+        for j in range(9):
+            square(VIA3, x0 + 0.8 + i * 0.8, CY + 0.8 + j * 0.8, 0.2)
+    via(sign * 3.5, 30.5, "m3", "m4")
+    route(M4, (sign * 3.5, 30.5), (sign * 3.5, CY + 1))
+    label(M4, sign * 4.42, CY + 4, name)
+box(M3, XL, CY - 0.14, XR, CY + 8.14)
+for y in (CY + 1, CY + 3, CY + 5, CY + 7):
+    via(VSSR, y, "m2", "m3")
+route(M2, (VSSR, 23.1), (VSSR, CY + 7))
+via(VSSR, 23.1, "m1", "m2")
+
+# PORTS
+label(M1, -10.0, 1.9, "clkc", port=True)
+label(M1, 0, 30.55, "vdd", port=True)
+label(M1, 0, 0.205, "vss", port=True)
+
+lib.write_gds(sys.argv[1])

@@ -20,7 +20,7 @@ The whole-frame benches (`converter`, `offset`) run every analog block on transi
 
 ## Results
 
-All figures are from the schematic. Rows marked `signoff run` come from the whole sign-off run of a clean clone (`.ci/run`, verdict SIGNOFF OPEN). Other rows name their run. Rows not yet met are listed in `signoff/pending`.
+Figures are from the schematic unless the row says extracted. Rows marked `signoff run` come from the whole sign-off run of a clean clone (`.ci/run`, verdict SIGNOFF OPEN). Other rows name their run. Rows not yet met are listed in `signoff/pending`.
 
 | figure | specification | result | corner | run |
 |---|---|---|---|---|
@@ -32,6 +32,7 @@ All figures are from the schematic. Rows marked `signoff run` come from the whol
 | differential top-plate droop | <= 100 uV | 1.8 uV | ff_hot | `signoff run`, `droop` deck |
 | comparator input-referred noise, estimate from .noise | <= 150 uV rms | 90.2, 82.9, 101.8 uV rms | tt, ss_cold, ff_hot | `signoff run`, `comparator_noise` deck |
 | comparator energy a decision | | 1.62 pJ | tt | `comparator_noise` deck, `signoff sim` |
+| comparator input-referred noise, extracted layout, estimate from .noise | <= 150 uV rms | 79.3, 74.2, 88.4 uV rms | tt, ss_cold, ff_hot | `signoff run signoff/comparator.toml` (SIGNOFF PASS), `comparator_noise` deck |
 | comparator offset sigma, 17 seeds | | 0.99 mV (mean -0.42 mV) | tt | block mismatch run outside signoff |
 | bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (design target) | 11.3 kOhm | ss_cold | `signoff run`, `switch_ron` deck |
 | top-plate switch leakage difference | <= 1.5 pA (design target) | 0.006 pA | ff_hot | `signoff run`, `topplate_leak` deck |
@@ -52,6 +53,7 @@ CPU minutes a run, single-threaded, from the clean-clone `.ci/run` on 8 cores un
 | `droop` deck, front end for four frames | 1 | 5.3 min |
 | `comparator_noise` deck | 3 | 20 s |
 | `switch_ron`, `topplate_leak` and `logic` benches | 1 each | about 1 s |
+| `signoff run signoff/comparator.toml`: DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault, on this machine (21.5 s of wall time) | 0 | 64 s in all processes |
 | logic deck alone with SPARSE in place of KLU, beside other runs | 0 | 27 min (`signoff sim`) |
 
 ## Layout of the repository
@@ -59,6 +61,7 @@ CPU minutes a run, single-threaded, from the clean-clone `.ci/run` on 8 cores un
 | folder | contents |
 |---|---|
 | `spice/` | one block a file (hand-written), `cdac.spice` typed out by `cdac.py`, and the top level `angle_range.spice` |
+| `layout/` | the comparator's layout script (gdstk) and its plot script (klayout) |
 | `rtl/`, `tb/` | SAR logic, its synthesis script and its Icarus bench |
 | `scripts/` | the writer of the logic's SPICE netlist of kit cells, of its co-simulation wrapper and of the wrapper's output cells alone (the logic deck's load) |
 | `benches/` | ngspice decks, `droop.sp` typed out by `droop_deck.py`, the converter bench's command `converter.py`, and `clock.py`, which make runs to write the bench clocks under `build/` |
@@ -70,7 +73,7 @@ CPU minutes a run, single-threaded, from the clean-clone `.ci/run` on 8 cores un
 
 ## Tools
 
-The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with `read_slang`), Icarus Verilog, Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `.ci/run` installs the Python packages and checks for the rest.
+The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with `read_slang`), Icarus Verilog, Python 3 with NumPy, pytest and gdstk, the sky130A kit under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `.ci/run` installs the Python packages and checks for the rest. The layout plot also needs the klayout Python module, which the Python of `PYTHON_EXE` has on this machine.
 
 ## Use
 
@@ -78,6 +81,9 @@ The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with
 |---|---|
 | `make converter` | synthesises the logic and runs the converter bench at tt: four co-simulated frames, their codes, `error_lsb` and the power with its parts |
 | `make offset` | runs the offset deck with its 30 mismatch samples at tt |
+| `make layout` | draws the comparator into `build/gds/comparator.gds` |
+| `make layout-plot` | draws `doc/comparator_layout.png` from that GDS, with the klayout module of `PYTHON_EXE` |
+| `make signoff-comparator` | draws the layout and runs `signoff run` on `signoff/comparator.toml` |
 | `make check` | runs the tests (measurement code, wrapper ports, RTL bench) and `signoff run` on `signoff/angle_range.toml` |
 
 `make check` is the test command, and `.ci/run` calls it. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.

@@ -68,8 +68,69 @@ For kickback (R4), with the bench's 1 kOhm and 20 pF, a 1 mV input moves by -35 
 
 `q` moves by at most 6 mV when `clkc` falls, so the decision holds through the rising `clk` edge at which it is registered.
 
+## Layout
+
+`layout/comparator.py` draws the comparator with its SR latch as one cell, `comparator`, in gdstk (`make layout` writes `build/gds/comparator.gds`). The cell is 25.75 um wide and 40.47 um tall, 1042 um^2, and the capacitor band along its top takes 23% of that.
+
+![Comparator layout](comparator_layout.png)
+
+The plot is drawn by `make layout-plot` from the GDS that run L1 checked.
+
+From the bottom up the cell holds:
+
+| band | devices |
+|---|---|
+| substrate taps | p-tap row along the bottom and up both sides to the well edge, all `vss` |
+| delay stack | `xmd2` to `xmd5`, two rows of two 10 um gates on one poly comb, so `clkc` lands once |
+| tail | `xmt1` and `xmt2` in one row, `xmt3` and the tail switch `xmts` in the row below |
+| input pair | `xm1` and `xm2` in one row with a dummy finger at each end |
+| cascodes | `xmc1` and `xmc2`, with the delay capacitor `xmdc` to the left |
+| latch, n side | `xmrp` and `xmrn`, then `xmlnp` and `xmlnn` |
+| well edge | `xmlpp` and `xmlpn` on gates shared with `xmlnp` and `xmlnn`, the clock inverter `xmd6` and `xmd7` to the left, the SR latch to the right with its n devices below the edge and its p devices above on shared gates |
+| n well | latch supply `xmls` and `xmll`, precharge `xmpp` and `xmpn`, `xmd1`, and an n-tap row on `vdd` |
+| capacitors | `xcp` (left, `dip`) and `xcn` (right, `din`), 8 x 8 um side by side on one met3 plate on `vss` |
+
+Gates are joined on li, and source and drain strips carry li and met1 straps. Met2 runs across the cell and met3 runs up it. The met3 trunks carry `clkc` and `clkx` at the left edge, `vdd` at the right edge, and `dip` and `din` at 3.5 um either side of the axis. Each trunk ends more than 1.34 um short of the capacitors, and met4 takes `dip` and `din` to the top plates. Every port (`inp`, `inn`, `clkc`, `q`, `qb`, `vdd`, `vss`) is labelled on met1 in the top cell, and so are `dip`, `din`, `clkd`, `lp` and `ln`, which the `comparator_noise` deck probes.
+
+### Matching
+
+- The input pair is a common-centroid row A B B A of 8/2 fingers, `xm1` on A and `xm2` on B. A dummy finger at each end has its own diffusion, with gate, source and drain on `vss`, so LVS drops it. A dummy that shared the diffusion of the outer drain would have its source and drain on `dap` and its gate on `vss`, which LVS keeps as a device.
+- The drains of A are the two outer strips and the drain of B is the centre strip. The centre strip is twice as wide (0.58 um), so `dap` and `dan` carry the same 4.64 um^2 of junction.
+- The pair, the cascodes, `xmrp` and `xmrn`, both latch pairs, the precharge pair and the two capacitors are mirrored about one vertical axis.
+- `dap` and `dan` leave the pair above its diffusion, not over the gates. The pair's drain straps are li alone, with met1 only at their upper ends, and the `dan` bar runs past its cascode, so both nodes carry similar wiring.
+- Each signal that crosses one of the `dip` and `din` trunks crosses the other (`lp`, `clkd`, `clkx`). The extracted wiring on `dip` and `din` is 11.56 and 11.58 fF.
+- The SR latch follows the regenerative latch and sits beside it, off the axis. Its two input inverters are equal, and the extracted wiring on `lp` and `ln` is 6.19 and 6.64 fF.
+
+With a capacitor added to one node of the extracted netlist, the offset at tt moves by 0.08 mV a fF at `dap` or `dan`, 0.25 mV a fF at `dip` or `din` and 0.04 mV a fF at `lp` or `ln` (L3). The remaining systematic offset comes mostly from the wiring on `dap`, 1.1 fF more than on `dan`. The first drawing read 0.35 mV, as the failure note "Systematic offset of the first comparator layout" records.
+
+### Checks
+
+The layout has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `spice/comparator.spice`, 40 devices and 7 ports as signoff counts them, with the two dummies dropped (L1). Antenna and density rules were not run. Magic extracts 104.2 fF of wiring capacitance, without wire resistance.
+
+### Extracted figures
+
+- L1: `signoff run signoff/comparator.toml`, SIGNOFF PASS. It ran DRC, LVS, the extraction, `benches/comparator_noise.sp` on the extracted netlist at each corner and the planted layout fault, in 21.5 s of wall time and 64 s of CPU.
+- L2: `signoff sim signoff/comparator.toml comparator_noise --corner C --schematic` at each corner, on the schematic of the present circuit.
+- L3: the tt deck of L1, rerun in ngspice with a 1 fF capacitor from one node of the extracted netlist to `vss`.
+
+| figure | netlist | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| input-referred noise, estimate from .noise (uV rms) | schematic | 81.9 | 76.4 | 91.8 | L2 |
+| | extracted | 79.3 | 74.2 | 88.4 | L1 |
+| offset without mismatch (mV) | schematic | < 0.001 | < 0.001 | < 0.001 | L2 |
+| | extracted | 0.098 | 0.034 | 0.171 | L1 |
+| decision time, 0.1 mV, worse sign (us) | schematic | 0.487 | 0.641 | 0.419 | L2 |
+| | extracted | 0.534 | 0.709 | 0.461 | L1 |
+| energy a decision, clock input included (pJ) | schematic | 3.14 | 2.46 | 4.22 | L2 |
+| | extracted | 3.39 | 2.65 | 4.58 | L1 |
+| supply current with `clkc` low (pA) | schematic | 615 | 619 | 611 | L2 |
+| | extracted | 639 | 638 | 652 | L1 |
+| integration time T (ns) | schematic | 295 | 356 | 260 | L2 |
+| | extracted | 318 | 381 | 283 | L1 |
+
+The wiring adds to the integration capacitance, so T is 7 to 9% longer and the noise estimate 3 to 4% lower than on the schematic. The energy is 8% higher, since the wiring is recharged every decision. Mismatch was not simulated on the extracted netlist.
+
 ## Open items
 
 - The energy is 1.62 pJ a decision at tt, above the target of about 1 pJ. At 10 decisions a frame and 1.024 kS/s this is 16.6 nW against the comparator's 10 nW budget. The integration capacitance follows from the 100 uV noise target, and a 5 x 5 MIM would give about 1.45 pJ at 98.8 uV (tt) and 108 uV (ff_hot).
-- The extracted netlist must keep the labels `dip`, `din`, `lp` and `ln`, which the bench reaches by name.
 - The systematic offset depends on the simulator tolerance. An earlier version of this circuit read -0.127 mV at the default `reltol` and below 0.001 mV at 1e-4 and 1e-5. The final circuit reads below 0.001 mV at all three.
