@@ -53,7 +53,7 @@ CPU minutes a run, single-threaded, from the clean-clone `.ci/run` on 8 cores un
 | `droop` deck, front end for four frames | 1 | 5.3 min |
 | `comparator_noise` deck | 3 | 20 s |
 | `switch_ron`, `topplate_leak` and `logic` benches | 1 each | about 1 s |
-| `signoff run signoff/comparator.toml`: DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault, on this machine (21.5 s of wall time) | 0 | 64 s in all processes |
+| `signoff run signoff/comparator.toml` in a clean clone: lock, DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault (25 s of wall time) | 0 | 72 s in all processes |
 | logic deck alone with SPARSE in place of KLU, beside other runs | 0 | 27 min (`signoff sim`) |
 
 ## Layout of the repository

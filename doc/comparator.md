@@ -109,7 +109,7 @@ The layout has no DRC error in the kit's KLayout deck or in Magic's full rules, 
 
 ### Extracted figures
 
-- L1: `signoff run signoff/comparator.toml`, SIGNOFF PASS. It ran DRC, LVS, the extraction, `benches/comparator_noise.sp` on the extracted netlist at each corner and the planted layout fault, in 21.5 s of wall time and 64 s of CPU.
+- L1: `signoff run signoff/comparator.toml` in a clean clone with the locked limits beside it, SIGNOFF PASS. It checked the lock and ran DRC, LVS, the extraction, `benches/comparator_noise.sp` on the extracted netlist at each corner and the planted layout fault, in 25 s of wall time and 72 s of CPU.
 - L2: `signoff sim signoff/comparator.toml comparator_noise --corner C --schematic` at each corner, on the schematic of the present circuit.
 - L3: the tt deck of L1, rerun in ngspice with a 1 fF capacitor from one node of the extracted netlist to `vss`.
 
