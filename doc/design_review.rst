@@ -228,9 +228,8 @@ Review of the first landing
        larger integration capacitors with a 16/2 pair halves the overlap
        current. Cause and fix in the failure note on comparator kickback.
      - Own row ``kickback`` at every corner (inputs floating on 20 pF
-       through 4 and 8 kOhm, ``clkc`` through a kit ``buf_2``), a planted
-       fault that undoes the delay and fails it, and converter frames at
-       codes 1021 and 2 in both ranges.
+       through 4 and 8 kOhm, ``clkc`` through a kit ``buf_2``), and
+       converter frames at codes 1021 and 2 in both ranges.
    * - R12
      - moderate
      - At ff_hot the front end leaks about 290 nW.
