@@ -16,7 +16,7 @@ The input is sampled on the bottom plates of two binary-weighted arrays of 1024 
 
 ## Simulation
 
-The whole-frame benches (`converter`, `offset`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the same netlist on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That deck checks its own frame and fails on a wrong one. Figures from these benches are stated as schematic, control co-simulated from its gate netlist.
+The whole-frame benches (`converter`, `offset`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the same netlist on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That deck checks its own frame and fails on a wrong one, and it runs beside the co-simulated deck. Every bench simulates the comparator as extracted from its layout and the other blocks from their schematics, so figures from these benches are stated as schematic with the extracted comparator, control co-simulated from its gate netlist.
 
 ## Results
 
@@ -39,7 +39,7 @@ Figures are from the schematic unless the row says extracted. Rows marked `signo
 | logic bench failures, RTL and gate netlist | 0 | 0 | none | `signoff run`, `logic` bench |
 | outputs unknown after reset | 0 | 0 | none | `signoff run`, `logic` bench |
 
-The four frames of the converter bench hold wide codes 812 and 300 and narrow codes 700 and 350, each input at the centre of its code, with the input common mode at `vcm` - 0.1 V and `vcm` + 0.1 V in each range and a range change between the second and third frames. At ff_hot the front end's `vdd` power is mostly leakage of the bit switches' drivers.
+The seven frames of the converter bench are, in order: wide +0.6 V (beyond full scale, must give 1023), wide code 300, wide 1021, wide 2, narrow 1021, narrow -0.15 V (beyond full scale, must give 0) and narrow 2. Each input in range sits at the centre of its code. The common mode is at `vcm` beyond full scale and at `vcm` - 0.1 V and `vcm` + 0.1 V elsewhere in each range, and the range changes between the fourth and fifth frames. Codes 1021 and 2 put one DAC side mostly on `refp` and the other on `refn`, where the comparator's kickback returns through unequal resistance (failure note on comparator kickback). The power is taken over the second frame.
 
 ## CPU time
 
@@ -79,11 +79,12 @@ The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with
 
 | command | what it does |
 |---|---|
-| `make converter` | synthesises the logic and runs the converter bench at tt: four co-simulated frames, their codes, `error_lsb` and the power with its parts |
+| `make converter` | synthesises the logic and runs the converter bench at tt: seven co-simulated frames, their codes, `error_lsb` and the power with its parts |
+| `make frame-cells` | runs the offset deck's frame once at tt with the logic on kit cells in place of the co-simulated control, about 30 CPU minutes |
 | `make offset` | runs the offset deck with its 30 mismatch samples at tt |
 | `make layout` | draws the comparator into `build/gds/comparator.gds` |
 | `make layout-plot` | draws `doc/comparator_layout.png` from that GDS, with the klayout module of `PYTHON_EXE` |
 | `make signoff-comparator` | draws the layout and runs `signoff run` on `signoff/comparator.toml` |
-| `make check` | runs the tests (measurement code, wrapper ports, RTL bench) and `signoff run` on `signoff/angle_range.toml` |
+| `make check` | runs the tests (measurement code, wrapper ports, RTL bench) and `signoff run` on `signoff/angle_range.toml` and on `signoff/comparator.toml` |
 
 `make check` is the test command, and `.ci/run` calls it. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
