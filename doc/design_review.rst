@@ -225,9 +225,12 @@ Review of the first landing
    * - R12
      - moderate
      - At ff_hot the front end leaks about 290 nW.
-     - Longer driver channels where the half cycle allows. The converter
+     - The drivers' PMOS have L = 0.5 um, which cut the front end's
+       leakage in conversion from 243 nA to 0.62 nA at ff_hot. The converter
        bench prints the front end's power parts at every corner.
-     - Power parts at every corner. The driver change is open.
+     - The ``leakage`` deck (each block in each static state, every
+       corner), the ``switch_drive`` deck (gate settling and charge), and
+       the converter bench's power parts.
    * - R13
      - moderate
      - With trtol 1 the comparator alone, clocked through a kit ``buf_2``,

@@ -1,9 +1,10 @@
 .subckt range_select refp refn refp_wide refn_wide refp_narrow refn_narrow narrow vdd vss
 
 * RANGE DRIVE
-XMRP narrow_b narrow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, about 30 fF load
+* Long PMOS for leakage, as in the bit switch
+XMRP narrow_b narrow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long for leakage
 XMRN narrow_b narrow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMQP narrow_t narrow_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMQP narrow_t narrow_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long for leakage
 XMQN narrow_t narrow_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * WIDE PAIR

@@ -20,25 +20,28 @@ The whole-frame benches (`converter`, `offset`) run every analog block on transi
 
 ## Results
 
-All figures are from the schematic. Rows marked `signoff run` come from the whole sign-off run of a clean clone (`.ci/run`, verdict SIGNOFF OPEN). Other rows name their run. Rows not yet met are listed in `signoff/pending`.
+All figures are from the schematic. Rows marked `signoff run` come from the whole sign-off run of a clean clone (`.ci/run`, verdict SIGNOFF OPEN). That run predates the long PMOS of the switch drivers, and its offset row has not been rerun since. Other rows name their run. Rows not yet met are listed in `signoff/pending`.
 
 | figure | specification | result | corner | run |
 |---|---|---|---|---|
-| code error of the whole converter, four frames, control co-simulated | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | `signoff run`, `converter` bench |
-| power of the whole converter, control co-simulated plus logic deck | <= 350 nW (stretch 200) | 89.4 nW | tt | `signoff run`, `converter` bench |
-| power parts at tt: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 23.8, 19.8 and 45.9 nW | tt | `signoff run`, `converter` bench |
-| front-end power parts at the other corners: `vdd`, `refp_wide` | | 16.9 and 23.3 nW, 391.8 and 16.7 nW | ss_cold, ff_hot | `signoff run`, `converter` bench |
+| code error of the whole converter, four frames, control co-simulated | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | `converter` bench, `signoff sim`, schematic, control co-simulated from its gate netlist |
+| power of the whole converter, control co-simulated plus logic deck | <= 350 nW (stretch 200) | 87.8 nW | tt | `converter` bench, `signoff sim`, schematic, control co-simulated from its gate netlist |
+| power parts at tt: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 22.1, 19.8 and 45.9 nW | tt | `converter` bench, `signoff sim`, schematic, control co-simulated from its gate netlist |
+| front-end power parts at ff_hot: `vdd`, `refp_wide` | | 38.0 and 16.7 nW | ff_hot | `converter` bench, `signoff sim`, schematic, control co-simulated from its gate netlist |
+| front-end power parts at ss_cold: `vdd`, `refp_wide` | | 17.4 and 23.3 nW | ss_cold | `converter` bench, `signoff sim`, schematic, control co-simulated from its gate netlist |
+| front-end supply leakage in conversion (22 bit switches, top-plate switches, range selector, comparator in reset) | | 0.62, 0.055 and 0.019 nA | ff_hot, tt, ss_cold | `leakage` deck, `signoff sim`, schematic |
+| slowest switch gate settling to 1% of `vdd` | | 3.6 ns | ss_cold | `switch_drive` deck, `signoff sim`, schematic |
 | converter offset, 30 samples, mean plus and minus three sigma | within 6 mV | -2.42 to +2.40 mV (sigma 0.80 mV) | tt | `signoff run`, `offset` bench |
-| differential top-plate droop | <= 100 uV | 1.8 uV | ff_hot | `signoff run`, `droop` deck |
+| differential top-plate droop | <= 100 uV | 1.5 uV | ff_hot | `droop` deck, `signoff sim`, schematic |
 | comparator input-referred noise, estimate from .noise | <= 150 uV rms | 90.2, 82.9, 101.8 uV rms | tt, ss_cold, ff_hot | `signoff run`, `comparator_noise` deck |
 | comparator energy a decision | | 1.62 pJ | tt | `comparator_noise` deck, `signoff sim` |
 | comparator offset sigma, 17 seeds | | 0.99 mV (mean -0.42 mV) | tt | block mismatch run outside signoff |
-| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (design target) | 11.3 kOhm | ss_cold | `signoff run`, `switch_ron` deck |
-| top-plate switch leakage difference | <= 1.5 pA (design target) | 0.006 pA | ff_hot | `signoff run`, `topplate_leak` deck |
+| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (design target) | 11.3 kOhm | ss_cold | `switch_ron` deck, `signoff sim`, schematic |
+| top-plate switch leakage difference | <= 1.5 pA (design target) | 0.006 pA | ff_hot | `topplate_leak` deck, `signoff sim`, schematic |
 | logic bench failures, RTL and gate netlist | 0 | 0 | none | `signoff run`, `logic` bench |
 | outputs unknown after reset | 0 | 0 | none | `signoff run`, `logic` bench |
 
-The four frames of the converter bench hold wide codes 812 and 300 and narrow codes 700 and 350, each input at the centre of its code, with the input common mode at `vcm` - 0.1 V and `vcm` + 0.1 V in each range and a range change between the second and third frames. At ff_hot the front end's `vdd` power is mostly leakage of the bit switches' drivers.
+The four frames of the converter bench hold wide codes 812 and 300 and narrow codes 700 and 350, each input at the centre of its code, with the input common mode at `vcm` - 0.1 V and `vcm` + 0.1 V in each range and a range change between the second and third frames. The front end leaks little (0.62 nA at ff_hot), so its `vdd` power is switching energy at every corner, mostly the comparator's, the switch drivers' and that of the control's boundary cells.
 
 ## CPU time
 
@@ -46,12 +49,13 @@ CPU minutes a run, single-threaded, from the clean-clone `.ci/run` on 8 cores un
 
 | run | runs in CI | CPU a run |
 |---|---|---|
-| `converter` bench at tt, four co-simulated frames, then the logic deck | 1 | 24.9 min (11.6 and 13.3) |
-| `converter` bench at ss_cold and ff_hot, four co-simulated frames | 2 | 11.5 and 12.2 min |
+| `converter` bench at tt, four co-simulated frames, then the logic deck | 1 | 26.4 min (`signoff sim`) |
+| `converter` bench at ss_cold and ff_hot, four co-simulated frames | 2 | 14.4 and 12.0 min (`signoff sim`) |
 | `offset` deck, one co-simulated frame a sample | 30 | 2.7 to 5.2 min |
-| `droop` deck, front end for four frames | 1 | 5.3 min |
+| `droop` deck, front end for four frames | 1 | 5.4 min (`signoff sim`) |
 | `comparator_noise` deck | 3 | 20 s |
 | `switch_ron`, `topplate_leak` and `logic` benches | 1 each | about 1 s |
+| `leakage` and `switch_drive` decks, no row | at most 3 each | about 2 and 3 s (`signoff sim`) |
 | logic deck alone with SPARSE in place of KLU, beside other runs | 0 | 27 min (`signoff sim`) |
 
 ## Layout of the repository
