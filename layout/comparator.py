@@ -209,61 +209,83 @@ via(t1["g"][1], 5.99, "li", "m1")
 route(M1, (t1["g"][1], 5.99), (VDD, 5.99))
 via(VDD, 5.99, "m1", "m3")
 via(t1["s"][0], 5.41, "m1", "m2")
-route(M2, (t1["s"][0], 5.41), (t1["s"][0], 9.0), (2.29, 9.0))
+route(M2, (t1["s"][0], 5.41), (t1["s"][0], 9.0), (-t1["s"][0], 9.0))   # crosses all four drains
 
 # INPUT PAIR
-# Fingers A B B A, xm1 on A and xm2 on B, with a dummy finger at each end on
-# its own diffusion, wholly on vss. The drains of A are the two outer strips,
-# so the drain strip of B is twice as wide to carry the same junction.
-# The dummies are contacted at their lower ends only, away from dap.
-pair = mos("n", -4.87, 8.2, 8, [2] * 4, [1, 2, 1, 2, 1], [SD, SD, 2 * SD, SD, SD])
-s, g = pair["s"], pair["g"]
-for x0 in (-7.75, 5.17):
+# Fingers A B B A, xm1 on A and xm2 on B, on two diffusions mirrored about
+# the axis. Every drain is an end strip, so dap and dan carry the same
+# junction. A dummy finger on its own diffusion, wholly on vss, lies beyond
+# each end and between the halves, so all four drains see the same edge.
+# The dummies are contacted at their lower ends only.
+left = mos("n", -6.46, 8.2, 8, [2, 2], [1, 2, 1])               # dap xm1 tail xm2 dan
+right = mos("n", 1.59, 8.2, 8, [2, 2], [1, 2, 1])               # dan xm2 tail xm1 dap
+s = left["s"] + right["s"]
+g = left["g"] + right["g"]
+for x0 in (-9.34, -1.29, 6.76):
     dummy = mos("n", x0, 8.2, 8, [2], [3, 3])
     gate_pad(dummy, 0, 6.6)
     for x in dummy["s"]:
-        box(LI, x - 0.085, 6.6, x + 0.085, 8.4)
-box(NSDM, -7.875, 8.075, 7.875, 16.325)
-for i in (1, 2):
-    gate_pad(pair, i, 7.83)
+        # li over the whole strip, so every drain strip faces vss li on its outer side
+        box(LI, x - 0.085, 8.285, x + 0.085, 16.115)
+        if x0 < 0 < x0 + 2.58:
+            # The input bars pass under, so the centre dummy drops on met1.
+            square(MCON, x, 8.345, 0.17)
+            box(M1, x - 0.115, 6.6, x + 0.115, 8.505)
+            via(x, 6.6, "li", "m1")
+        else:
+            box(LI, x - 0.085, 6.6, x + 0.085, 8.4)
+box(NSDM, -9.465, 8.075, 9.465, 16.325)
+gate_pad(left, 1, 7.83)
+gate_pad(right, 0, 7.83)
 route(LI, (g[1], 7.83), (g[2], 7.83))
 via(g[2], 7.83, "li", "m1")
 route(M1, (g[2], 7.83), (10.6, 7.83))
 label(M1, 10.4, 7.83, "inn", port=True)
-for i in (0, 3):
-    gate_pad(pair, i, 7.2)
+gate_pad(left, 0, 7.2)
+gate_pad(right, 1, 7.2)
 route(LI, (g[0], 7.2), (g[3], 7.2))
 via(g[0], 7.2, "li", "m1")
 route(M1, (g[0], 7.2), (-10.6, 7.2))
 label(M1, -10.4, 7.2, "inp", port=True)
 route(LI, (VSSL, 6.6), (VSSR, 6.6))
-for i in (1, 3):
+for i in (1, 4):
     via(s[i], 9.0, "m1", "m2")                                   # tail
-# dap and dan above the diffusion
-for i in (0, 4):
-    square(MCON, s[i], 15.7, 0.17)
-    box(M1, s[i] - 0.16, 15.55, s[i] + 0.16, 16.45)
-    via(s[i], 16.45, "m1", "m2")
-route(M2, (s[0], 16.45), (s[4], 16.45))                          # dap
-square(MCON, s[2], 15.7, 0.17)
-box(M1, s[2] - 0.16, 15.55, s[2] + 0.16, 16.95)
-via(s[2], 16.95, "m1", "m2")
+
+# DRAIN BARS
+# dap and dan each join their two strips on a met2 bar across the middle of
+# the pair, between two vss shields, and rise to the cascodes on met1 at the
+# same distance from the axis. Each bar and each riser crosses the other
+# node once, and the dan riser runs on down past the dap bar.
+YAP, YAN, SHIELD = 15.2, 15.8, 0.55
+for i, y in ((0, YAP), (5, YAP), (2, YAN), (3, YAN)):
+    for yc in (YAP, YAN):
+        square(MCON, s[i], yc, 0.17)
+        square(M1, s[i], yc, 0.32)
+    via(s[i], y, "m1", "m2")
+route(M2, (s[0], YAP), (s[5], YAP))                              # dap
+route(M2, (s[0], YAN), (s[5], YAN))                              # dan
+for y in (YAP - SHIELD, YAN + SHIELD):
+    route(M2, (VSSL, y), (VSSR, y))
+    via(VSSL, y, "m1", "m2")
+    via(VSSR, y, "m1", "m2")
 
 # CASCODES
 c1 = mos("n", -2.08, 17.2, 4, [0.5], [2, 2])                    # dip xmc1 dap
 c2 = mos("n", 1.0, 17.2, 4, [0.5], [2, 2])                      # dan xmc2 din
+for sign, y in ((-1, YAP), (1, YAN)):
+    x = sign * 1.145
+    route(M1, (x, min(YAP, YAN)), (x, 17.5))
+    square(M1, x, YAP, 0.32)
+    square(M1, x, YAN, 0.32)
+    via(x, y, "m1", "m2")
 gate_pad(c1, 0, 16.9)
 gate_pad(c2, 0, 16.9)
-route(LI, (c1["g"][0], 16.9), (c2["g"][0], 16.9))
-via(c2["g"][0], 16.9, "li", "m1")
-route(M1, (c2["g"][0], 16.9), (VDD, 16.9))
+route(LI, (-2.3, 16.9), (2.3, 16.9))
+for x in (-2.3, 2.3):
+    via(x, 16.9, "li", "m1")
+route(M1, (-2.3, 16.9), (-3.2, 16.9))                            # matches the vdd feed
+route(M1, (2.3, 16.9), (VDD, 16.9))
 via(VDD, 16.9, "m1", "m3")
-# The dan bar runs past its cascode, so it loads dan about as the dap bar loads dap.
-route(M2, (-0.75, 16.95), (s[4], 16.95))                         # dan
-route(M2, (c2["s"][0], 16.95), (c2["s"][0], 17.5))
-via(c2["s"][0], 17.5, "m1", "m2")
-route(M2, (c1["s"][1], 16.45), (c1["s"][1], 17.5))              # dap
-via(c1["s"][1], 17.5, "m1", "m2")
 
 # DELAY CAPACITOR
 cd = mos("n", -10.0, 17.2, 2, [6], [1, 1])
@@ -287,8 +309,9 @@ route(M1, (c2["s"][1], 21.53), (3.5, 21.53))
 via(-3.5, 21.53, "m1", "m3")
 via(3.5, 21.53, "m1", "m3")
 via(0, 22.15, "m1", "m2")
-route(M2, (0, 22.15), (VSSL, 22.15))
+route(M2, (VSSL, 22.15), (VSSR, 22.15))                          # crosses both trunks
 via(VSSL, 22.15, "m1", "m2")
+via(VSSR, 22.15, "m1", "m2")
 l2 = mos("n", -2.935, 22.9, 1.1, [2.5, 2.5], [2, 2, 2])          # lp xmlnp vss xmlnn ln
 box(NSDM, l2["x0"] - 0.125, l1["y0"] - 0.125, l2["x1"] + 0.125, l2["y1"] + 0.125)
 box(M1, -0.13, 22.2, 0.13, 23.2)
@@ -307,12 +330,18 @@ label(M1, l2["s"][0], 23.45, "lp")
 label(M1, l2["s"][2], 23.45, "ln")
 
 # LATCH SUPPLY
+YVSS = 22.9                                                      # vss of the SR latch
 pb = mos("p", -0.145, 27.6, 0.42, [10, 0.5], [2, 0, 2])          # lt xmll lsw xmls vdd
 box(M1, -0.13, 26.9, 0.13, 27.7)
 box(PSDM, -0.27, 27.0, 4.56, 27.6)
-gate_pad(pb, 0, 28.39, "m3")
-route(M3, (pb["g"][0], 28.39), (pb["g"][0], 23.1))
-via(pb["g"][0], 23.1, "m1", "m3")
+box(POLY, pb["span"][0][0], pb["y1"], pb["span"][0][1], 28.39)
+# vss on met3 1 um outside each trunk screens dip and din alike from the
+# clock inverter and the SR latch. The right one takes the gate of xmll to vss.
+XSH = 5.0
+via(XSH, 28.39, "poly", "m3")
+for x in (-XSH, XSH):
+    route(M3, (x, 21.0), (x, 30.35))
+    via(x, 22.15, "m2", "m3")
 gate_pad(pb, 1, 27.23, "m2")
 route(M2, (pb["g"][1], 27.23), (pb["g"][1], 30.1), (CLKX, 30.1))
 via(CLKX, 30.1, "m2", "m3")
@@ -342,8 +371,8 @@ route(M1, (d7["s"][1], 24.05), (d7["s"][1], 22.15))
 via(d7["s"][1], 22.15, "m1", "m2")
 route(M1, (d7["s"][0], 24.05), (d7["s"][0], 27.3))
 via(d7["s"][0], 27.3, "m1", "m2")
-route(M2, (d7["s"][0], 27.3), (-0.6, 27.3), (-0.6, 28.9), (0, 28.9))
-route(M2, (-0.6, 27.3), (4.2, 27.3))                             # crosses both trunks
+route(M2, (d7["s"][0], 27.3), (-d7["s"][0], 27.3))               # crosses both trunks
+route(M2, (0, 27.3), (0, 28.9))
 route(M1, (d6["s"][1], 25.6), (d6["s"][1], 30.55))
 label(M1, d7["s"][0], 26.5, "clkd")
 d1p = mos("p", -8.5, 29.3, 0.42, [0.5], [2, 2])                  # clkx xmd1 vdd
@@ -373,14 +402,25 @@ box(PSDM, p3["x1"], p3["y0"] - 0.125, si_p["x0"], YP + 0.545)
 for m in (si_n, nd_n, ri_n):
     for x0, x1 in m["span"]:
         box(POLY, x0, YN + 0.42, x1, YP)
-via(si_n["g"][0], YG, "poly", "m2")
-via(l2["s"][0], YG, "m1", "m2")
-route(M2, (-4.2, YG), (si_n["g"][0], YG))                        # lp, across both trunks
-via(ri_n["g"][0], YG, "poly", "m1")
-route(M1, (ri_n["g"][0], YG), (ri_n["g"][0], 24.1))
-via(ri_n["g"][0], 24.1, "m1", "m2")
-via(p3["s"][2], 24.1, "m1", "m2")
-route(M2, (p3["s"][2], 24.1), (ri_n["g"][0], 24.1))              # ln
+# lp and ln reach the input inverters on two met4 tracks of the same length.
+# They swap tracks on the axis, lp passing under ln on met3, so over the
+# latch each is the mirror of the other and each crosses both trunks. They
+# drop to gate extensions below the n devices.
+YA, YB, YSR = 22.6, 24.3, 23.45
+YM = (YA + YB) / 2
+for m, x in ((si_n, 6.01), (ri_n, 11.6)):
+    box(POLY, m["span"][0][0], YSR - 0.165, m["span"][0][1], YN)
+    via(x, YSR, "poly", "m4")
+for sign in (-1, 1):
+    box(M1, sign * 2.16, 22.3, sign * 2.92, YA + 0.16)             # no notch under the stack
+    via(sign * 2.54, YA, "m1", "m4")
+route(M4, (-4.0, YA), (-0.8, YA))                                # lp
+via(-0.8, YA, "m3", "m4")
+route(M3, (-0.8, YA), (-0.8, YM), (0.8, YM), (0.8, YB))
+via(0.8, YB, "m3", "m4")
+route(M4, (0.8, YB), (11.85, YB), (6.01, YB), (6.01, YSR))
+route(M4, (-4.0, YB), (0, YB), (0, YA), (11.85, YA))             # ln
+route(M4, (11.6, YA), (11.6, YSR))
 sb, rb = si_n["s"][1], ri_n["s"][0]
 route(M1, (sb, 24.0), (sb, 25.3))
 route(M1, (rb, 24.0), (rb, 25.3))
@@ -398,8 +438,8 @@ route(LI, (qb, 23.9), (qb, YN - 0.37), (nd_n["g"][1], YN - 0.37))
 gate_pad(nd_p, 2, YP + 0.79)
 route(LI, (nd_p["s"][1], 25.4), (nd_p["s"][1], YP + 0.79), (nd_p["g"][2], YP + 0.79))
 for x in (si_n["s"][0], nd_n["s"][2], ri_n["s"][1]):
-    route(M1, (x, 24.0), (x, 23.1))
-route(M1, (si_n["s"][0], 23.1), (VSSR, 23.1))
+    route(M1, (x, 24.0), (x, YVSS))
+route(M1, (si_n["s"][0], YVSS), (VSSR, YVSS))
 for x in (si_p["s"][0], nd_p["s"][0], nd_p["s"][2], nd_p["s"][4], ri_p["s"][1]):
     route(M1, (x, 25.3), (x, 26.2))
 route(M1, (si_p["s"][0], 26.2), (VDD, 26.2))
@@ -426,8 +466,8 @@ for sign, name in ((-1, "dip"), (1, "din")):
 box(M3, XL, CY - 0.14, XR, CY + 8.14)
 for y in (CY + 1, CY + 3, CY + 5, CY + 7):
     via(VSSR, y, "m2", "m3")
-route(M2, (VSSR, 23.1), (VSSR, CY + 7))
-via(VSSR, 23.1, "m1", "m2")
+route(M2, (VSSR, YVSS), (VSSR, CY + 7))
+via(VSSR, YVSS, "m1", "m2")
 
 # PORTS
 label(M1, -10.0, 1.9, "clkc", port=True)
