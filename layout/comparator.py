@@ -225,7 +225,7 @@ for x0 in (-9.34, -1.29, 6.76):
     dummy = mos("n", x0, 8.2, 8, [2], [3, 3])
     gate_pad(dummy, 0, 6.6)
     for x in dummy["s"]:
-        # li over the whole strip, so every drain strip faces vss li on its outer side
+        # The li runs the whole strip, so each drain faces vss li on its outer side.
         box(LI, x - 0.085, 8.285, x + 0.085, 16.115)
         if x0 < 0 < x0 + 2.58:
             # The input bars pass under, so the centre dummy drops on met1.
@@ -252,10 +252,10 @@ for i in (1, 4):
     via(s[i], 9.0, "m1", "m2")                                   # tail
 
 # DRAIN BARS
-# dap and dan each join their two strips on a met2 bar across the middle of
-# the pair, between two vss shields, and rise to the cascodes on met1 at the
-# same distance from the axis. Each bar and each riser crosses the other
-# node once, and the dan riser runs on down past the dap bar.
+# dap and dan each join their two strips on a met2 bar across the top of the
+# pair, between two vss shields, and rise to the cascodes on met1 at the same
+# distance from the axis. Each bar and each riser crosses the other node
+# once, and the dan riser runs on down past the dap bar.
 YAP, YAN, SHIELD = 15.2, 15.8, 0.55
 for i, y in ((0, YAP), (5, YAP), (2, YAN), (3, YAN)):
     for yc in (YAP, YAN):
@@ -263,7 +263,9 @@ for i, y in ((0, YAP), (5, YAP), (2, YAN), (3, YAN)):
         square(M1, s[i], yc, 0.32)
     via(s[i], y, "m1", "m2")
 route(M2, (s[0], YAP), (s[5], YAP))                              # dap
-route(M2, (s[0], YAN), (s[5], YAN))                              # dan
+# The dan bar runs 0.3 um further at each end, for the vss that the tap
+# columns add to the outer strips.
+route(M2, (s[0] - 0.3, YAN), (s[5] + 0.3, YAN))                  # dan
 for y in (YAP - SHIELD, YAN + SHIELD):
     route(M2, (VSSL, y), (VSSR, y))
     via(VSSL, y, "m1", "m2")
@@ -274,7 +276,7 @@ c1 = mos("n", -2.08, 17.2, 4, [0.5], [2, 2])                    # dip xmc1 dap
 c2 = mos("n", 1.0, 17.2, 4, [0.5], [2, 2])                      # dan xmc2 din
 for sign, y in ((-1, YAP), (1, YAN)):
     x = sign * 1.145
-    route(M1, (x, min(YAP, YAN)), (x, 17.5))
+    route(M1, (x, YAP), (x, 17.5))
     square(M1, x, YAP, 0.32)
     square(M1, x, YAN, 0.32)
     via(x, y, "m1", "m2")
@@ -330,11 +332,10 @@ label(M1, l2["s"][0], 23.45, "lp")
 label(M1, l2["s"][2], 23.45, "ln")
 
 # LATCH SUPPLY
-YVSS = 22.9                                                      # vss of the SR latch
 pb = mos("p", -0.145, 27.6, 0.42, [10, 0.5], [2, 0, 2])          # lt xmll lsw xmls vdd
 box(M1, -0.13, 26.9, 0.13, 27.7)
 box(PSDM, -0.27, 27.0, 4.56, 27.6)
-box(POLY, pb["span"][0][0], pb["y1"], pb["span"][0][1], 28.39)
+box(POLY, pb["span"][0][0], pb["y1"], pb["span"][0][1], 28.39)   # xmll gate to vss
 # vss on met3 1 um outside each trunk screens dip and din alike from the
 # clock inverter and the SR latch. The right one takes the gate of xmll to vss.
 XSH = 5.0
@@ -389,7 +390,7 @@ route(M3, (CLKX, 2.59), (CLKX, 30.1))
 # SR LATCH
 # Inverters on both sides of the NAND pair, N below and P above the well edge
 # on shared gates.
-YN, YP, YG = 23.84, 25.11, 24.59
+YN, YP, YG, YVSS = 23.84, 25.11, 24.59, 22.9
 si_n = mos("n", 4.9, YN, 0.42, [1], [2, 2])                     # vss xmisn sb
 si_p = mos("p", 4.9, YP, 0.42, [1], [2, 2])                     # vdd xmisp sb
 nd_n = mos("n", 7.08, YN, 0.42, [0.5] * 4, [2, 0, 2, 0, 2])       # q xmq3 xq xmq4 vss xmb4 xb xmb3 qb
@@ -414,12 +415,14 @@ for m, x in ((si_n, 6.01), (ri_n, 11.6)):
 for sign in (-1, 1):
     box(M1, sign * 2.16, 22.3, sign * 2.92, YA + 0.16)             # no notch under the stack
     via(sign * 2.54, YA, "m1", "m4")
-route(M4, (-4.0, YA), (-0.8, YA))                                # lp
+route(M4, (-6.26, YA), (-0.8, YA))                               # lp
 via(-0.8, YA, "m3", "m4")
 route(M3, (-0.8, YA), (-0.8, YM), (0.8, YM), (0.8, YB))
 via(0.8, YB, "m3", "m4")
 route(M4, (0.8, YB), (11.85, YB), (6.01, YB), (6.01, YSR))
-route(M4, (-4.0, YB), (0, YB), (0, YA), (11.85, YA))             # ln
+route(M4, (-6.26, YB), (0, YB), (0, YA), (11.85, YA))            # ln
+# A dummy drop on ln mirrors that of lp, so dip sees what din sees.
+route(M4, (-6.01, YB), (-6.01, YSR))
 route(M4, (11.6, YA), (11.6, YSR))
 sb, rb = si_n["s"][1], ri_n["s"][0]
 route(M1, (sb, 24.0), (sb, 25.3))
