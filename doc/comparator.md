@@ -84,52 +84,63 @@ From the bottom up the cell holds:
 | substrate taps | p-tap row along the bottom and up both sides to the well edge, all `vss` |
 | delay stack | `xmd2` to `xmd5`, two rows of two 10 um gates on one poly comb, so `clkc` lands once |
 | tail | `xmt1` and `xmt2` in one row, `xmt3` and the tail switch `xmts` in the row below |
-| input pair | `xm1` and `xm2` in one row with a dummy finger at each end |
+| input pair | `xm1` and `xm2` on two diffusions in one row, with a dummy finger at each end and one between the halves |
 | cascodes | `xmc1` and `xmc2`, with the delay capacitor `xmdc` to the left |
 | latch, n side | `xmrp` and `xmrn`, then `xmlnp` and `xmlnn` |
 | well edge | `xmlpp` and `xmlpn` on gates shared with `xmlnp` and `xmlnn`, the clock inverter `xmd6` and `xmd7` to the left, the SR latch to the right with its n devices below the edge and its p devices above on shared gates |
 | n well | latch supply `xmls` and `xmll`, precharge `xmpp` and `xmpn`, `xmd1`, and an n-tap row on `vdd` |
 | capacitors | `xcp` (left, `dip`) and `xcn` (right, `din`), 8 x 8 um side by side on one met3 plate on `vss` |
 
-Gates are joined on li, and source and drain strips carry li and met1 straps. Met2 runs across the cell and met3 runs up it. The met3 trunks carry `clkc` and `clkx` at the left edge, `vdd` at the right edge, and `dip` and `din` at 3.5 um either side of the axis. Each trunk ends more than 1.34 um short of the capacitors, and met4 takes `dip` and `din` to the top plates. Every port (`inp`, `inn`, `clkc`, `q`, `qb`, `vdd`, `vss`) is labelled on met1 in the top cell, and so are `dip`, `din`, `clkd`, `lp` and `ln`, which the `comparator_noise` deck probes.
+Gates are joined on li, and source and drain strips carry li and met1 straps. Met2 runs across the cell and met3 runs up it. The met3 trunks carry `clkc` and `clkx` at the left edge, `vdd` at the right edge, and `dip` and `din` at 3.5 um either side of the axis. Each trunk ends more than 1.34 um short of the capacitors, and met4 takes `dip` and `din` to the top plates. Two `vss` lines on met3 run 1 um outside the `dip` and `din` trunks, and two met4 tracks take `lp` and `ln` to the SR latch. Every port (`inp`, `inn`, `clkc`, `q`, `qb`, `vdd`, `vss`) is labelled on met1 in the top cell, and so are `dip`, `din`, `clkd`, `lp` and `ln`, which the `comparator_noise` deck probes.
 
 ### Matching
 
-- The input pair is a common-centroid row A B B A of 8/2 fingers, `xm1` on A and `xm2` on B. A dummy finger at each end has its own diffusion, with gate, source and drain on `vss`, so LVS drops it. A dummy that shared the diffusion of the outer drain would have its source and drain on `dap` and its gate on `vss`, which LVS keeps as a device.
-- The drains of A are the two outer strips and the drain of B is the centre strip. The centre strip is twice as wide (0.58 um), so `dap` and `dan` carry the same 4.64 um^2 of junction.
-- The pair, the cascodes, `xmrp` and `xmrn`, both latch pairs, the precharge pair and the two capacitors are mirrored about one vertical axis.
-- `dap` and `dan` leave the pair above its diffusion, not over the gates. The pair's drain straps are li alone, with met1 only at their upper ends, and the `dan` bar runs past its cascode, so both nodes carry similar wiring.
-- Each signal that crosses one of the `dip` and `din` trunks crosses the other (`lp`, `clkd`, `clkx`). The extracted wiring on `dip` and `din` is 11.56 and 11.58 fF.
-- The SR latch follows the regenerative latch and sits beside it, off the axis. Its two input inverters are equal, and the extracted wiring on `lp` and `ln` is 6.19 and 6.64 fF.
+The kit's Magic extraction couples wires up to 8 um apart, so a difference anywhere near a node of the pair shows in its extracted capacitance. We draw each node's wiring so that its counterpart meets the same neighbours.
 
-With a capacitor added to one node of the extracted netlist, the offset at tt moves by 0.08 mV a fF at `dap` or `dan`, 0.25 mV a fF at `dip` or `din` and 0.04 mV a fF at `lp` or `ln` (L3). The remaining systematic offset comes mostly from the wiring on `dap`, 1.1 fF more than on `dan`. The first drawing read 0.35 mV, as the failure note "Systematic offset of the first comparator layout" records.
+- The input pair is a common-centroid row A B B A of 8/2 fingers, `xm1` on A and `xm2` on B, on two diffusions mirrored about the axis. Each diffusion holds one A and one B finger around a tail strip, so every drain is an end strip 0.29 um wide, and `dap` and `dan` carry the same junction area (4.64 um^2) and the same perimeter.
+- A dummy finger on its own diffusion lies beyond each end and between the halves, with gate, source and drain on `vss`, so LVS drops all three. Their strips carry li over their whole length, so every drain strip faces `vss` li 0.59 um away on its outer side. A dummy that shared the diffusion of a drain would have its source and drain on that drain and its gate on `vss`, which LVS keeps as a device.
+- The pair, the cascodes, `xmrp` and `xmrn`, both latch pairs, the precharge pair and the two capacitors are mirrored about one vertical axis.
+- `dap` and `dan` each join their two strips on a met2 bar across the top of the pair. The two bars lie between two `vss` shields on met2, so each bar has the other on one side and a shield on the other. Both rise to the cascodes on met1, 1.145 um either side of the axis. Each bar and each riser crosses the other node once, and every drain strip carries the same contact stack at both bar heights. The `dan` bar runs 0.3 um past the outer strips at each end, which makes up the `vss` that the tap columns add to the outer strips of `dap`. The tail bar crosses all four drains.
+- Each signal that crosses one of the `dip` and `din` trunks crosses the other (`lp`, `ln`, `clkd`, `clkx` and the `vss` bar under the latch). The met3 `vss` lines 1 um outside the trunks screen `dip` and `din` alike from the clock inverter on the left and from the SR latch on the right.
+- The SR latch follows the regenerative latch and sits beside it, off the axis. `lp` and `ln` reach its input inverters on two met4 tracks of the same length. The tracks swap on the axis, `lp` passing under `ln` on met3, so over the latch each is the mirror of the other. A dummy drop on `ln` mirrors the drop of `lp` to its inverter.
+
+The extracted wiring on each node, and its coupling to the clock nets and to the outputs, is (L1):
+
+| nodes | wiring (fF) | to `clkc` (fF) | to `clkx` (fF) | to `clkd` (fF) | to `q` and `qb` (fF) |
+|---|---|---|---|---|---|
+| `dap`, `dan` | 5.77, 5.77 | 0, 0.001 | 0.023, 0.002 | 0, 0 | 0, 0 |
+| `dip`, `din` | 11.96, 11.98 | 0.003, 0 | 0.194, 0.163 | 0.104, 0.102 | 0, 0 |
+| `lp`, `ln` | 8.78, 8.74 | 0, 0 | 0.041, 0.028 | 0.184, 0.160 | 0.060, 0.035 |
+
+With a 1 fF capacitor added from one node of the extracted netlist to `vss`, the offset at tt moves by 0.08 mV at `dap`, 0.25 mV at `dip` and 0.04 mV at `lp` (L3). The systematic offset is now below 0.01 mV at every corner (L1), against 0.099, 0.035 and 0.173 mV at tt, ss_cold and ff_hot for the drawing before these changes (L4). The first drawing read 0.35 mV, and the failure note "Systematic offset of the first comparator layout" records both steps.
 
 ### Checks
 
-The layout has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `spice/comparator.spice`, 40 devices and 7 ports as signoff counts them, with the two dummies dropped (L1). Antenna and density rules were not run. Magic extracts 104.2 fF of wiring capacitance, without wire resistance.
+The layout has no DRC error in the kit's KLayout deck or in Magic's full rules, and netgen matches it to `spice/comparator.spice`, 40 devices and 7 ports as signoff counts them, with the three dummies dropped (L1). Antenna and density rules were not run. Magic extracts 116.5 fF of wiring capacitance, without wire resistance.
 
 ### Extracted figures
 
-- L1: `signoff run signoff/comparator.toml` in a clean clone with the locked limits beside it, SIGNOFF PASS. It checked the lock and ran DRC, LVS, the extraction, `benches/comparator_noise.sp` on the extracted netlist at each corner and the planted layout fault, in 25 s of wall time and 72 s of CPU.
+- L1: `make signoff-comparator`, which runs `signoff run signoff/comparator.toml`, in the working tree, SIGNOFF PASS. It ran DRC, LVS, the extraction, `benches/comparator_noise.sp` on the extracted netlist at each corner and the planted layout fault, in 22 s of wall time and 66 s of CPU. No lock was beside the tree, so the lock was not compared.
 - L2: `signoff sim signoff/comparator.toml comparator_noise --corner C --schematic` at each corner, on the schematic of the present circuit.
 - L3: the tt deck of L1, rerun in ngspice with a 1 fF capacitor from one node of the extracted netlist to `vss`.
+- L4: `signoff sim signoff/comparator.toml comparator_noise --corner C` at each corner, on the extracted netlist of the drawing before the changes under Matching.
 
 | figure | netlist | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| input-referred noise, estimate from .noise (uV rms) | schematic | 81.9 | 76.4 | 91.8 | L2 |
-| | extracted | 79.3 | 74.2 | 88.4 | L1 |
+| input-referred noise, estimate from .noise (uV rms) | schematic | 82.0 | 76.4 | 91.8 | L2 |
+| | extracted | 79.0 | 74.0 | 88.1 | L1 |
 | offset without mismatch (mV) | schematic | < 0.001 | < 0.001 | < 0.001 | L2 |
-| | extracted | 0.098 | 0.034 | 0.171 | L1 |
-| decision time, 0.1 mV, worse sign (us) | schematic | 0.487 | 0.641 | 0.419 | L2 |
-| | extracted | 0.534 | 0.709 | 0.461 | L1 |
-| energy a decision, clock input included (pJ) | schematic | 3.14 | 2.46 | 4.22 | L2 |
-| | extracted | 3.39 | 2.65 | 4.58 | L1 |
+| | extracted | -0.005 | -0.002 | -0.007 | L1 |
+| decision time, 0.1 mV, worse sign (us) | schematic | 0.486 | 0.641 | 0.419 | L2 |
+| | extracted | 0.541 | 0.722 | 0.466 | L1 |
+| energy a decision, clock input included (pJ) | schematic | 3.13 | 2.46 | 4.22 | L2 |
+| | extracted | 3.42 | 2.67 | 4.63 | L1 |
 | supply current with `clkc` low (pA) | schematic | 615 | 619 | 611 | L2 |
-| | extracted | 639 | 638 | 652 | L1 |
+| | extracted | 657 | 654 | 672 | L1 |
 | integration time T (ns) | schematic | 295 | 356 | 260 | L2 |
-| | extracted | 318 | 381 | 283 | L1 |
+| | extracted | 321 | 383 | 286 | L1 |
 
-The wiring adds to the integration capacitance, so T is 7 to 9% longer and the noise estimate 3 to 4% lower than on the schematic. The energy is 8% higher, since the wiring is recharged every decision. Mismatch was not simulated on the extracted netlist.
+The wiring adds to the integration capacitance, so T is 8 to 10% longer and the noise estimate 3 to 4% lower than on the schematic. The energy is 9 to 10% higher, since the wiring is recharged every decision. Mismatch was not simulated on the extracted netlist.
 
 ## Open items
 
