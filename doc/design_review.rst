@@ -209,8 +209,10 @@ Review of the first landing
      - moderate
      - The comparator's noise bench probes inner nets that a layout must
        label.
-     - Label every probed net in the layout's top cell.
-     - Open, with the layout.
+     - The layout labels every port and ``dip``, ``din``, ``clkd``, ``lp``
+       and ``ln`` on metal in its top cell.
+     - ``comparator_noise`` on the extracted comparator at every corner, in
+       ``signoff/comparator.toml`` and in the converter's configuration.
    * - R10
      - moderate
      - A crossing of passives against transistors cannot become a row.
