@@ -147,8 +147,11 @@ Review of the first landing
        gate netlist in Icarus through ``d_cosim``, with kit cells on
        transistors at the boundary.
      - ``converter`` and ``offset`` benches in the configuration, CPU per
-       run in the README. The zero-input narrow frame gave code 512 with the
-       logic on kit cells and with the co-simulated control.
+       run in the README. ``make frame-cells`` runs the offset deck's
+       zero-input narrow frame with the logic on kit cells. With the
+       extracted comparator before its layout was matched, it gave code 511
+       (-0.1221 mV), as the co-simulated deck did on the same netlist (29.8
+       against 2.5 CPU minutes, ``signoff sim`` at tt).
    * - R2
      - serious
      - With the control co-simulated, the logic's energy is not simulated,
