@@ -4,7 +4,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth clocks cdac tables decks converter offset rtl-test rtl-test-raw test signoff check clean
+.PHONY: all synth clocks cdac tables decks converter offset crossings rtl-test rtl-test-raw test signoff check clean
 
 all: synth clocks
 
@@ -51,6 +51,11 @@ converter: synth clocks
 
 offset: synth clocks
 	signoff sim $(CONFIG) offset --corner tt
+
+# Block benches at the crossings of supply, temperature and passives that the
+# sign-off corners leave out, two runs at a time
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 # The raw runs print the logic bench's figures for signoff. The checked runs
 # fail the build on any failure or unknown output.

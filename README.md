@@ -60,7 +60,7 @@ CPU minutes a run, single-threaded, from the clean-clone `.ci/run` on 8 cores un
 |---|---|
 | `spice/` | one block a file (hand-written), `cdac.spice` typed out by `cdac.py`, and the top level `angle_range.spice` |
 | `rtl/`, `tb/` | SAR logic, its synthesis script and its Icarus bench |
-| `scripts/` | the writer of the logic's SPICE netlist of kit cells, of its co-simulation wrapper and of the wrapper's output cells alone (the logic deck's load) |
+| `scripts/` | the writer of the logic's SPICE netlist of kit cells, of its co-simulation wrapper and of the wrapper's output cells alone (the logic deck's load), and `crossings.py`, which runs the block benches at the crossings through `signoff sim` |
 | `benches/` | ngspice decks, `droop.sp` typed out by `droop_deck.py`, the converter bench's command `converter.py`, and `clock.py`, which make runs to write the bench clocks under `build/` |
 | `model/` | measurement code of the converter benches |
 | `design/` | gm/ID tables and their generator |
@@ -78,6 +78,7 @@ The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with
 |---|---|
 | `make converter` | synthesises the logic and runs the converter bench at tt: four co-simulated frames, their codes, `error_lsb` and the power with its parts |
 | `make offset` | runs the offset deck with its 30 mismatch samples at tt |
+| `make crossings` | runs the droop, comparator_noise, switch_ron and topplate_leak benches once at each crossing of supply, temperature and passives that the sign-off corners leave out, and writes the table to `build/crossings/crossings.md` (about 20 minutes, two runs at a time) |
 | `make check` | runs the tests (measurement code, wrapper ports, RTL bench) and `signoff run` on `signoff/angle_range.toml` |
 
 `make check` is the test command, and `.ci/run` calls it. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
