@@ -5,7 +5,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth clocks cdac tables decks layout layout-plot converter offset frame-cells rtl-test rtl-test-raw test signoff signoff-comparator check clean
+.PHONY: all synth clocks cdac tables decks layout layout-plot converter offset frame-cells crossings rtl-test rtl-test-raw test signoff signoff-comparator check clean
 
 all: synth clocks layout
 
@@ -75,6 +75,11 @@ build/frame_cells.toml: $(CONFIG)
 
 frame-cells: synth clocks build/frame_cells.toml
 	signoff sim build/frame_cells.toml offset --corner tt --samples 0
+
+# Block benches at the crossings of supply, temperature and passives that the
+# sign-off corners leave out, two runs at a time
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 # The raw runs print the logic bench's figures for signoff. The checked runs
 # fail the build on any failure or unknown output.
