@@ -219,9 +219,12 @@ Review of the first landing
    * - R10
      - moderate
      - A crossing of passives against transistors cannot become a row.
-     - Crossings that ``at`` can hold become rows, the rest a recorded make
-       target.
-     - Open, with the crossings.
+     - ``make crossings`` runs the block benches at five crossings of
+       supply, temperature and passives, with every row met. The twin rows
+       at ff_hot with ``at = {vdd = 1.62}`` are proposed there and not yet
+       in the configuration.
+     - The crossings note with its runs. Twin rows pending
+       (``signoff/pending``).
    * - R11
      - serious
      - Near either end of the range the comparator's common-mode kickback,
