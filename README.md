@@ -20,45 +20,47 @@ The whole-frame benches (`converter`, `offset`) run every analog block on transi
 
 ## Results
 
-Figures are from the schematic unless the row says extracted. Rows marked `signoff run` come from the whole sign-off run of a clean clone (`.ci/run`, verdict SIGNOFF OPEN). Other rows name their run. Rows not yet met are listed in `signoff/pending`.
+Rows marked `signoff run` come from the sign-off run of a clean clone of commit 2445dee (`.ci/run`, 38 minutes, `signoff/angle_range.toml` SIGNOFF OPEN with 11 of 19 rows met and every failing row pending, `signoff/comparator.toml` SIGNOFF PASS). In that run every bench simulated the comparator as extracted from its layout and the other blocks from their schematics. Converter and offset figures are schematic with the extracted comparator, control co-simulated from its gate netlist. Other rows name their run. Rows not yet met are listed in `signoff/pending`.
 
-| figure | specification | result | corner | run |
+| figure | specification | result | corner | source and run |
 |---|---|---|---|---|
-| code error of the whole converter, four frames, control co-simulated | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | `converter` bench, `signoff sim`, schematic, control co-simulated from its gate netlist |
-| power of the whole converter, control co-simulated plus logic deck | <= 350 nW (stretch 200) | 87.8 nW | tt | `converter` bench, `signoff sim`, schematic, control co-simulated from its gate netlist |
-| power parts at tt: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 22.1, 19.8 and 45.9 nW | tt | `converter` bench, `signoff sim`, schematic, control co-simulated from its gate netlist |
-| front-end power parts at ff_hot: `vdd`, `refp_wide` | | 38.0 and 16.7 nW | ff_hot | `converter` bench, `signoff sim`, schematic, control co-simulated from its gate netlist |
-| front-end power parts at ss_cold: `vdd`, `refp_wide` | | 17.4 and 23.3 nW | ss_cold | `converter` bench, `signoff sim`, schematic, control co-simulated from its gate netlist |
-| front-end supply leakage in conversion (22 bit switches, top-plate switches, range selector, comparator in reset) | | 0.62, 0.055 and 0.019 nA | ff_hot, tt, ss_cold | `leakage` deck, `signoff sim`, schematic |
-| slowest switch gate settling to 1% of `vdd` | | 3.6 ns | ss_cold | `switch_drive` deck, `signoff sim`, schematic |
-| converter offset, 30 samples, mean plus and minus three sigma | within 6 mV | -2.42 to +2.40 mV (sigma 0.80 mV) | tt | `signoff run`, `offset` bench |
-| differential top-plate droop | <= 100 uV | 1.5 uV | ff_hot | `droop` deck, `signoff sim`, schematic |
-| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 90.2, 82.9, 101.8 uV rms | tt, ss_cold, ff_hot | `signoff run`, `comparator_noise` deck |
-| comparator energy a decision | | 1.62 pJ | tt | `comparator_noise` deck, `signoff sim` |
-| comparator input-referred noise, extracted layout, estimate from .noise | <= 150 uV rms | 79.3, 74.2, 88.4 uV rms | tt, ss_cold, ff_hot | `signoff run signoff/comparator.toml` (SIGNOFF PASS), `comparator_noise` deck |
-| comparator offset sigma, 17 seeds | | 0.99 mV (mean -0.42 mV) | tt | block mismatch run outside signoff |
-| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (design target) | 11.3 kOhm | ss_cold | `switch_ron` deck, `signoff sim`, schematic |
-| top-plate switch leakage difference | <= 1.5 pA (design target) | 0.006 pA | ff_hot | `topplate_leak` deck, `signoff sim`, schematic |
+| code error of the whole converter, seven frames | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator, `signoff run`, `converter` bench |
+| power of the whole converter, co-simulated front end plus logic deck | <= 350 nW (stretch 200) | 107.6 nW | tt | schematic, extracted comparator, `signoff run`, `converter` bench |
+| power parts: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 42.0, 19.7 and 45.9 nW | tt | schematic, extracted comparator, `signoff run`, `converter` bench |
+| front-end power parts: `vdd`, `refp_wide` | | 32.3 and 23.2 nW, 65.4 and 16.6 nW | ss_cold, ff_hot | schematic, extracted comparator, `signoff run`, `converter` bench |
+| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -3.31 to +3.83 mV | tt | schematic, extracted comparator without mismatch, `signoff run`, `offset` bench |
+| differential top-plate droop | <= 100 uV | 3.4 uV | ff_hot | schematic, extracted comparator, `signoff run`, `droop` deck |
+| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted, `signoff run`, `comparator_noise` deck |
+| smallest input beyond the comparator's own offset that it decides rightly in both signs, 4 and 8 kOhm returns | <= 61 uV (own row) | 25.3, 10.6, 45.0 uV | tt, ss_cold, ff_hot | extracted, `signoff run`, `kickback` deck |
+| comparator offset without mismatch, decision time, energy a decision | | -0.005 mV, 0.54 us, 3.42 pJ | tt | extracted, `signoff run signoff/comparator.toml` (comparator note, run L1) |
+| comparator DRC and LVS | clean, matched | clean, 40 devices and 7 ports matched | | extracted, `signoff run signoff/comparator.toml` |
+| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (design target) | 11.3 kOhm | ss_cold | schematic, `signoff run`, `switch_ron` deck |
+| top-plate switch leakage difference | <= 1.5 pA (design target) | 0.006 pA | ff_hot | schematic, `signoff run`, `topplate_leak` deck |
+| front-end supply leakage in conversion | | 0.62, 0.055 and 0.019 nA | ff_hot, tt, ss_cold | schematic comparator, `leakage` deck, `signoff sim` (switch note) |
 | logic bench failures, RTL and gate netlist | 0 | 0 | none | `signoff run`, `logic` bench |
 | outputs unknown after reset | 0 | 0 | none | `signoff run`, `logic` bench |
 
-The seven frames of the converter bench are, in order: wide +0.6 V (beyond full scale, must give 1023), wide code 300, wide 1021, wide 2, narrow 1021, narrow -0.15 V (beyond full scale, must give 0) and narrow 2. Each input in range sits at the centre of its code. The common mode is at `vcm` beyond full scale and at `vcm` - 0.1 V and `vcm` + 0.1 V elsewhere in each range, and the range changes between the fourth and fifth frames. Codes 1021 and 2 put one DAC side mostly on `refp` and the other on `refn`, where the comparator's kickback returns through unequal resistance (failure note on comparator kickback). The power is taken over the second frame. The front end leaks little (0.62 nA at ff_hot), so its `vdd` power is switching energy at every corner, mostly the comparator's, the switch drivers' and that of the control's boundary cells.
+The seven frames of the converter bench are, in order: wide +0.6 V (beyond full scale, must give 1023), wide code 300, wide 1021, wide 2, narrow 1021, narrow -0.15 V (beyond full scale, must give 0) and narrow 2. Each input in range sits at the centre of its code. The common mode is at `vcm` beyond full scale and at `vcm` - 0.1 V and `vcm` + 0.1 V elsewhere in each range, and the range changes between the fourth and fifth frames. Codes 1021 and 2 put one DAC side mostly on `refp` and the other on `refn`, where the comparator's kickback returns through unequal resistance (failure note on comparator kickback). The power is taken over the second frame. Every frame gave its code at every corner in the run above. The front end leaks little (0.62 nA at ff_hot), so its `vdd` power is switching energy at every corner, mostly the comparator's (3.4 pJ a decision at tt), the switch drivers' and that of the control's boundary cells.
+
+The planted faults are caught in that run: a regular-threshold input PMOS in the bit switch fails `switch_ron`, and a via that drops `dan` onto the `dap` bar in the comparator's layout fails LVS.
 
 ## CPU time
 
-CPU minutes a run, single-threaded, from the clean-clone `.ci/run` on 8 cores unless the row names another run. That `.ci/run` took 37 minutes of wall time, 155 CPU minutes, and its `signoff run` 37 minutes. signoff started the offset samples first and the converter's tt run 12 minutes in, so that run, at 25 minutes, set the end.
+Minutes a run, one ngspice thread each, read from the run folders of the clean-clone `.ci/run` above, where about eight runs shared the 8 cores at a time. That `.ci/run` took 38 minutes of wall time, its `signoff run` on `signoff/angle_range.toml` 37.6 minutes and its `signoff run` on `signoff/comparator.toml` about half a minute. signoff started the offset samples first, and the converter's runs 12.6 to 15.3 minutes in, so the converter at tt, at 22.9 minutes, set the end. This misses the aim of 30 minutes by 8.
 
-| run | runs in CI | CPU a run |
+| run | runs in CI | minutes a run |
 |---|---|---|
-| `converter` bench at tt, four co-simulated frames, then the logic deck | 1 | 26.4 min (`signoff sim`) |
-| `converter` bench at ss_cold and ff_hot, four co-simulated frames | 2 | 14.4 and 12.0 min (`signoff sim`) |
-| `offset` deck, one co-simulated frame a sample | 30 | 2.7 to 5.2 min |
-| `droop` deck, front end for four frames | 1 | 5.4 min (`signoff sim`) |
-| `comparator_noise` deck | 3 | 20 s |
-| `switch_ron`, `topplate_leak` and `logic` benches | 1 each | about 1 s |
-| `signoff run signoff/comparator.toml` in a clean clone: lock, DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault (25 s of wall time) | 0 | 72 s in all processes |
-| `leakage` and `switch_drive` decks, no row | at most 3 each | about 2 and 3 s (`signoff sim`) |
-| logic deck alone with SPARSE in place of KLU, beside other runs | 0 | 27 min (`signoff sim`) |
+| `converter` bench at tt, seven co-simulated frames, with the logic deck beside it | 1 | 22.9 (logic deck 17.0, in a second thread) |
+| `converter` bench at ss_cold and ff_hot, seven co-simulated frames | 2 | 22.2 and 21.8 |
+| `offset` deck, one co-simulated frame a sample | 30 | 2.9 to 5.4 |
+| `droop` deck, front end for four frames | 1 | 6.3 |
+| `kickback` deck, six comparators, 14 bisection steps | 3 | 2.1 to 2.2 |
+| `comparator_noise` deck | 3 | 0.5 to 0.6 |
+| `switch_ron`, `topplate_leak` and `logic` benches, and the `switch_ron` fault | 1 each | a few seconds |
+| `signoff run signoff/comparator.toml`: lock, DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault | 1 | about 0.5 wall |
+| `leakage` and `switch_drive` decks | 0, no row uses them | a few seconds (`signoff sim`) |
+| `make frame-cells`, the offset frame with the logic on kit cells | 0 | 29.8 CPU (`signoff sim`) |
+| `make crossings`, five crossings | 0 | 35.3 CPU, 19.6 wall (crossings note) |
 
 ## Layout of the repository
 

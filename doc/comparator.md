@@ -60,10 +60,10 @@ All figures are from the schematic with junction areas and no wire loads, made b
 | precharge delay, `clkc` to `clkd` (ns) | 112 | 145 | 98 | R1 |
 | integration time T (ns) | 295 | 356 | 260 | R1 |
 | energy a decision, clock input included (pJ) | 3.14 | 2.46 | 4.22 | R1 |
-| supply current with `clkc` low (nA) | 0.62 | 0.62 | 0.61 | R1 |
-| smallest input decided rightly in both signs, 4 and 8 kOhm returns (uV) | 21.8 | 8.6 | 40.1 | R2 |
+| supply current 5 to 14 us after a decision, the tail recharging through the pair (nA) | 0.62 | 0.62 | 0.61 | R1 |
+| smallest input decided rightly in both signs, 4 and 8 kOhm returns, before the deck took out the comparator's own trip point (uV) | 21.8 | 8.6 | 40.1 | R2 |
 
-The kickback figure is the same, to the bisection's 0.37 uV, with the default trtol and with every tolerance ten times tighter (R3).
+The kickback figure is the same, to the bisection's 0.37 uV, with the default trtol and with every tolerance ten times tighter (R3). On the extracted comparator the clean-clone sign-off run that the README records gave 25.3, 10.6 and 45.0 uV at tt, ss_cold and ff_hot, each net of the comparator's own trip point with equal returns.
 
 The energy at 10 decisions a frame and 1.024 kS/s is 32 nW at tt, against the comparator's 10 nW budget. The integration capacitance and the slow ramp follow from the noise target and the kickback, so we accept it while the power row holds with margin.
 
