@@ -28,7 +28,7 @@ Each run was made by `signoff sim` on a copy of the configuration that differs o
 
 Set B moves droop by 0.5 uV against set C, where the rule allows 10 uV. The offset code is the same in all three. The comparator decides 61 uV, a quarter of a narrow LSB, rightly in both signs at every corner in all three sets, even with the unequal source impedances. The wrong small decisions that trtol 1 gave under the kit clock buffer's edge (design review, R13) belonged to the comparator before its kickback fix and no longer appear.
 
-The droop figure rose from 1.8 uV to 11 uV with the kickback fix. Both readings of the droop deck are taken with the comparator in reset, so the change is charge that the comparator's inputs keep from the decisions between them. We did not isolate it further. It stays far within the 100 uV limit.
+The droop figure rose from 1.8 uV to 11 uV with the kickback fix. The crossings note traces it to one of the deck's four cases, where the comparator sits in reset with a large input across its pair and the cascode nodes keep the difference while the top plates are sampled. With the switch drivers' long PMOS and the extracted comparator, the clean-clone sign-off run that the README records gave 3.4 uV. It stays far within the 100 uV limit.
 
 ## Chosen options
 
