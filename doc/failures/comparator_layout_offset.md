@@ -1,7 +1,7 @@
 # Systematic offset of the first comparator layout
 
 ## What failed
-The first drawing of the comparator that passed DRC and LVS read 0.35 mV of offset at tt without mismatch on its extracted netlist (`comparator_noise` deck under `signoff run signoff/comparator.toml`), against below 0.001 mV on the schematic. A first fix brought this to 0.098, 0.034 and 0.171 mV at tt, ss_cold and ff_hot. At ff_hot that is more than the 122 uV, half a narrow LSB, that moves a code whose input sits at the centre of the code.
+The first drawing of the comparator that passed DRC and LVS read 0.35 mV of offset at tt without mismatch on its extracted netlist (`comparator_noise` deck under `signoff run signoff/comparator.toml`), against below 0.001 mV on the schematic. A first fix brought this to 0.098, 0.034 and 0.171 mV at tt, ss_cold and ff_hot. At ff_hot that is more than the 122 uV, half a narrow LSB, that moves a code whose input sits at the centre of the code. The converter bench at ff_hot with that drawing (`signoff sim`) gave narrow codes 1020 and 1 for inputs at the centres of 1021 and 2. With the matched drawing the clean-clone sign-off run gave every code right at every corner.
 
 ## Cause
 The A B B A row puts both drain strips of `xm1` at the ends of the row and the one drain strip of `xm2` in the middle, so `dap` carried twice the junction of `dan`. The two outer straps of `dap` and the met2 bar that joins them added 2.8 fF of wiring that `dan` did not have. `lp` and `clkd` crossed only one of the `dip` and `din` trunks, and the met3 plate under the capacitors reached further past `xcn` than past `xcp`, which left `din` 0.3 fF above `dip`.
