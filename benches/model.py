@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import blocks, converter  # noqa: E402
+
+# The tone's noise draws are fixed, so a corner always prints the same SNDR.
+TONE_SEED = 1
+
+
+def corner(folder):
+    params = blocks.corner_parameters(folder)
+    atten_p, atten_n = params.attenuation()
+    print(f"unit_ff = {params.cap_p[0] * 1e15:.4f}")
+    print(f"attenuation_p = {atten_p:.5f}")
+    print(f"attenuation_n = {atten_n:.5f}")
+    print(f"comparator_noise_uv = {params.noise * 1e6:.2f}")
+    print(f"comparator_offset_uv = {params.offset * 1e6:.2f}")
+    print(f"decision_error_uv = {params.decision_error * 1e6:.2f}")
+    print(f"droop_signed_uv = {params.droop * 1e6:.2f}")
+    for narrow, name in ((False, "wide"), (True, "narrow")):
+        codes = converter.sine_codes(params, narrow, seed=TONE_SEED)
+        print(f"sndr_{name}_db = {converter.sndr_db(codes):.3f}")
+
+
+def sample(folder):
+    params = blocks.sample_parameters(folder)
+    dnl = converter.dnl(params, narrow=False)
+    print(f"dnl_wide_lsb = {np.max(np.abs(dnl)):.5f}")
+    print(f"dnl_code_wide = {int(np.argmax(np.abs(dnl))) + 1}")
+
+
+def main():
+    folder = Path(blocks.environment("SIGNOFF_DIR"))
+    try:
+        if os.environ.get("SIGNOFF_SEED"):
+            sample(folder)
+        else:
+            corner(folder)
+    except converter.ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
