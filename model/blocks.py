@@ -36,7 +36,12 @@ def environment(name):
     return value
 
 
-def parameter(name):
+def parameter(name, values=None):
+    """A corner value of the run, or of values when given (a header read back)."""
+    if values is not None:
+        if name not in values:
+            raise converter.ModelError(f"the header holds no {name}")
+        return values[name]
     text = environment(f"SIGNOFF_{name.upper()}")
     try:
         return float(text)
@@ -60,6 +65,28 @@ def simulate(deck, folder):
     if code != 0:
         raise converter.ModelError(f"ngspice failed on {deck.name} (exit {code}), see {log}")
     return figures(text, f"{log}")
+
+
+def read(deck, folder):
+    """Figures of a block deck that an earlier model run left in folder."""
+    log = Path(folder) / deck.with_suffix(".log").name
+    if not log.is_file():
+        raise converter.ModelError(f"{log}: no such log")
+    return figures(log.read_text(errors="replace"), f"{log}")
+
+
+def header_values(folder):
+    """Temperature and corner parameters of the header that an earlier run left in folder."""
+    path = Path(folder) / "header.spice"
+    if not path.is_file():
+        raise converter.ModelError(f"{path}: no such header")
+    values = {}
+    for line in path.read_text().splitlines():
+        if match := re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", line):
+            values[match[1].lower()] = float(match[2])
+        elif match := re.match(r"^\.temp\s+(\S+)\s*$", line):
+            values["temp"] = float(match[1])
+    return values
 
 
 def figures(text, where="log"):
@@ -101,38 +128,42 @@ def decision_error(found):
     return max(abs(pick(found, name, KICKBACK.name)) for name in KICKBACK_CASES) * 1e-6
 
 
-def references():
-    return {"wide": (parameter("vrefp_wide"), parameter("vrefn_wide")),
-            "narrow": (parameter("vrefp_narrow"), parameter("vrefn_narrow"))}
+def references(values=None):
+    return {"wide": (parameter("vrefp_wide", values), parameter("vrefn_wide", values)),
+            "narrow": (parameter("vrefp_narrow", values), parameter("vrefn_narrow", values))}
 
 
-def sample_parameters(folder):
+def sample_parameters(folder, run=simulate, values=None):
     """A mismatch sample: both arrays under the sample's draw, nothing else.
 
     The top plates carry the arrays' own wiring only. The rest of the
     parasitic scales both sides alike and moves no code edge.
     """
-    caps, tops = arrays(simulate(CAPS, folder))
-    return converter.Parameters(caps["p"], caps["n"], tops["p"], tops["n"], parameter("vcm"), references(),
-                                parameter("temp") + 273.15)
+    caps, tops = arrays(run(CAPS, folder))
+    return converter.Parameters(caps["p"], caps["n"], tops["p"], tops["n"], parameter("vcm", values),
+                                references(values), parameter("temp", values) + 273.15)
 
 
-def corner_parameters(folder):
-    """Every parameter at the run's corner, each from its own block simulation."""
-    caps, _ = arrays(simulate(CAPS, folder))
+def corner_parameters(folder, run=simulate, values=None):
+    """Every parameter at the run's corner, each from its own block simulation.
+
+    run and values may instead read back the logs and header of an earlier run.
+    """
+    caps, _ = arrays(run(CAPS, folder))
 
     # The swing of a top plate per volt on its bottom plates is the share of
     # its whole capacitance that the bits (without the dummy) hold.
-    swing = simulate(ATTENUATION, folder)
+    swing = run(ATTENUATION, folder)
     top = {side: (caps[side].sum() - caps[side][-1]) / pick(swing, f"swing_{side}", ATTENUATION.name)
            for side in SIDES}
 
-    comparator = simulate(COMPARATOR, folder)
-    kickback = simulate(KICKBACK, folder)
-    droop = simulate(DROOP, folder)
+    comparator = run(COMPARATOR, folder)
+    kickback = run(KICKBACK, folder)
+    droop = run(DROOP, folder)
 
     return converter.Parameters(
-        caps["p"], caps["n"], top["p"], top["n"], parameter("vcm"), references(), parameter("temp") + 273.15,
+        caps["p"], caps["n"], top["p"], top["n"], parameter("vcm", values), references(values),
+        parameter("temp", values) + 273.15,
         noise=pick(comparator, "noise_uv", COMPARATOR.name) * 1e-6,
         offset=pick(comparator, "offset_mv", COMPARATOR.name) * 1e-3,
         decision_error=decision_error(kickback),

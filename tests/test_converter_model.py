@@ -141,3 +141,15 @@ def test_decision_error_takes_the_largest_case_in_either_order():
     assert blocks.decision_error(second) == pytest.approx(44.3e-6)
     with pytest.raises(converter.ModelError):
         blocks.decision_error({names[0]: 1.0})
+
+
+def test_an_earlier_run_is_read_back_or_fails(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.8\n.param vcm=0.9\n")
+    values = blocks.header_values(tmp_path)
+    assert values == {"temp": 27.0, "vdd": 1.8, "vcm": 0.9}
+    with pytest.raises(converter.ModelError):
+        blocks.parameter("vrefp_wide", values)
+    with pytest.raises(converter.ModelError):
+        blocks.read(blocks.CAPS, tmp_path)
+    with pytest.raises(converter.ModelError):
+        blocks.header_values(tmp_path / "missing")
