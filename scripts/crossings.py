@@ -24,6 +24,7 @@ BENCHES = {
                    "ron_sel_refp_wide_kohm", "ron_sel_refn_wide_kohm", "ron_sel_refp_narrow_kohm",
                    "ron_sel_refn_narrow_kohm", "ron_top_kohm"],
     "topplate_leak": ["leak_diff_max_pa", "leak_max_pa", "leak_bit_max_pa", "leak_sel_off_pa", "inject_top_uv"],
+    "kickback": ["smallest_uv", "error_4k_8k_pos_uv", "error_8k_4k_pos_uv", "trip_equal_pos_uv"],
 }
 
 
