@@ -119,7 +119,7 @@ def ideal_code(vdiff, vref):
 
 
 def frames(data, vdd):
-    """Each converted frame: its code, its range and the input held at its sampling instant."""
+    """Each converted frame: its code, its range and the inputs held at its sampling instant."""
     time = column(data, "time")
     eoc = column(data, "v(eoc)")
     sample_edges = crossings(time, column(data, SAMPLE_NODE), vdd / 2, rising=False)
@@ -135,14 +135,16 @@ def frames(data, vdd):
         if len(earlier) == 0:
             raise MeasureError(f"no sampling edge before the end of conversion at {rise * 1e6:.2f} us")
         sampled = earlier[-1]
-        vdiff = float(np.interp(sampled, time, column(data, "v(vinp_src)"))
-                      - np.interp(sampled, time, column(data, "v(vinn_src)")))
+        vinp = float(np.interp(sampled, time, column(data, "v(vinp_src)")))
+        vinn = float(np.interp(sampled, time, column(data, "v(vinn_src)")))
         result.append({
             "end": rise,
             "code": code,
             "narrow": logic_level(time, column(data, "v(dout_narrow)"), read_at, vdd),
             "pin_narrow": logic_level(time, column(data, "v(narrow_src)"), sampled, vdd),
-            "vdiff": vdiff,
+            "vinp": vinp,
+            "vinn": vinn,
+            "vdiff": vinp - vinn,
         })
     return result
 
@@ -226,6 +228,43 @@ def converter(data, log, expected_frames):
     if not wide:
         raise MeasureError("no whole wide-range frame for power")
     return error, source_powers(data, found[wide[0] - 1]["end"], found[wide[0]]["end"])
+
+
+def agreement_frames(data, log, expected_frames):
+    """Transistor frames of the agreement deck, each with its code, its range and its held inputs."""
+    check_cosim_log(log)
+    vdd = parameter("vdd")
+    found = frames(data, vdd)
+    if len(found) != expected_frames:
+        raise MeasureError(f"{len(found)} frames converted, {expected_frames} expected")
+    check_frame_timing(data, vdd, found)
+    return found
+
+
+def agreement_errors(found, model_codes):
+    """Largest code difference between model and transistors in the wide and the narrow
+    range. A frame that the transistors converted in the other range counts as a
+    whole-scale error."""
+    if len(model_codes) != len(found):
+        raise MeasureError(f"{len(model_codes)} model codes for {len(found)} frames")
+    worst = {0: None, 1: None}
+    for index, (frame, model) in enumerate(zip(found, model_codes)):
+        try:
+            number = float(model)
+        except (TypeError, ValueError):
+            number = math.nan
+        if not (math.isfinite(number) and number.is_integer() and 0 <= number < CODES):
+            raise MeasureError(f"frame {index}: the model gave {model!r}, not a code")
+        if frame["narrow"] != frame["pin_narrow"]:
+            error = RANGE_MISMATCH_LSB
+        else:
+            error = abs(frame["code"] - int(number))
+        previous = worst[frame["pin_narrow"]]
+        worst[frame["pin_narrow"]] = error if previous is None else max(previous, error)
+    for narrow, name in ((0, "wide"), (1, "narrow")):
+        if worst[narrow] is None:
+            raise MeasureError(f"no frame in the {name} range")
+    return worst[0], worst[1]
 
 
 def print_converter(error, powers):

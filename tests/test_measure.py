@@ -161,6 +161,76 @@ def test_late_end_of_conversion_fails(tmp_path):
         measure.converter(data, CLEAN_LOG, 1)
 
 
+# AGREEMENT
+
+AGREEMENT_PLAN = [(0.3382, 0, 858, 0), (-0.3616, 0, 141, 0), (0.0949, 1, 900, 1), (-0.0827, 1, 173, 1)]
+
+
+def agreement_run(tmp_path, plan=AGREEMENT_PLAN):
+    return measure.read_wrdata(write_run(tmp_path / "agreement.dat", plan))
+
+
+def test_agreement_frames_hold_codes_ranges_and_inputs(tmp_path):
+    found = measure.agreement_frames(agreement_run(tmp_path), CLEAN_LOG, 4)
+    assert [f["code"] for f in found] == [858, 141, 900, 173]
+    assert [f["narrow"] for f in found] == [0, 0, 1, 1]
+    assert [f["pin_narrow"] for f in found] == [0, 0, 1, 1]
+    assert found[1]["vinp"] == pytest.approx(0.9 - 0.3616 / 2, abs=1e-9)
+    assert found[1]["vinn"] == pytest.approx(0.9 + 0.3616 / 2, abs=1e-9)
+    assert found[2]["vinp"] == pytest.approx(0.9 + 0.0949 / 2, abs=1e-9)
+
+
+def test_agreement_errors_known_values():
+    found = [{"code": c, "narrow": n, "pin_narrow": n} for c, n in ((858, 0), (141, 0), (900, 1), (173, 1))]
+    assert measure.agreement_errors(found, [858, 142, 898, 173]) == (1, 2)
+    assert measure.agreement_errors(found, [861, 140, 900, 173]) == (3, 0)
+    assert measure.agreement_errors(found, [859, 144, 900, 170]) == (3, 3)
+
+
+def test_agreement_wrong_range_is_a_whole_scale_error():
+    found = [{"code": 858, "narrow": 0, "pin_narrow": 0}, {"code": 900, "narrow": 0, "pin_narrow": 1}]
+    assert measure.agreement_errors(found, [858, 900]) == (0, 1024)
+
+
+def test_agreement_errors_refuse_bad_model_codes():
+    found = [{"code": 858, "narrow": 0, "pin_narrow": 0}, {"code": 900, "narrow": 1, "pin_narrow": 1}]
+    for codes in ([858], [858, math.nan], [858, 1024], [-1, 900], [858.5, 900], [None, 900]):
+        with pytest.raises(measure.MeasureError):
+            measure.agreement_errors(found, codes)
+
+
+def test_agreement_needs_both_ranges():
+    found = [{"code": 858, "narrow": 0, "pin_narrow": 0}, {"code": 141, "narrow": 0, "pin_narrow": 0}]
+    with pytest.raises(measure.MeasureError, match="narrow range"):
+        measure.agreement_errors(found, [858, 141])
+
+
+def test_agreement_dead_control_fails(tmp_path):
+    data = agreement_run(tmp_path)
+    with pytest.raises(measure.MeasureError, match="co-simulated control"):
+        measure.agreement_frames(data, CASES / "cosim_dead.log", 4)
+    data[measure.SAMPLE_NODE][:] = 0.0
+    data["v(eoc)"][:] = 0.0
+    with pytest.raises(measure.MeasureError, match="0 frames"):
+        measure.agreement_frames(data, CLEAN_LOG, 4)
+
+
+def test_agreement_missing_frame_or_late_eoc_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="3 frames"):
+        measure.agreement_frames(agreement_run(tmp_path, AGREEMENT_PLAN[:3]), CLEAN_LOG, 4)
+    data = agreement_run(tmp_path)
+    phase = (data["time"] / CYCLE * 2).astype(int) % 64
+    data[measure.SAMPLE_NODE][:] = np.where((phase >= 2) & (phase < 37), VDD, 0.0)
+    with pytest.raises(measure.MeasureError, match="11.5 expected"):
+        measure.agreement_frames(data, CLEAN_LOG, 4)
+
+
+def test_agreement_missing_or_truncated_data_fails(tmp_path):
+    for path in (tmp_path / "none.dat", CASES / "truncated.dat", CASES / "garbled.dat"):
+        with pytest.raises(measure.MeasureError):
+            measure.read_wrdata(path)
+
+
 # LOGIC DECK
 
 def logic_run(code=694, shown=None, eoc_cycle=31, amps=-20e-9):

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
+
+DECK = ROOT / "benches/agreement.sp"
+FRAMES = 4
+RANGES = [0, 0, 1, 1]
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise measure.MeasureError(f"{name} is not set")
+    return value
+
+
+def simulate(folder):
+    """Runs the deck under the corner's header and netlist, one ngspice thread, and returns its log."""
+    lines = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines[1:1] = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    run = folder / DECK.name
+    run.write_text("\n".join(lines) + "\n")
+    (folder / "agreement.dat").unlink(missing_ok=True)
+    log = run.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    code = subprocess.run(["ngspice", "-b", "-o", log.name, run.name], cwd=folder,
+                          stdout=subprocess.DEVNULL).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if code != 0:
+        raise measure.MeasureError(f"ngspice failed on {DECK.name} (exit {code}), see {log}")
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"{DECK.name}: {cpu / 60:.1f} CPU minutes")
+    return log
+
+
+def load_model():
+    try:
+        from model import blocks, converter
+    except ImportError as error:
+        raise measure.MeasureError(f"the converter model can't be loaded ({error}), "
+                                   f"so there is no model code to compare") from None
+    return blocks, converter
+
+
+def model_codes(folder, found):
+    """Model codes of the held inputs, one call a range, with the corner's block parameters."""
+    blocks, converter = load_model()
+    params = blocks.corner_parameters(folder)
+    codes = [None] * len(found)
+    for narrow in (0, 1):
+        index = [k for k, frame in enumerate(found) if frame["pin_narrow"] == narrow]
+        vinp = np.array([found[k]["vinp"] for k in index])
+        vinn = np.array([found[k]["vinn"] for k in index])
+        result = np.asarray(converter.convert(params, vinp, vinn, bool(narrow)))
+        if result.shape != vinp.shape:
+            raise measure.MeasureError(f"the model gave {result.shape} codes for {vinp.shape} inputs")
+        for k, code in zip(index, result):
+            codes[k] = code
+    return codes
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        log = simulate(folder)
+        found = measure.agreement_frames(measure.read_wrdata(folder / "agreement.dat"), log, FRAMES)
+        for index, frame in enumerate(found):
+            print(f"frame {index}: vinp {frame['vinp']:.6f} V, vinn {frame['vinn']:.6f} V, "
+                  f"narrow {frame['narrow']}, code {frame['code']}")
+        ranges = [frame["pin_narrow"] for frame in found]
+        if ranges != RANGES:
+            raise measure.MeasureError(f"ranges on the pin were {ranges}, {RANGES} expected")
+
+        codes = model_codes(folder, found)
+        wide, narrow = measure.agreement_errors(found, codes)
+    except measure.MeasureError as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+
+    print(f"error_wide_lsb = {wide}")
+    print(f"error_narrow_lsb = {narrow}")
+    for index, (frame, code) in enumerate(zip(found, codes)):
+        print(f"code_tr_{index} = {frame['code']}")
+        print(f"code_model_{index} = {int(code)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,7 +16,7 @@ The input is sampled on the bottom plates of two binary-weighted arrays of 1024 
 
 ## Simulation
 
-The whole-frame benches (`converter`, `offset`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the same netlist on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That deck checks its own frame and fails on a wrong one, and it runs beside the co-simulated deck. Every bench simulates the comparator as extracted from its layout and the other blocks from their schematics, so figures from these benches are stated as schematic with the extracted comparator, control co-simulated from its gate netlist.
+The whole-frame benches (`converter`, `agreement`, `offset`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the same netlist on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That deck checks its own frame and fails on a wrong one, and it runs beside the co-simulated deck. Every bench simulates the comparator as extracted from its layout and the other blocks from their schematics, so figures from these benches are stated as schematic with the extracted comparator, control co-simulated from its gate netlist.
 
 ## Results
 
@@ -44,6 +44,15 @@ The seven frames of the converter bench are, in order: wide +0.6 V (beyond full 
 
 The planted faults are caught in that run: a regular-threshold input PMOS in the bit switch fails `switch_ron`, and a via that drops `dan` onto the `dap` bar in the comparator's layout fails LVS.
 
+The agreement bench converts four DC levels on transistors and in the converter model at the run's corner, and prints the largest code difference in each range (`error_wide_lsb`, `error_narrow_lsb`) with each frame's two codes. No level sits at a code centre, so a model transfer shifted by half an LSB either way changes one code in each range. The range changes between the second and third frames. The transistor codes below come from one `signoff sim` at tt (schematic with the extracted comparator, control co-simulated from its gate netlist). The model is not built yet, so that run stopped with an error after the transistor frames, and the bench has printed no figure.
+
+| frame | range | level | common mode | transistor code, tt | ideal code |
+|---|---|---|---|---|---|
+| 0 | wide | 0.3 LSB into code 858 (+338.18 mV) | `vcm` | 858 | 858 |
+| 1 | wide | 0.7 LSB into code 141 (-361.62 mV) | `vcm` - 0.1 V | 141 | 141 |
+| 2 | narrow | 0.7 LSB into code 900 (+94.90 mV) | `vcm` + 0.1 V | 900 | 900 |
+| 3 | narrow | 0.3 LSB into code 173 (-82.69 mV) | `vcm` | 173 | 173 |
+
 ## CPU time
 
 Minutes a run, one ngspice thread each, read from the run folders of the clean-clone `.ci/run` above, where about eight runs shared the 8 cores at a time. That `.ci/run` took 38 minutes of wall time, its `signoff run` on `signoff/angle_range.toml` 37.6 minutes and its `signoff run` on `signoff/comparator.toml` about half a minute. signoff started the offset samples first, and the converter's runs 12.6 to 15.3 minutes in, so the converter at tt, at 22.9 minutes, set the end. This misses the aim of 30 minutes by 8.
@@ -52,6 +61,7 @@ Minutes a run, one ngspice thread each, read from the run folders of the clean-c
 |---|---|---|
 | `converter` bench at tt, seven co-simulated frames, with the logic deck beside it | 1 | 22.9 (logic deck 17.0, in a second thread) |
 | `converter` bench at ss_cold and ff_hot, seven co-simulated frames | 2 | 22.2 and 21.8 |
+| `agreement` bench at tt, four co-simulated frames, without the model | 3, not yet in a clean-clone run | 11.3 (`signoff sim`, stopped at the model step) |
 | `offset` deck, one co-simulated frame a sample | 30 | 2.9 to 5.4 |
 | `droop` deck, front end for four frames | 1 | 6.3 |
 | `kickback` deck, six comparators, 14 bisection steps | 3 | 2.1 to 2.2 |
@@ -70,7 +80,7 @@ Minutes a run, one ngspice thread each, read from the run folders of the clean-c
 | `layout/` | the comparator's layout script (gdstk) and its plot script (klayout) |
 | `rtl/`, `tb/` | SAR logic, its synthesis script and its Icarus bench |
 | `scripts/` | the writer of the logic's SPICE netlist of kit cells, of its co-simulation wrapper and of the wrapper's output cells alone (the logic deck's load), and `crossings.py`, which runs the block benches at the crossings through `signoff sim` |
-| `benches/` | ngspice decks, `droop.sp` typed out by `droop_deck.py`, the converter bench's command `converter.py`, and `clock.py`, which make runs to write the bench clocks under `build/` |
+| `benches/` | ngspice decks, `droop.sp` typed out by `droop_deck.py`, the converter and agreement benches' commands `converter.py` and `agreement.py`, and `clock.py`, which make runs to write the bench clocks under `build/` |
 | `model/` | measurement code of the converter benches |
 | `design/` | gm/ID tables and their generator |
 | `signoff/` | sign-off configuration, the copies of the locked limits and `pending` |
