@@ -21,7 +21,9 @@ The last two crossings keep the passives of the sign-off corner with the same de
 | bit switch, range selector, top-plate switch | `switch_ron` | 2 s |
 | top-plate switch, bit switch, range selector | `topplate_leak` | 2 s |
 
-These runs were made on the comparator's schematic with its kickback fix, before its layout was drawn and before the switch drivers got their long PMOS. The kickback bench, the layout and the long PMOS came later, so the crossings hold neither the kickback bench nor the extracted comparator yet.
+| comparator | `kickback` | 2.0 to 2.2 min |
+
+Run X1 was made on the comparator's schematic with its kickback fix, before its layout was drawn and before the switch drivers got their long PMOS. Run X9 repeats every crossing with the comparator as extracted from its layout, the long driver PMOS and the kickback bench.
 
 ## How they are run
 
@@ -38,8 +40,27 @@ All figures are from the schematic, ngspice-45 on one thread, with the sign-off 
 
 - X1: `make crossings`, the five crossings.
 - X2: `signoff sim signoff/angle_range.toml droop comparator_noise switch_ron topplate_leak --corner tt,ss_cold,ff_hot -j 2`, the sign-off corners for comparison.
+- X9: `make crossings` again, the five crossings with the extracted comparator, the long driver PMOS and the kickback bench.
 
-No block stops working and no row's limit is missed at any crossing.
+No block stops working and no row's limit is missed at any crossing, in X1 or in X9.
+
+### Extracted comparator (X9)
+
+In X9 every bench simulated the comparator as extracted from its layout and the other blocks from their schematics. The sign-off corners are from the clean-clone sign-off run recorded in the README (run C1), on the same netlists.
+
+| figure | limit | tt | ss_cold | ff_hot | ff_1v62_hot | ss_cold_low_rc | ff_hot_high_rc | ss_1v98_hot | ff_1v62_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| `droop_uv` | 100 uV | | | 3.4 | 4.0 | 9.8 | 2.2 | 2.0 | 13.5 |
+| `noise_uv` (uV rms, estimate from .noise) | 150 | 79.0 | 74.0 | 88.1 | 97.5 | 81.3 | 80.3 | 80.1 | 81.1 |
+| `offset_mv` | | -0.005 | | | -0.003 | -0.001 | -0.006 | -0.007 | 0.000 |
+| `decision_us` | | 0.54 | | | 0.56 | 0.66 | 0.53 | 0.69 | 0.50 |
+| `energy_pj` | | 3.42 | | | 2.76 | 2.43 | 5.11 | 4.90 | 2.48 |
+| `kickback.smallest_uv` | 61 uV | 25.3 | 10.6 | 45.0 | 28.2 | 12.8 | 36.6 | 23.4 | 24.2 |
+| run | | C1 | C1 | C1 | X9 | X9 | X9 | X9 | X9 |
+
+The switch figures of X9 equal those of X1 below to the last digit shown (`inject_top_uv` within 1 uV), because the long PMOS sit in the drivers, not in the switched paths. The droop at the crossings fell by about half with the extracted comparator, and it still rises at low supply, as the next section describes for X1. X9 took 39 CPU minutes, 10.6 of them in the kickback bench.
+
+The tables below hold X1, on the comparator's schematic.
 
 ### Droop (front end)
 
@@ -134,13 +155,13 @@ At ff, 1.62 V and 70 C a floating bottom plate leaks 3.0 nA (`leak_bit_max_pa`),
 
 ## Rows for ff at 1.62 V and 70 C
 
-A row with `corners = ["ff_hot"]` and `at = {vdd = 1.62}` holds the first crossing in sign-off and adds one run of its bench there. A run costs 6.2 CPU minutes for `droop`, 16 s for `comparator_noise` and 2 s for `topplate_leak` (X1), and 18.4 CPU minutes for the converter (X8).
+The configuration holds the first crossing as rows with `corners = ["ff_hot"]` and `at = {vdd = 1.62}`: `function_low_supply`, `droop_low_supply`, `comparator_noise_low_supply`, `topplate_leak_low_supply` and `kickback_low_supply`, each with its sign-off row's limit. They add one run of each bench in sign-off, about 22 CPU minutes for the converter, 6 for droop, 2 for kickback and less than a minute for the others.
 
-X8 is `signoff sim signoff/angle_range.toml converter --corner ff_hot --at vdd=1.62`, the four co-simulated frames. Every code came out right (`error_lsb` 0). The front end drew 239.3 nW from `vdd` and 16.8 nW from `refp_wide`. The power figure itself is printed at tt alone, so signoff reported the power rows as not measured in this run.
+X8 is `signoff sim signoff/angle_range.toml converter --corner ff_hot --at vdd=1.62`, then with four co-simulated frames. Every code came out right (`error_lsb` 0). The front end drew 239.3 nW from `vdd` and 16.8 nW from `refp_wide`. X10 repeats it with the seven frames, the extracted comparator and the long driver PMOS. Every code came out right again, and the front end drew 36.3 nW from `vdd` and 16.7 nW from `refp_wide`. The power figure itself is printed at tt alone, so signoff reported the power rows as not measured in these runs.
 
 ## Not run
 
 - The converter at the crossings other than ff at 1.62 V and 70 C, and the offset deck at every crossing.
 - Mismatch samples at the crossings.
-- The kickback bench, the extracted comparator and the switch drivers with long PMOS, which came after these runs.
+- The converter model at the crossings.
 - ss at 1.62 V and 70 C, and tt at the ends of the supply and temperature ranges.
