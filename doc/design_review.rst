@@ -220,11 +220,11 @@ Review of the first landing
      - moderate
      - A crossing of passives against transistors cannot become a row.
      - ``make crossings`` runs the block benches at five crossings of
-       supply, temperature and passives, with every row met. The twin rows
-       at ff_hot with ``at = {vdd = 1.62}`` are proposed there and not yet
-       in the configuration.
-     - The crossings note with its runs. Twin rows pending
-       (``signoff/pending``).
+       supply, temperature and passives, with every row met. The crossing
+       that ``at`` can hold, ff devices at 1.62 V and 70 C, is a twin row of
+       function, droop, comparator noise, top-plate leakage and kickback.
+     - The crossings note with its runs (X9 on the extracted comparator),
+       and the rows ending in ``_low_supply``.
    * - R11
      - serious
      - Near either end of the range the comparator's common-mode kickback,
@@ -237,7 +237,9 @@ Review of the first landing
        current. Cause and fix in the failure note on comparator kickback.
      - Own row ``kickback`` at every corner (inputs floating on 20 pF
        through 4 and 8 kOhm, ``clkc`` through a kit ``buf_2``), and
-       converter frames at codes 1021 and 2 in both ranges.
+       converter frames at codes 1021 and 2 in both ranges. The converter
+       model takes the largest trip shift that remains as a decision error
+       against every decision.
    * - R12
      - moderate
      - At ff_hot the front end leaks about 290 nW.
