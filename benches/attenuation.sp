@@ -66,6 +66,6 @@ let swing_p = (top_p_b - top_p_a)/(refp_b - refn_a)
 let swing_n = (top_n_b - top_n_a)/(refp_b - refn_a)
 echo "swing_p = $&swing_p"
 echo "swing_n = $&swing_n"
-rusage totcputime
+rusage time
 .endc
 .end

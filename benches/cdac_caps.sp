@@ -45,6 +45,6 @@ foreach side p n
   let c = -imag(i(vt{$side}))/w
   echo "c_{$side}top = $&c"
 end
-rusage totcputime
+rusage time
 .endc
 .end

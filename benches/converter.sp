@@ -71,6 +71,6 @@ wrdata converter.dat v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
 + v(vdd) i(vvdd) v(refp_wide_src) i(vrefp_wide) v(refn_wide_src) i(vrefn_wide)
 + v(refp_narrow_src) i(vrefp_narrow) v(refn_narrow_src) i(vrefn_narrow) v(vcm_src) i(vvcm)
-rusage totcputime
+rusage time
 .endc
 .end

@@ -141,7 +141,7 @@ def deck(cases, title, signed):
         ]
     if signed:
         lines += ["let signed = ((p2_0 - n2_0) - (p1_0 - n1_0)) * 1e6", 'echo "droop_signed_uv = $&signed"']
-    lines += ['echo "droop_uv = $&worst"', "rusage totcputime", ".endc", ".end", ""]
+    lines += ['echo "droop_uv = $&worst"', "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -59,6 +59,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata logic_power.dat v(vlogic) i(vlogic) v(clk) v(cmp_src) v(smp) v(smp_top) v(conv) v(clkc) v(eoc) v(dout_narrow)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-rusage totcputime
+rusage time
 .endc
 .end
