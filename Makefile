@@ -5,7 +5,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth clocks cdac tables decks layout layout-plot converter offset frame-cells crossings rtl-test rtl-test-raw test signoff signoff-comparator check clean
+.PHONY: all synth clocks cdac tables decks layout layout-plot converter offset frame-cells crossings datasheet-runs datasheet-plots rtl-test rtl-test-raw test signoff signoff-comparator check clean
 
 all: synth clocks layout
 
@@ -80,6 +80,25 @@ frame-cells: synth clocks build/frame_cells.toml
 # sign-off corners leave out, two runs at a time
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# DATASHEET
+# The plots read back these runs and are not made in CI. Sample 29 has the
+# largest DNL of the 30 fixed-seed samples at tt.
+DATASHEET := build/datasheet
+DATASHEET_MODEL ?= $(DATASHEET)/model_ff_hot/spec/model/ff_hot
+DATASHEET_SAMPLE ?= $(DATASHEET)/model_tt/spec/model/tt_sample_29
+DATASHEET_CONVERSION ?= $(DATASHEET)/conversion/spec/conversion/tt
+DATASHEET_NOISE ?= $(DATASHEET)/comparator_noise/spec/values.csv
+
+datasheet-runs: synth clocks layout
+	signoff sim $(CONFIG) model --corner ff_hot --samples 0 --out $(DATASHEET)/model_ff_hot
+	signoff sim $(CONFIG) model --corner tt --samples 30 -j 2 --out $(DATASHEET)/model_tt
+	signoff sim $(CONFIG) conversion --corner tt --out $(DATASHEET)/conversion
+	signoff sim $(CONFIG) comparator_noise --corner tt,ss_cold,ff_hot --out $(DATASHEET)/comparator_noise
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --model $(DATASHEET_MODEL) --sample $(DATASHEET_SAMPLE) \
+	  --conversion $(DATASHEET_CONVERSION) --noise $(DATASHEET_NOISE) --out doc
 
 # The raw runs print the logic bench's figures for signoff. The checked runs
 # fail the build on any failure or unknown output.

@@ -59,6 +59,7 @@ Minutes a run, one ngspice thread each, read from the run folders of the clean-c
 | `switch_ron`, `topplate_leak` and `logic` benches, and the `switch_ron` fault | 1 each | a few seconds |
 | `signoff run signoff/comparator.toml`: lock, DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault | 1 | about 0.5 wall |
 | `leakage` and `switch_drive` decks | 0, no row uses them | a few seconds (`signoff sim`) |
+| `conversion` deck, one co-simulated frame for the datasheet's plot | 0, no row uses it | 3.3 (`signoff sim`) |
 | `make frame-cells`, the offset frame with the logic on kit cells | 0 | 29.8 CPU (`signoff sim`) |
 | `make crossings`, five crossings | 0 | 35.3 CPU, 19.6 wall (crossings note) |
 
@@ -69,17 +70,17 @@ Minutes a run, one ngspice thread each, read from the run folders of the clean-c
 | `spice/` | one block a file (hand-written), `cdac.spice` typed out by `cdac.py`, and the top level `angle_range.spice` |
 | `layout/` | the comparator's layout script (gdstk) and its plot script (klayout) |
 | `rtl/`, `tb/` | SAR logic, its synthesis script and its Icarus bench |
-| `scripts/` | the writer of the logic's SPICE netlist of kit cells, of its co-simulation wrapper and of the wrapper's output cells alone (the logic deck's load), and `crossings.py`, which runs the block benches at the crossings through `signoff sim` |
+| `scripts/` | the writer of the logic's SPICE netlist of kit cells, of its co-simulation wrapper and of the wrapper's output cells alone (the logic deck's load), `crossings.py`, which runs the block benches at the crossings through `signoff sim`, and `datasheet_plots.py`, which draws the datasheet's plots from earlier runs |
 | `benches/` | ngspice decks, `droop.sp` typed out by `droop_deck.py`, the converter bench's command `converter.py`, and `clock.py`, which make runs to write the bench clocks under `build/` |
 | `model/` | measurement code of the converter benches |
 | `design/` | gm/ID tables and their generator |
 | `signoff/` | sign-off configuration, the copies of the locked limits and `pending` |
-| `doc/` | block notes, design review, design failure notes |
+| `doc/` | the datasheet and its plots, block notes, design review, design failure notes |
 | `tests/` | tests of the measurement code and of the wrapper's ports, and their cases |
 
 ## Tools
 
-The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with `read_slang`), Icarus Verilog, Python 3 with NumPy, pytest and gdstk, the sky130A kit under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `.ci/run` installs the Python packages and checks for the rest. The layout plot also needs the klayout Python module, which the Python of `PYTHON_EXE` has on this machine.
+The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with `read_slang`), Icarus Verilog, Python 3 with NumPy, pytest and gdstk, the sky130A kit under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `.ci/run` installs the Python packages and checks for the rest. The layout plot also needs the klayout Python module, which the Python of `PYTHON_EXE` has on this machine, and the datasheet's plots need matplotlib. CI makes neither plot, so `.ci/run` installs neither module.
 
 ## Use
 
@@ -91,6 +92,8 @@ The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with
 | `make layout` | draws the comparator into `build/gds/comparator.gds` |
 | `make layout-plot` | draws `doc/comparator_layout.png` from that GDS, with the klayout module of `PYTHON_EXE` |
 | `make signoff-comparator` | draws the layout and runs `signoff run` on `signoff/comparator.toml` |
+| `make datasheet-runs` | runs the model at ff_hot, the model at tt with its 30 mismatch samples, the `conversion` deck at tt and the `comparator_noise` deck at the three corners into `build/datasheet/` (about 12 CPU minutes) |
+| `make datasheet-plots` | draws the datasheet's plots into `doc/` from those runs, with matplotlib, and fails on a missing or wrong run |
 | `make crossings` | runs the droop, comparator_noise, switch_ron and topplate_leak benches once at each crossing of supply, temperature and passives that the sign-off corners leave out, and writes the table to `build/crossings/crossings.md` (about 20 minutes, two runs at a time) |
 | `make check` | runs the tests (measurement code, wrapper ports, RTL bench) and `signoff run` on `signoff/angle_range.toml` and on `signoff/comparator.toml` |
 

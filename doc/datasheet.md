@@ -1,0 +1,193 @@
+# angle-range datasheet
+
+angle-range is a 10-bit fully differential SAR ADC on SKY130 for the biopotential channel of an ECG and EEG sensor chip. It converts at 1.024 kS/s from a 32.768 kHz clock, 32 cycles a sample, and draws 108 nW at the typical corner (schematic, extracted comparator, run D8). The input is sampled on the bottom plates of two binary-weighted arrays of 1024 MIM units, and the code is found by charge redistribution with a two-stage dynamic comparator. A range pin switches both arrays from the wide reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. The converter has no trim.
+
+Every figure below names its run, listed under Runs at the end, and says whether it comes from the model, the schematic or an extracted layout. The whole-frame benches simulate every analog block on transistors, the comparator as extracted from its layout and the other blocks from their schematics, with the SAR control co-simulated from its gate netlist. Such figures are marked "schematic, extracted comparator".
+
+## Pins
+
+| pin | direction | function | level |
+|---|---|---|---|
+| `vdd` | supply | supply of the front end and the logic | 1.62 to 1.98 V |
+| `vss` | supply | ground | 0 V |
+| `vinp`, `vinn` | in | differential input, sampled in cycles 1 to 19 of each frame | common mode within `vcm` ± 0.1 V, each pin 0 V to `vdd` without harm |
+| `vcm` | in | common mode of both top plates while they track | 0.9 V |
+| `refp_wide`, `refn_wide` | in | wide reference pair | 1.15 V and 0.65 V |
+| `refp_narrow`, `refn_narrow` | in | narrow reference pair | 0.9625 V and 0.8375 V |
+| `clk` | in | conversion clock, 32 cycles a sample | 32.768 kHz, 0 to `vdd` |
+| `rst_n` | in | asynchronous reset, active low, released through a synchroniser, and turns every switch off | 0 to `vdd` |
+| `narrow` | in | range select, 1 for the narrow pair, synchronised and registered at cycle 0 | 0 to `vdd` |
+| `dout9` to `dout0` | out | code of the last frame, valid from the rise of `eoc` until the next rise | 0 to `vdd`, 10 fF in the benches |
+| `dout_narrow` | out | range in which `dout` was converted, loaded with `dout` | 0 to `vdd` |
+| `eoc` | out | high for cycle 31, when `dout` and `dout_narrow` are loaded | 0 to `vdd` |
+
+The code is offset binary. With `Vdiff = vinp - vinn` and `LSB = 2 (refp - refn) / 1024` of the range in use, the code D satisfies `(D - 512) LSB <= Vdiff < (D - 511) LSB` and is clipped to 0 and 1023. Each input samples onto one array through its bit switches, 20.3 pF at tt, 24.0 pF at ss_cold and 17.0 pF at ff_hot (model, capacitor deck of runs D2, D3 and D1).
+
+## Operating conditions
+
+| condition | minimum | typical | maximum | unit |
+|---|---|---|---|---|
+| supply `vdd` | 1.62 | 1.8 | 1.98 | V |
+| temperature | 0 | 27 | 70 | C |
+| `vcm` | | 0.9 | | V |
+| wide references `refp_wide`, `refn_wide` | | 1.15, 0.65 | | V |
+| narrow references `refp_narrow`, `refn_narrow` | | 0.9625, 0.8375 | | V |
+| input common mode | `vcm` - 0.1 | `vcm` | `vcm` + 0.1 | V |
+| differential full scale, wide | -0.5 | | +0.5 | V |
+| differential full scale, narrow | -0.125 | | +0.125 | V |
+| `clk` frequency, 50% duty | | 32.768 | | kHz |
+| sample rate | | 1.024 | | kS/s |
+
+The figures hold under the bench conditions of the architecture (angle-range architecture, Bench conditions). The references and `vcm` come from ideal sources through 1 kOhm with 10 pF at the pin, each input through 1 kOhm, and `clk`, `rst_n` and `narrow` from sources with 5 ns edges through 1 kOhm. The reference and common-mode voltages are the same at every corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C).
+
+The common-mode window keeps the comparator's NMOS pair above about 0.7 V at ss_cold. Inputs beyond full scale clip at 0 and 1023 while the common mode is in its window, and the next frame is unaffected.
+
+## Frame timing
+
+A frame is 32 cycles of `clk` (30.5 us each). Each cycle begins at a rising edge of `clk`. Decisions fall on the low half of a cycle, so the DAC settles for half a cycle before each decision and the SR latch holds the decision until the code register takes it at the next rising edge.
+
+| cycle | event |
+|---|---|
+| 0 | `narrow`, synchronised, is registered and drives the range selector, and every bottom-plate switch is off |
+| 1 to 19 | `smp` and `smp_top` are high, the bottom plates track the inputs and the top plates sit at `vcm` |
+| 19, falling edge | `smp_top` falls and the top plates float |
+| 20 | `smp` falls, the bottom plates float for one cycle (break before make) |
+| 21 | `conv` rises with trial code 1000000000, and the MSB is decided at the falling edge |
+| 22 to 30 | the last decision is registered and the next bit set, one decision at each falling edge |
+| 31 | the LSB is registered, `dout` and `dout_narrow` are loaded and `eoc` is high |
+
+The hold, from `smp_top` falling to the last decision, lasts 11 cycles (336 us). A change of `narrow` before the rising edge of cycle 30 applies to the next frame. A change in cycles 30 and 31 applies to the next frame or the one after, and `dout_narrow` always gives the range of `dout`. After `rst_n` rises, the synchroniser takes two edges, and the first code appears at the end of the first whole frame.
+
+![Frame timing](datasheet_timing.png)
+
+The diagram is drawn from the architecture's frame table (angle-range architecture, Frame). The converter bench's logic deck checks each of these edges on the netlist of kit cells, and the co-simulated benches check that `eoc` rises 11.5 cycles after `smp_top` falls, once every 32 cycles.
+
+## Specification
+
+Rows of the specification's locked limits first, then the project's own rows. A result in bold is not met.
+
+| row | specification | result | corner | source | run |
+|---|---|---|---|---|---|
+| `sndr_wide` | >= 56 dB | 60.51, 60.62, 60.28 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | D2, D3, D1 |
+| `sndr_narrow` | >= 50 dB | 56.93, 57.43, 55.71 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | D2, D3, D1 |
+| `dnl_wide` | <= 0.6 LSB, mean plus three sigma of 30 samples | 0.091 LSB (samples 0.016 to 0.092) | tt | model | D2 |
+| `comparator_noise` | <= 150 uV rms, estimate from .noise | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | D5 |
+| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -3.31 to +3.83 mV | tt | schematic with mismatch, extracted comparator without it | S1 |
+| `droop` | <= 100 uV | 3.4 uV | ff_hot | schematic, extracted comparator | D7 |
+| `power` | <= 350 nW | 107.6 nW | tt | schematic, extracted comparator, and the logic deck on kit cells | D8 |
+| `agreement_wide` | <= 1 LSB | **not built** | every corner | | |
+| `agreement_narrow` | <= 1 LSB | **not built** | every corner | | |
+| `function_typical` | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator | D8 |
+| `function_corners` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator | D8, D9, D10 |
+| `logic_bench` | 0 failures | 0 | none | RTL and gate netlist in Icarus | D11 |
+| `logic_reset` | 0 unknown outputs | 0 | none | RTL and gate netlist in Icarus | D11 |
+| `flow_setup` | >= 0 ns | **not built** | slow and fast | | |
+| `flow_hold` | >= 0 ns | **not built** | slow and fast | | |
+| `flow_route` | 0 violations | **not built** | | | |
+| `sndr_narrow_stretch` | >= 54 dB (stretch) | 56.93, 57.43, 55.71 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | D2, D3, D1 |
+| `power_stretch` | <= 200 nW (stretch) | 107.6 nW | tt | schematic, extracted comparator, and the logic deck on kit cells | D8 |
+| `switch_ron` (own) | <= 20 kOhm from 0.6 to 1.2 V | 11.25 kOhm | ss_cold | schematic | D6 |
+| `topplate_leak` (own) | <= 1.5 pA | 0.0056 pA | ff_hot | schematic | D6 |
+| `kickback` (own) | <= 61 uV | 25.3, 10.6, 45.0 uV | tt, ss_cold, ff_hot | extracted | D2, D3, D1 |
+
+The agreement bench (model against transistors at two DC levels a range) and the OpenROAD flow of the SAR logic are not built yet, so their five rows stand open in the sign-off run. The offset row was not rerun for this datasheet, because its 30 co-simulated frames take about 120 CPU minutes. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error, and is the one that the `kickback` bench prints.
+
+The function rows come from seven co-simulated frames at each corner: wide +0.6 V (beyond full scale, 1023), wide codes 300, 1021 and 2, narrow code 1021, narrow -0.15 V (beyond full scale, 0) and narrow code 2, with each input in range at the centre of its code, the common mode at both edges of its window and a range change between the fourth and fifth frames.
+
+## Curves
+
+### Output spectrum
+
+![Output spectrum in both ranges](datasheet_spectrum.png)
+
+The model at ff_hot, the corner with the lowest SNDR, converts 4096 samples of a coherent 249.25 Hz tone (997 cycles) at -1 dBFS in each range (run D1). Comparator noise, kT/C and the capacitor values are those of the block decks of that run. The floor is flat and shows no harmonic, because a corner run carries no capacitor mismatch. Quantisation, kT/C and the comparator's noise set it. The narrow range loses 4.6 dB against the wide one, almost all of it to the comparator's 88 uV, which is 0.36 of a narrow LSB.
+
+### Static linearity
+
+![DNL and INL of the wide range](datasheet_linearity.png)
+
+Wide-range DNL and INL of mismatch sample 29 at tt, the sample with the largest DNL of the 30 in run D2, taken by the model from the code edges against the end-point line. The largest DNL is -0.092 LSB at code 511, the last code below the MSB transition, and the INL stays within 0.056 LSB.
+
+### One conversion
+
+![Top plates over one conversion](datasheet_conversion.png)
+
+One wide frame at tt with the input at the centre of code 682 (+166.5 mV), which makes every decision change its sign (run D4). The front end is on transistors and the control is co-simulated. The plot starts one cycle before `smp_top` falls. While the bottom plates float in cycle 20, the input gates' injection moves the top plates by a few mV, which leaves the held charge unchanged. When `conv` rises, the differential steps to -163.9 mV, the input times the top-plate attenuation of 0.984, and each decision then moves it toward zero by half the step before. The spikes at each new trial code are the bottom plates settling through the switches. The frame gave code 682, and the residual after the last trial was +0.48 mV.
+
+### Comparator noise
+
+![Comparator noise over corners](datasheet_comparator_noise.png)
+
+The input-referred noise of the extracted comparator, an estimate from .noise of the preamp held at its integration operating point, at each corner (run D5), against the specification's 150 uV rms. ngspice has no periodic noise analysis, so the noise of the clocked comparator is not simulated directly (comparator note, Noise estimate).
+
+### Comparator layout
+
+![Comparator layout](comparator_layout.png)
+
+The comparator with its SR latch, 25.75 um by 40.47 um, drawn from the GDS that run L1 of the comparator note checked: no DRC error, and LVS matched with 40 devices and 7 ports (comparator note, Layout).
+
+## Power
+
+The converter bench takes each bench source's energy over the second frame, a whole wide-range frame (code 300), at 1.024 kS/s. `vdd` is the front end with the control's boundary cells. A source that takes energy back, as `refn_wide` and `vcm` do, counts zero, because a reference buffer does not return the energy that it sinks. The logic's energy is simulated at tt alone, by one frame of the gate netlist on kit cells. Leakage is the front end's `vdd` current in conversion from the `leakage` deck (run D6) times the supply, and its share is taken of the `vdd` part.
+
+| part (nW) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `vdd`, front end and the control's boundary cells | 42.04 | 32.29 | 65.35 |
+| `refp_wide` | 19.68 | 23.15 | 16.58 |
+| `refn_wide`, which takes energy back | 0 | 0 | 0 |
+| `refp_narrow` and `refn_narrow` | 0 | 0 | 0 |
+| `vcm`, which takes energy back | 0 | 0 | 0 |
+| logic on kit cells | 45.85 | not simulated | not simulated |
+| whole converter | 107.57 | 55.44 without the logic | 81.93 without the logic |
+| front-end leakage current in conversion (nA) | 0.056 | 0.019 | 0.622 |
+| front-end leakage power | 0.101 | 0.031 | 1.232 |
+| leakage share of the `vdd` part | 0.24% | 0.10% | 1.9% |
+| runs | D8, D6 | D9, D6 | D10, D6 |
+
+The `vdd` part is switching energy at every corner, most of it the comparator's. Ten decisions a frame at the comparator's energy under Other figures give 35.1, 27.4 and 47.4 nW at tt, ss_cold and ff_hot. The rest is the switch drivers and the control's boundary cells. The leakage deck gives each block a supply of its own and holds the front end in its conversion state, with the comparator in reset. The boundary cells' leakage is in the `vdd` part but not in the leakage figure. The power of a narrow-range frame was not measured.
+
+## Other figures
+
+| figure | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|
+| MIM unit (fF) | 19.85 | 23.48 | 16.61 | model, capacitor deck | D2, D3, D1 |
+| top-plate attenuation, p and n | 0.9843, 0.9843 | 0.9867, 0.9867 | 0.9813, 0.9813 | model, attenuation deck | D2, D3, D1 |
+| comparator offset without mismatch (uV) | -4.7 | -1.6 | -7.2 | extracted | D5 |
+| comparator decision time, 0.1 mV, worse sign (us) | 0.54 | 0.72 | 0.47 | extracted | D5 |
+| comparator energy a decision, clock input included (pJ) | 3.42 | 2.67 | 4.63 | extracted | D5 |
+| comparator decision error from kickback, 4 and 8 kOhm returns (uV) | 24.5 | 9.9 | 44.3 | extracted | D2, D3, D1 |
+| top-plate droop of the model's frame (uV) | -1.6 | -0.8 | -2.4 | schematic, extracted comparator | D2, D3, D1 |
+| bit-switch on-resistance, worst from 0.6 to 1.2 V (kOhm) | 4.32 | 11.25 | 2.27 | schematic | D6 |
+| range-selector on-resistance, worst from 0.6 to 1.2 V (kOhm) | 2.05 | 5.11 | 1.10 | schematic | D6 |
+| top-plate switch injection on 20 pF (uV) | -71.6 | -44.0 | -108.9 | schematic | D6 |
+
+The injection of the top-plate switches is common mode. Its mismatch was not rerun here (switch note, Leakage and injection).
+
+## Not covered
+
+- The agreement of the model with the transistors and the logic's flow at its slow and fast corners are not built, and their rows are open.
+- The logic's energy is simulated at tt only, so the ss_cold and ff_hot power leaves it out.
+- The crossings of supply, temperature and passives that the corners leave out were run on the block benches before the comparator's layout and the long driver PMOS, and are not in this datasheet (crossings note).
+- The converter offset comes from the clean-clone sign-off run of an earlier commit, with the same circuits and offset deck, and was not rerun.
+- Input settling, the input network's noise and the top-plate switches' injection are not in the model (converter model note, Parameters).
+
+## Runs
+
+Each `signoff sim` run is of `signoff/angle_range.toml` from the project's root after `make synth clocks layout`, with the configuration's simulator options, one ngspice thread a run and fixed seeds.
+
+| run | command | corner |
+|---|---|---|
+| D1 | `signoff sim signoff/angle_range.toml model --corner ff_hot --samples 0` | ff_hot |
+| D2 | `signoff sim signoff/angle_range.toml model --corner tt --samples 30 -j 2` | tt, 30 mismatch samples |
+| D3 | `signoff sim signoff/angle_range.toml model --corner ss_cold --samples 0` | ss_cold |
+| D4 | `signoff sim signoff/angle_range.toml conversion --corner tt` | tt |
+| D5 | `signoff sim signoff/angle_range.toml comparator_noise --corner tt,ss_cold,ff_hot` | all three |
+| D6 | `signoff sim signoff/angle_range.toml leakage switch_ron topplate_leak --corner tt,ss_cold,ff_hot -j 1` | all three |
+| D7 | `signoff sim signoff/angle_range.toml droop --corner ff_hot` | ff_hot |
+| D8 | `signoff sim signoff/angle_range.toml converter --corner tt` | tt |
+| D9 | `signoff sim signoff/angle_range.toml converter --corner ss_cold` | ss_cold |
+| D10 | `signoff sim signoff/angle_range.toml converter --corner ff_hot` | ff_hot |
+| D11 | `signoff sim signoff/angle_range.toml logic` | none |
+| S1 | `.ci/run` in a clean clone of commit 2445dee, whose `signoff run` gave the offset row (README, Results) | tt, 30 mismatch samples |
+
+The plots are drawn by `make datasheet-plots` from the folders of runs D1, D2 (sample 29), D4 and D5, which `make datasheet-runs` makes under `build/datasheet/`. Neither target runs in CI.
