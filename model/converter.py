@@ -13,7 +13,7 @@ SAMPLE_RATE = 32768 / 32
 HOLD_CYCLES = 11
 DECISION_CYCLES = np.arange(2, 2 + BITS)
 
-# Coherent test tone, 997 cycles in 4096 samples (249.27 Hz)
+# Coherent test tone, 997 cycles in 4096 samples (249.25 Hz)
 TONE_SAMPLES = 4096
 TONE_CYCLES = 997
 TONE_DBFS = -1.0

@@ -39,7 +39,7 @@ From `signoff sim signoff/angle_range.toml model` at each corner (run M1 at tt, 
 
 | figure | specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR, wide, -1 dBFS at 249.27 Hz | >= 56 dB | 60.51 dB | 60.62 dB | 60.28 dB |
+| SNDR, wide, -1 dBFS at 249.25 Hz | >= 56 dB | 60.51 dB | 60.62 dB | 60.28 dB |
 | SNDR, narrow | >= 50 dB (stretch 54) | 56.93 dB | 57.43 dB | 55.71 dB |
 | wide DNL, mean plus three sigma | <= 0.6 LSB | 0.091 LSB | | |
 | unit capacitance | | 19.85 fF | 23.48 fF | 16.61 fF |
