@@ -5,21 +5,20 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth clocks cdac tables decks layout layout-plot converter offset frame-cells crossings rtl-test rtl-test-raw test signoff signoff-comparator check clean
+.PHONY: all synth flow clocks cdac tables decks layout layout-plot converter offset frame-cells crossings rtl-test rtl-test-raw test signoff signoff-comparator check clean
 
-all: synth clocks layout
+all: synth flow clocks layout
 
 # SAR LOGIC
 build/sar_logic.json build/sar_logic_gates.v &: rtl/sar_logic.sv rtl/synth.tcl
 	mkdir -p build
 	yosys -q -l build/sar_logic_yosys.log -c rtl/synth.tcl
 
-LOGIC_SPICE := build/sar_logic_cells.spice build/sar_logic_cosim.spice build/sar_logic_loads.spice \
-  build/sar_logic_on_cells.spice
+LOGIC_WRAPPERS := build/sar_logic_cosim.spice build/sar_logic_loads.spice build/sar_logic_on_cells.spice
 
-$(LOGIC_SPICE) &: build/sar_logic.json scripts/synth_spice.py
-	$(PYTHON) scripts/synth_spice.py --json build/sar_logic.json --out build/sar_logic_cells.spice \
-	  --cosim build/sar_logic_cosim.spice --loads build/sar_logic_loads.spice \
+$(LOGIC_WRAPPERS) &: scripts/synth_spice.py
+	mkdir -p build
+	$(PYTHON) scripts/synth_spice.py --cosim build/sar_logic_cosim.spice --loads build/sar_logic_loads.spice \
 	  --on-cells build/sar_logic_on_cells.spice
 
 # The shim steps Icarus in units of the design's timescale, so the gate
@@ -29,7 +28,26 @@ build/sar_logic.vvp: build/sar_logic_gates.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sar_logic -o $@ \
 	  build/timescale.v $(SC_HD_VERILOG) build/sar_logic_gates.v
 
-synth: $(LOGIC_SPICE) build/sar_logic.vvp
+synth: $(LOGIC_WRAPPERS) build/sar_logic.vvp
+
+# LOGIC FLOW
+# The stock OpenROAD flow places and routes the logic, and its final netlist,
+# clock tree and buffers included, becomes the kit-cell netlist of the logic
+# deck. The co-simulated control stays on the Yosys netlist.
+FLOW_RESULTS := build/flow/results/sky130hd/sar_logic/base
+FLOW_SOURCES := rtl/sar_logic.sv flow/config.mk flow/sar_logic.sdc flow/clock_gate.tcl flow/corner_report.tcl flow/run.sh
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_SOURCES)
+	flow/run.sh
+
+# Kit cells enter as black boxes with their pin directions.
+build/sar_logic_final.json: $(FLOW_RESULTS)/6_final.v
+	yosys -q -p 'read_liberty -lib $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; read_verilog $<; hierarchy -check -top sar_logic; write_json $@'
+
+build/sar_logic_cells.spice: build/sar_logic_final.json scripts/synth_spice.py
+	$(PYTHON) scripts/synth_spice.py --json $< --out $@ --origin "the flow's final netlist ($(FLOW_RESULTS)/6_final.v)"
+
+flow: build/sar_logic_cells.spice
 
 # GENERATED SOURCES
 cdac:
@@ -60,10 +78,10 @@ build/clock_%.inc: benches/clock.py
 clocks: build/clock_37.inc build/clock_230.inc
 
 # RUNS
-converter: synth clocks
+converter: synth flow clocks
 	signoff sim $(CONFIG) converter --corner tt
 
-offset: synth clocks
+offset: synth flow clocks
 	signoff sim $(CONFIG) offset --corner tt
 
 # The offset deck's frame with the logic on kit cells in place of the
@@ -73,7 +91,7 @@ build/frame_cells.toml: $(CONFIG)
 	  -e 's#^options = .*#options = "method=gear reltol=1e-4 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15"#' \
 	  -e 's#^minutes = 20$$#minutes = 90#' $< > $@
 
-frame-cells: synth clocks build/frame_cells.toml
+frame-cells: synth flow clocks build/frame_cells.toml
 	signoff sim build/frame_cells.toml offset --corner tt --samples 0
 
 # Block benches at the crossings of supply, temperature and passives that the
@@ -98,7 +116,7 @@ rtl-test: build/sar_logic_gates.v
 test: rtl-test
 	$(PYTHON) -m pytest -q tests
 
-signoff: synth clocks layout
+signoff: synth flow clocks layout
 	signoff run $(CONFIG)
 
 signoff-comparator: layout

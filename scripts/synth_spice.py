@@ -21,7 +21,9 @@ INPUT_CELL = {"clk": "sky130_fd_sc_hd__clkbuf_2"}
 DEFAULT_INPUT_CELL = "sky130_fd_sc_hd__buf_1"
 OUTPUT_CELL = "sky130_fd_sc_hd__buf_2"
 CONSTANT = {"0": "vss", "1": "vdd"}
-FORBIDDEN = re.compile(r"__(dl|sdl|lpflow|decap|fill|tap|probe|diode)")
+# Latches and clock-gate latches start unknown, and low-power cells have
+# supplies of their own.
+FORBIDDEN = re.compile(r"__(dlx|dlr|dlclkp|sdl|lpflow|probe)")
 FLOP = re.compile(r"__(df|edf|sdf)")
 
 
@@ -30,19 +32,32 @@ def fail(message):
 
 
 def kit_subckts(path):
-    pins = {}
+    """Pin order and device count of every kit cell in the kit's SPICE library."""
+    pins, devices = {}, {}
+    cell = None
     with open(path) as kit:
         for line in kit:
-            if line.lower().startswith(".subckt sky130_fd_sc_hd__"):
-                fields = line.split()
-                pins[fields[1]] = fields[2:]
+            fields = line.split()
+            if not fields:
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt" and fields[1].startswith("sky130_fd_sc_hd__"):
+                cell = fields[1]
+                pins[cell] = fields[2:]
+                devices[cell] = 0
+            elif keyword == ".ends":
+                cell = None
+            elif cell and keyword[0] in "xmrcdq":
+                devices[cell] += 1
     if not pins:
         fail(f"no sky130_fd_sc_hd cells found in {path}")
-    return pins
+    return pins, devices
 
 
 def spice_name(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+    # A node such as 000 could be taken for ground, so names start with a letter.
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+    return name if name[:1].isalpha() else f"n{name}"
 
 
 def net_names(module):
@@ -87,9 +102,10 @@ def net_names(module):
     return names
 
 
-def instance_line(index, cell, kit_pins, names):
+def instance_line(index, cell, kit_pins, names, directions=None):
     cell_type = cell["type"]
-    connections = cell["connections"]
+    connections = {pin: bits for pin, bits in cell["connections"].items() if bits}
+    directions = {**(directions or {}), **cell.get("port_directions", {})}
     unknown = set(connections) - set(kit_pins)
     if unknown:
         fail(f"{cell_type} has pins {sorted(unknown)} that the kit subcircuit lacks")
@@ -98,6 +114,9 @@ def instance_line(index, cell, kit_pins, names):
         if pin in SUPPLY:
             nodes.append(SUPPLY[pin])
             continue
+        if pin not in connections and directions.get(pin) == "output":
+            nodes.append(f"x{index}_{pin}_open")  # unused output, such as a tie cell's LO or a clock-tree load's Y
+            continue
         if pin not in connections or len(connections[pin]) != 1:
             fail(f"{cell_type} pin {pin} is not connected to exactly one net")
         bit = connections[pin][0]
@@ -105,9 +124,33 @@ def instance_line(index, cell, kit_pins, names):
             if bit not in CONSTANT:
                 fail(f"{cell_type} pin {pin} is driven by {bit}")
             nodes.append(CONSTANT[bit])
-        else:
+        elif bit in names:
             nodes.append(names[bit])
+        else:
+            fail(f"{cell_type} pin {pin} is on net bit {bit}, which the netlist does not name")
     return f"x{index} {' '.join(nodes)} {cell_type}"
+
+
+def cell_lines(module, kit, devices, directions=None):
+    """Instance lines of the kit cells. Cells with no signal pin are dropped
+    unless the kit gives them devices: fill and tap cells go, decaps stay.
+    directions gives each cell type's pin directions, for pins left open."""
+    directions = directions or {}
+    names = net_names(module)
+    lines, flops, dropped = [], 0, 0
+    for index, (name, cell) in enumerate(sorted(module["cells"].items()), start=1):
+        cell_type = cell["type"]
+        if cell_type not in kit:
+            fail(f"cell {name} of type {cell_type} has no kit subcircuit")
+        if FORBIDDEN.search(cell_type):
+            fail(f"cell {name} of type {cell_type} is not allowed in this netlist")
+        if all(pin in SUPPLY for pin in kit[cell_type]) and not devices.get(cell_type):
+            dropped += 1
+            continue
+        if FLOP.search(cell_type):
+            flops += 1
+        lines.append(instance_line(index, cell, kit[cell_type], names, directions.get(cell_type)))
+    return lines, flops, dropped
 
 
 def check_written(path, kit):
@@ -186,9 +229,11 @@ def boundary_loads(kit, name="sar_logic_loads"):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the synthesised SAR logic as a SPICE netlist of kit cells.")
-    parser.add_argument("--json", default="build/sar_logic.json")
-    parser.add_argument("--out", default="build/sar_logic_cells.spice")
+    parser = argparse.ArgumentParser(description="Write the SAR logic as a SPICE netlist of kit cells, and its wrappers.")
+    parser.add_argument("--json", default=None, help="Yosys JSON of a gate netlist on kit cells")
+    parser.add_argument("--out", default=None, help="the kit-cell netlist typed out from --json")
+    parser.add_argument("--origin", default="rtl/sar_logic.sv through Yosys (rtl/synth.tcl)",
+                        help="where the netlist of --json came from, for the header")
     parser.add_argument("--top", default="sar_logic")
     parser.add_argument("--cells-name", default="sar_logic_cells", help="subcircuit name of the kit-cell netlist")
     parser.add_argument("--cosim", default=None, help="also write the co-simulation wrapper, named as --top")
@@ -196,38 +241,32 @@ def main():
     parser.add_argument("--on-cells", default=None,
                         help="also write the wrapper's boundary around the kit-cell netlist, named as --top")
     args = parser.parse_args()
+    if bool(args.json) != bool(args.out):
+        fail("--json and --out go together")
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         fail("PDK_ROOT is not set")
     kit_path = os.path.join(pdk_root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    kit = kit_subckts(kit_path)
+    kit, devices = kit_subckts(kit_path)
 
-    with open(args.json) as source:
-        design = json.load(source)
-    if args.top not in design["modules"]:
-        fail(f"module {args.top} not in {args.json}")
-    module = design["modules"][args.top]
-    names = net_names(module)
-
-    lines = []
-    flops = 0
-    for index, (name, cell) in enumerate(sorted(module["cells"].items()), start=1):
-        cell_type = cell["type"]
-        if cell_type not in kit:
-            fail(f"cell {name} of type {cell_type} has no subcircuit in {kit_path}")
-        if FORBIDDEN.search(cell_type):
-            fail(f"cell {name} of type {cell_type} is not allowed in this netlist")
-        if FLOP.search(cell_type):
-            flops += 1
-        lines.append(instance_line(index, cell, kit[cell_type], names))
-
-    with open(args.out, "w") as netlist:
-        netlist.write("* Generated by scripts/synth_spice.py from rtl/sar_logic.sv through Yosys (rtl/synth.tcl), do not edit\n")
-        netlist.write(f".subckt {args.cells_name} {' '.join(PORT_ORDER)}\n")
-        netlist.write("\n".join(lines) + "\n")
-        netlist.write(f".ends {args.cells_name}\n")
-    check_written(args.out, kit)
+    if args.json:
+        with open(args.json) as source:
+            design = json.load(source)
+        if args.top not in design["modules"]:
+            fail(f"module {args.top} not in {args.json}")
+        directions = {name: {pin: port["direction"] for pin, port in module["ports"].items()}
+                      for name, module in design["modules"].items() if name != args.top}
+        lines, flops, dropped = cell_lines(design["modules"][args.top], kit, devices, directions)
+        with open(args.out, "w") as netlist:
+            netlist.write(f"* Generated by scripts/synth_spice.py from {args.origin}, do not edit\n")
+            netlist.write(f".subckt {args.cells_name} {' '.join(PORT_ORDER)}\n")
+            netlist.write("\n".join(lines) + "\n")
+            netlist.write(f".ends {args.cells_name}\n")
+        check_written(args.out, kit)
+        print(f"cells = {len(lines)}")
+        print(f"flops = {flops}")
+        print(f"dropped = {dropped}")
     if args.cosim:
         with open(args.cosim, "w") as wrapper:
             wrapper.write(cosim_wrapper(args.top, kit))
@@ -239,9 +278,6 @@ def main():
         with open(args.loads, "w") as loads:
             loads.write(boundary_loads(kit))
         check_written(args.loads, kit)
-
-    print(f"cells = {len(lines)}")
-    print(f"flops = {flops}")
 
 
 if __name__ == "__main__":

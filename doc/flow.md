@@ -1,0 +1,74 @@
+# Logic flow
+
+The SAR logic goes through the stock OpenROAD flow of the PDK's sky130hd platform, from `rtl/sar_logic.sv` to a routed block. `make flow` runs `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` and keeps every work folder under `build/flow/`. The flow synthesises the RTL itself (Yosys through its slang front end, area script), places, builds the clock tree, repairs timing at both corners, routes, extracts the routed wires with OpenRCX and writes its final reports. Its final netlist, with the clock tree and the port buffers, then becomes the kit-cell netlist of the converter bench's logic deck. The co-simulated control of the whole-frame benches stays on the Yosys gate netlist of `rtl/synth.tcl`.
+
+## Floorplan
+
+The die is square and sized from a core utilisation of 55%, with 2 um between core and die. The placer puts the 41 pins on met2 and met3 around the edge. Every input and output gets a kit `buf_2` as its port buffer.
+
+| item | value |
+|---|---|
+| die | 64.6 um x 64.6 um |
+| core | 60.3 um x 59.8 um, 3606 um^2 |
+| cells after synthesis | 230, 2019 um^2 |
+| cells in the final netlist | 278, 2377 um^2 (66% of the core) |
+| flip-flops | 47 |
+| clock tree | 10 clock buffers (`clkbuf_8` and `clkbuf_1`), 2 clock-tree inverters as balancing loads |
+| port buffers | 40 `buf_2` |
+| fill and tap cells | 300 and 48, left out of the final netlist by the flow |
+
+The tree has two branches. The registers' branch has three `clkbuf_8` levels. The gate of `clkc` is a sink of its own, two buffers from the pin.
+
+## Constraints
+
+The constraints are in `flow/sar_logic.sdc`. The flow reads them once, after synthesis, and writes them back with every stage.
+
+| item | constraint |
+|---|---|
+| clock | `clk`, 30517.578 ns (32.768 kHz), driven by a kit `clkbuf_2` |
+| derates | 0.95 early and 1.05 late, on cells and wires |
+| `cmp` | input delay 100 ns (min) to 600 ns (max) after `clk` falls, driven by a kit `buf_1` |
+| `rst_n`, `narrow` | input delay 0 to half a period after `clk` rises, hold false, driven by a kit `buf_1` |
+| outputs other than `clkc` | settled 7000 ns before the next falling edge of `clk` (output delay 7000 ns max, 0 min against the falling edge) |
+| every output | 11.8 fF load (10 fF and the input of a kit `buf_2`) |
+| gate of `clkc` | data checks for setup and hold, see below |
+
+The comparator's `q` changes 0.1 to 0.6 us after `clk` falls, which is when `clkc` rises. `rst_n` and `narrow` are asynchronous and each enters a two-stage synchroniser, so a change can come at any point of the cycle. Half a period bounds the path from their pins to the first stage, and their hold checks are false. The outputs that drive the switch drivers must settle before the comparator's next decision with the DAC's settling time to 0.1 LSB at ss_cold (about 7 us) to spare. The same budget is applied to `dout`, `dout_narrow` and `eoc`.
+
+## Corners
+
+The flow runs with `CORNERS = slow fast`, so every repair and every report sees both libraries in one session. The hold repair aims at 0.1 ns of slack (`HOLD_SLACK_MARGIN`).
+
+| corner | Liberty | against the specification's range |
+|---|---|---|
+| slow | `sky130_fd_sc_hd__ss_100C_1v60` | below 1.62 V and above 70 C |
+| fast | `sky130_fd_sc_hd__ff_n40C_1v95` | close to 1.98 V and below 0 C |
+
+The kit's other slow library at 1.60 V, `ss_n40C_1v60`, gives a `dfrtp_1` clock-to-output of 0.789 ns into 10 fF against 0.785 ns for `ss_100C_1v60` (OpenSTA on one flip-flop), so either serves as the slow corner. The flow extracts the routed wires once, with the platform's OpenRCX rules, and times both corners on those parasitics. There is no separate maximum and minimum RC.
+
+## Results
+
+All figures below come from the flow's extracted layout (OpenRCX parasitics of the routed block) in run F1: `make flow` in a clean clone of commit 0000000 with an empty HOME, 1.6 minutes of wall time and 2.0 CPU minutes on two threads. The `flow` bench of `signoff/angle_range.toml` prints them from the flow's reports, worst over both corners.
+
+| figure | slow | fast | worst |
+|---|---|---|---|
+| setup slack (ns) | 8255.860 | 8257.759 | 8255.860 |
+| hold slack (ns) | 0.499 | 0.194 | 0.194 |
+| `clkc` gate setup slack (ns) | 15256.819 | 15258.104 | 15256.819 |
+| `clkc` gate hold slack (ns) | 1.613 | 0.559 | 0.559 |
+| routing violations after detailed routing | | | 0 |
+
+The worst setup slack is at the `dn` outputs against their 7 us budget, so it is the budget and not the logic that sets it. The worst hold slack is between the two stages of the range synchroniser at the fast corner. The removal check of the released reset at the `ring` register follows with 0.220 ns. The hold repair found no violation at either corner, and the antenna check after routing found none. The detailed router reached zero violations in its fourth iteration and its DRC report is empty.
+
+## Clock-gating check
+
+The comparator clock is `clkc = ~clk & dec_en`. `dec_en` is a register on the rising edge of `clk`, so the gate passes the low phase of `clk`, and the enable must settle before `clk` falls at the gate and may change only after `clk` rises there. If `dec_en` rose before the rising edge of `clk` reached the gate, `clkc` would carry a short pulse at the start of cycle 21 and the comparator would make a spurious decision. Unit delays in Icarus cannot show this, so the flow times it.
+
+The flow's synthesis builds the gate as a `nor2_1` with `clk` on A and the inverted `dec_en` on B. OpenSTA infers a clock-gating check only when a register inside the block is clocked through the gate, and `clkc` leaves the block for the comparator. For a gate that passes the low phase of the clock, OpenSTA also pairs the inferred hold check with the rising edge one period before the launch, which reads a period of slack where a race can be. We therefore set the check in the constraints:
+
+- a setup data check from the falling edge at the gate's clock pin to its enable pin, with a setup multicycle of 1, so the launch on a rising edge is checked against the falling edge half a period later;
+- a hold data check from the rising edge at the gate's clock pin to its enable pin, with a hold multicycle of -1, so the launch is checked against the same rising edge at the gate.
+
+`flow/clock_gate.tcl` finds the gate by stepping back from the `clkc` port through the output buffers, and stops the flow if the gate is not one of the forms of `~clk & dec_en` that it knows (`and2b` with `clk` on A_N, `nor2b` with `clk` on A, `nor2` with `clk` on either input). The flow's final step writes both checks at both corners into `6_corners.rpt`, beside its own reports, and the `flow` bench prints the worst of each as `gating_setup_slack_ns` and `gating_hold_slack_ns`.
+
+At the fast corner the enable reaches the gate 0.56 ns after the rising edge of `clk` does: the registers' branch of the tree is 0.11 ns longer than the gate's, and the flip-flop and the inverter add 0.45 ns. At the slow corner the margin is 1.61 ns.
