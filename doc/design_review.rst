@@ -173,8 +173,17 @@ Review of the first landing
      - moderate
      - ``clkc = !clk & dec_en`` is glitch-free only by delay, which unit
        delays in Icarus cannot show.
-     - The flow times the gate as a clock gate.
-     - Open, with the flow (``signoff/pending``).
+     - The flow times the gate as a clock gate at its slow and fast
+       corners. The enable must settle before ``clk`` falls at the gate and
+       may change only after ``clk`` rises there. The checks are data checks
+       on the gate's pins in the flow's constraints, because OpenSTA infers
+       none for a gate whose clock leaves the block (logic flow note,
+       clock-gating check).
+     - ``flow`` bench, figures ``gating_setup_slack_ns`` and
+       ``gating_hold_slack_ns``. Run F1 (``make flow`` in a clean clone of
+       commit 7d0fc6b), extracted layout of the flow: hold slack 1.613 ns
+       slow and 0.559 ns fast, setup slack 15256.819 ns slow and
+       15258.104 ns fast.
    * - R5
      - moderate
      - ``d_cosim`` only warns when its library fails to load or its ports
@@ -205,9 +214,12 @@ Review of the first landing
      - The logic deck checks its frame (``smp``, ``smp_top``, ``conv``,
        ``eoc`` and ``clkc`` at their cycles, ``dout`` equal to the code that
        its comparator pattern spells), integrates one frame after reset, and
-       takes ``clk`` through a kit clock buffer.
+       takes ``clk`` through a kit clock buffer. Its logic is the final
+       netlist of the OpenROAD flow, with the flow's clock tree and port
+       buffers.
      - Tests of that check with a right frame, a wrong code and a late
-       ``eoc``.
+       ``eoc``. Run C1 (``converter`` bench at tt on the flow's netlist):
+       the frame check passed and the logic took 71.5 nW.
    * - R9
      - moderate
      - The comparator's noise bench probes inner nets that a layout must

@@ -1,7 +1,8 @@
-# Finds the gate of clkc = ~clk & dec_en and returns its clock and enable pins.
-# Synthesis may build it as and2b, nor2b, or nor2 behind an inverted dec_en.
-# In each of these clk enters without inversion and the gate passes its low
-# phase. The search steps back from the port through the output buffers.
+# GATE OF CLKC
+# Synthesis may build clkc = ~clk & dec_en as and2b, nor2b, or nor2 behind an
+# inverted dec_en. In each of these clk enters without inversion and the gate
+# passes its low phase. The search steps back from the port through the output
+# buffers.
 proc clkc_gate_pins {} {
   set net [get_nets clkc]
   while {1} {
@@ -22,7 +23,9 @@ proc clkc_gate_pins {} {
   if {[llength $inputs] != 2} {
     error "clkc is driven by $type, not by a two-input gate"
   }
-  regexp {^sky130_fd_sc_hd__([a-z0-9]+)_\d+$} $type -> function
+  if {![regexp {^sky130_fd_sc_hd__([a-z0-9]+)_\d+$} $type -> function]} {
+    error "clkc is driven by $type, not by a kit cell"
+  }
   set clock_pins {}
   foreach pin $inputs {
     if {[sta::is_clock $pin]} {

@@ -1,9 +1,8 @@
-# Setup, hold and the clkc gate's checks at each corner, after the final
-# extraction, into 6_corners.rpt beside the flow's own reports.
-
 source $::env(LOGIC_FLOW_DIR)/clock_gate.tcl
 
 # REPORT
+# Sourced by the flow's final step, after extraction, so the slacks carry the
+# routed parasitics.
 set ::corner_report $::env(REPORTS_DIR)/6_corners.rpt
 lassign [clkc_gate_pins] clock_pin enable_pin
 close [open $::corner_report w]

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the stock OpenROAD flow on the SAR logic, work folders under build/flow.
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 export TMPDIR=/tmp

@@ -1,10 +1,10 @@
 # Logic flow
 
-The SAR logic goes through the stock OpenROAD flow of the PDK's sky130hd platform, from `rtl/sar_logic.sv` to a routed block. `make flow` runs `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` and keeps every work folder under `build/flow/`. The flow synthesises the RTL itself (Yosys through its slang front end, area script), places, builds the clock tree, repairs timing at both corners, routes, extracts the routed wires with OpenRCX and writes its final reports. Its final netlist, with the clock tree and the port buffers, then becomes the kit-cell netlist of the converter bench's logic deck. The co-simulated control of the whole-frame benches stays on the Yosys gate netlist of `rtl/synth.tcl`.
+The SAR logic goes through the stock OpenROAD flow on its sky130hd platform, from `rtl/sar_logic.sv` to a routed block. `make flow` runs `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` and keeps every work folder under `build/flow/`. The flow synthesises the RTL itself (Yosys through its slang front end, area script), places, builds the clock tree, repairs timing at both corners, routes, extracts the routed wires with OpenRCX and writes its final reports. Its final netlist, with the clock tree and the port buffers, then becomes the kit-cell netlist of the converter bench's logic deck. The co-simulated control of the whole-frame benches stays on the Yosys gate netlist of `rtl/synth.tcl`.
 
 ## Floorplan
 
-The die is square and sized from a core utilisation of 55%, with 2 um between core and die. The placer puts the 41 pins on met2 and met3 around the edge. Every input and output gets a kit `buf_2` as its port buffer.
+The die is square and sized from a core utilisation of 55%, with 2 um between core and die. The placer puts the 41 pins on met2 and met3 around the edge. Every input but `clk` and every output gets a kit `buf_2` as its port buffer.
 
 | item | value |
 |---|---|
@@ -13,11 +13,11 @@ The die is square and sized from a core utilisation of 55%, with 2 um between co
 | cells after synthesis | 230, 2019 um^2 |
 | cells in the final netlist | 278, 2377 um^2 (66% of the core) |
 | flip-flops | 47 |
-| clock tree | 10 clock buffers (`clkbuf_8` and `clkbuf_1`), 2 clock-tree inverters as balancing loads |
-| port buffers | 40 `buf_2` |
+| clock tree | 8 `clkbuf_8`, and 3 small cells that load leaf nets for balance |
+| port and repair buffers | 40 `buf_2` on the ports, 3 more from timing repair |
 | fill and tap cells | 300 and 48, left out of the final netlist by the flow |
 
-The tree has two branches. The registers' branch has three `clkbuf_8` levels. The gate of `clkc` is a sink of its own, two buffers from the pin.
+The tree has two branches. The registers' branch has three levels of `clkbuf_8`, six buffers in all. The gate of `clkc` is a sink of its own, two buffers from the pin.
 
 ## Constraints
 
@@ -48,7 +48,7 @@ The kit's other slow library at 1.60 V, `ss_n40C_1v60`, gives a `dfrtp_1` clock-
 
 ## Results
 
-All figures below come from the flow's extracted layout (OpenRCX parasitics of the routed block) in run F1: `make flow` in a clean clone of commit 0000000 with an empty HOME, 1.6 minutes of wall time and 2.0 CPU minutes on two threads. The `flow` bench of `signoff/angle_range.toml` prints them from the flow's reports, worst over both corners.
+All figures below come from the flow's extracted layout (OpenRCX parasitics of the routed block) in run F1: `make flow` in a clean clone of commit 7d0fc6b with an empty HOME, 1.4 minutes of wall time and 1.8 CPU minutes on two threads. Two runs before that commit, and one after later edits to the comments of the flow's scripts, gave the same netlist and the same reports. The `flow` bench of `signoff/angle_range.toml` prints them from the flow's reports, worst over both corners.
 
 | figure | slow | fast | worst |
 |---|---|---|---|
@@ -64,11 +64,27 @@ The worst setup slack is at the `dn` outputs against their 7 us budget, so it is
 
 The comparator clock is `clkc = ~clk & dec_en`. `dec_en` is a register on the rising edge of `clk`, so the gate passes the low phase of `clk`, and the enable must settle before `clk` falls at the gate and may change only after `clk` rises there. If `dec_en` rose before the rising edge of `clk` reached the gate, `clkc` would carry a short pulse at the start of cycle 21 and the comparator would make a spurious decision. Unit delays in Icarus cannot show this, so the flow times it.
 
-The flow's synthesis builds the gate as a `nor2_1` with `clk` on A and the inverted `dec_en` on B. OpenSTA infers a clock-gating check only when a register inside the block is clocked through the gate, and `clkc` leaves the block for the comparator. For a gate that passes the low phase of the clock, OpenSTA also pairs the inferred hold check with the rising edge one period before the launch, which reads a period of slack where a race can be. We therefore set the check in the constraints:
+The flow's synthesis builds the gate as a `nor2_1` with `clk` on A and the inverted `dec_en` on B. OpenSTA infers a clock-gating check only when a register inside the block is clocked through the gate, and `clkc` leaves the block for the comparator. For a gate that passes the low phase of the clock, OpenSTA also pairs the inferred hold check with the rising edge one period before the launch, which reads a period of slack where a race can be. We therefore set the check in the constraints.
 
-- a setup data check from the falling edge at the gate's clock pin to its enable pin, with a setup multicycle of 1, so the launch on a rising edge is checked against the falling edge half a period later;
-- a hold data check from the rising edge at the gate's clock pin to its enable pin, with a hold multicycle of -1, so the launch is checked against the same rising edge at the gate.
+- A setup data check from the falling edge at the gate's clock pin to its enable pin, with a setup multicycle of 1, so the launch on a rising edge is checked against the falling edge half a period later.
+- A hold data check from the rising edge at the gate's clock pin to its enable pin, with a hold multicycle of -1, so the launch is checked against the same rising edge at the gate.
 
 `flow/clock_gate.tcl` finds the gate by stepping back from the `clkc` port through the output buffers, and stops the flow if the gate is not one of the forms of `~clk & dec_en` that it knows (`and2b` with `clk` on A_N, `nor2b` with `clk` on A, `nor2` with `clk` on either input). The flow's final step writes both checks at both corners into `6_corners.rpt`, beside its own reports, and the `flow` bench prints the worst of each as `gating_setup_slack_ns` and `gating_hold_slack_ns`.
 
 At the fast corner the enable reaches the gate 0.56 ns after the rising edge of `clk` does: the registers' branch of the tree is 0.11 ns longer than the gate's, and the flip-flop and the inverter add 0.45 ns. At the slow corner the margin is 1.61 ns.
+
+## Logic deck
+
+The converter bench's logic deck simulates the flow's final netlist on kit cells at tt. The Makefile reads `6_final.v` into Yosys with the kit's cells as black boxes from the tt Liberty and writes JSON, and `scripts/synth_spice.py` types out `build/sar_logic_cells.spice` from it in the RTL's port order. The writer drops a cell with no signal pin when the kit's SPICE gives it no device (fill and tap cells) and keeps it when it has devices (decaps), and it leaves unused outputs open (the tie cell's LO and the tree's balancing loads). The flow writes its final netlist without fill and tap cells and places no decaps, so the netlist holds 278 cells.
+
+Run C1 is `signoff sim signoff/angle_range.toml converter --corner tt` on that netlist, the one that run F1 writes. Every code came out exactly, and the logic deck's own frame check passed.
+
+| figure | Yosys netlist, clean-clone `signoff run` of commit 2445dee | flow's netlist, run C1 |
+|---|---|---|
+| logic power at tt (nW) | 45.9 | 71.5 |
+| whole converter at tt (nW) | 107.6 | 133.2 |
+| logic deck, minutes in its own thread | 17.0 | 31.4 |
+
+The figures are schematic with the extracted comparator, with the control co-simulated from its Yosys gate netlist and the logic deck on the flow's netlist. The co-simulated deck beside the logic deck took 18.2 minutes in run C1, and the bench 49.5 CPU minutes in all.
+
+The clock tree is new in the logic deck and switches every cycle. OpenSTA's estimate at tt from the Liberty tables (`report_power` on the final netlist with the flow's parasitics and an input activity of 0.05, run P1) puts 45 nW in the tree, and no clock-network power in the Yosys netlist, whose clock the deck's one `clkbuf_2` drives. The estimate reads high on both netlists (113 and 68 nW against the 71.5 and 45.9 nW simulated), but it puts the difference in the tree. A tree of smaller buffers (`CTS_BUF_LIST`) has not been tried.
