@@ -25,6 +25,11 @@ export PLACE_DENSITY = 0.6
 # PLACEMENT
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
+# CLOCK TREE
+# The clock runs at 32.768 kHz, so the tree needs no drive strength. The
+# platform's choice of clkbuf_8 cost about 25 nW in the logic deck.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 0.1
 
