@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import resource
 import subprocess
 import sys
@@ -14,20 +13,13 @@ from model import blocks, converter, measure  # noqa: E402
 DECK = ROOT / "benches/agreement.sp"
 FRAMES = 4
 RANGES = [0, 0, 1, 1]
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasureError(f"{name} is not set")
-    return value
 
 
 def simulate(folder):
     """Runs the deck under the corner's header and netlist, one ngspice thread, and returns its log."""
     lines = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    lines[1:1] = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    lines[1:1] = [f".include {blocks.environment('SIGNOFF_HEADER')}",
+                  f".include {blocks.environment('SIGNOFF_NETLIST')}"]
     run = folder / DECK.name
     run.write_text("\n".join(lines) + "\n")
     (folder / "agreement.dat").unlink(missing_ok=True)
@@ -61,8 +53,8 @@ def model_codes(folder, found):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        folder = Path(blocks.environment("SIGNOFF_DIR"))
+        (folder / ".spiceinit").write_text("\n".join(blocks.SPICEINIT) + "\n")
         log = simulate(folder)
         found = measure.agreement_frames(measure.read_wrdata(folder / "agreement.dat"), log, FRAMES)
         for index, frame in enumerate(found):
