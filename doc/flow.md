@@ -11,13 +11,13 @@ The die is square and sized from a core utilisation of 55%, with 2 um between co
 | die | 64.6 um x 64.6 um |
 | core | 60.3 um x 59.8 um, 3606 um^2 |
 | cells after synthesis | 230, 2019 um^2 |
-| cells in the final netlist | 278, 2377 um^2 (66% of the core) |
+| cells in the final netlist | 278, 2307 um^2 (64% of the core) |
 | flip-flops | 47 |
-| clock tree | 8 `clkbuf_8`, and 3 small cells that load leaf nets for balance |
+| clock tree | 8 `clkbuf_2` and 1 `clkbuf_1`, and 3 small cells that load leaf nets for balance |
 | port and repair buffers | 40 `buf_2` on the ports, 3 more from timing repair |
 | fill and tap cells | 300 and 48, left out of the final netlist by the flow |
 
-The tree has two branches. The registers' branch has three levels of `clkbuf_8`, six buffers in all. The gate of `clkc` is a sink of its own, two buffers from the pin.
+The tree has two branches. The registers' branch has three levels of `clkbuf_2`, with four leaf buffers of 11 to 13 flip-flops each. The gate of `clkc` is a sink of its own, two buffers from the pin. The clock runs at 32.768 kHz, so the tree needs no drive strength, and `CTS_BUF_LIST` holds it to `clkbuf_1` and `clkbuf_2`. The platform's default built it from `clkbuf_8`, which cost 14.8 nW in the logic deck (Logic deck below).
 
 ## Constraints
 
@@ -48,14 +48,14 @@ The kit's other slow library at 1.60 V, `ss_n40C_1v60`, gives a `dfrtp_1` clock-
 
 ## Results
 
-All figures below come from the flow's extracted layout (OpenRCX parasitics of the routed block) in run F1: `make flow` in a clean clone of commit 7d0fc6b with an empty HOME, 1.4 minutes of wall time and 1.8 CPU minutes on two threads. Two runs before that commit, and one after later edits to the comments of the flow's scripts, gave the same netlist and the same reports. The `flow` bench of `signoff/angle_range.toml` prints them from the flow's reports, worst over both corners.
+All figures below come from the flow's extracted layout (OpenRCX parasitics of the routed block) in run F2: `make flow` at commit 09f81a4, with the tree of `clkbuf_1` and `clkbuf_2`, 1.4 minutes of wall time and 1.6 CPU minutes on two threads. The `flow` bench of `signoff/angle_range.toml` prints them from the flow's reports, worst over both corners. Run F1, `make flow` in a clean clone of commit 7d0fc6b with the platform's tree of `clkbuf_8`, gave a hold slack of 0.194 ns and a gate hold slack of 0.559 ns at the fast corner, and the same setup slack within 0.2 ns.
 
 | figure | slow | fast | worst |
 |---|---|---|---|
-| setup slack (ns) | 8255.860 | 8257.759 | 8255.860 |
-| hold slack (ns) | 0.499 | 0.194 | 0.194 |
-| `clkc` gate setup slack (ns) | 15256.819 | 15258.104 | 15256.819 |
-| `clkc` gate hold slack (ns) | 1.613 | 0.559 | 0.559 |
+| setup slack (ns) | 8255.709 | 8257.703 | 8255.709 |
+| hold slack (ns) | 0.474 | 0.206 | 0.206 |
+| `clkc` gate setup slack (ns) | 15256.546 | 15258.016 | 15256.546 |
+| `clkc` gate hold slack (ns) | 1.857 | 0.656 | 0.656 |
 | routing violations after detailed routing | | | 0 |
 
 The worst setup slack is at the `dn` outputs against their 7 us budget, so it is the budget and not the logic that sets it. The worst hold slack is between the two stages of the range synchroniser at the fast corner. The removal check of the released reset at the `ring` register follows with 0.220 ns. The hold repair found no violation at either corner, and the antenna check after routing found none. The detailed router reached zero violations in its fourth iteration and its DRC report is empty.
@@ -71,20 +71,20 @@ The flow's synthesis builds the gate as a `nor2_1` with `clk` on A and the inver
 
 `flow/clock_gate.tcl` finds the gate by stepping back from the `clkc` port through the output buffers, and stops the flow if the gate is not one of the forms of `~clk & dec_en` that it knows (`and2b` with `clk` on A_N, `nor2b` with `clk` on A, `nor2` with `clk` on either input). The flow's final step writes both checks at both corners into `6_corners.rpt`, beside its own reports, and the `flow` bench prints the worst of each as `gating_setup_slack_ns` and `gating_hold_slack_ns`.
 
-At the fast corner the enable reaches the gate 0.56 ns after the rising edge of `clk` does: the registers' branch of the tree is 0.11 ns longer than the gate's, and the flip-flop and the inverter add 0.45 ns. At the slow corner the margin is 1.61 ns.
+At the fast corner the enable reaches the gate 0.66 ns after the rising edge of `clk` does, and at the slow corner 1.86 ns after (run F2). The registers' branch of the tree is longer than the gate's, and the flip-flop and the inverter add their delay on top.
 
 ## Logic deck
 
 The converter bench's logic deck simulates the flow's final netlist on kit cells at tt. The Makefile reads `6_final.v` into Yosys with the kit's cells as black boxes from the tt Liberty and writes JSON, and `scripts/synth_spice.py` types out `build/sar_logic_cells.spice` from it in the RTL's port order. The writer drops a cell with no signal pin when the kit's SPICE gives it no device (fill and tap cells) and keeps it when it has devices (decaps), and it leaves unused outputs open (the tie cell's LO and the tree's balancing loads). The flow writes its final netlist without fill and tap cells and places no decaps, so the netlist holds 278 cells.
 
-Run C1 is `signoff sim signoff/angle_range.toml converter --corner tt` on that netlist, the one that run F1 writes. Every code came out exactly, and the logic deck's own frame check passed.
+Run F3 is `signoff sim signoff/angle_range.toml converter --corner tt` on the netlist that run F2 writes. Every code came out exactly, and the logic deck's own frame check passed. Run F4 is the same on the netlist of run F1, with the tree of `clkbuf_8`.
 
-| figure | Yosys netlist, clean-clone `signoff run` of commit 2445dee | flow's netlist, run C1 |
-|---|---|---|
-| logic power at tt (nW) | 45.9 | 71.5 |
-| whole converter at tt (nW) | 107.6 | 133.2 |
-| logic deck, minutes in its own thread | 17.0 | 31.4 |
+| figure | Yosys netlist, clean-clone `signoff run` of commit 2445dee | flow's netlist, `clkbuf_8` tree, run F4 | flow's netlist, `clkbuf_2` tree, run F3 |
+|---|---|---|---|
+| logic power at tt (nW) | 45.9 | 71.5 | 56.7 |
+| whole converter at tt (nW) | 107.6 | 133.2 | 118.4 |
+| logic deck, minutes in its own thread | 17.0 | 31.4 | 32 |
 
-The figures are schematic with the extracted comparator, with the control co-simulated from its Yosys gate netlist and the logic deck on the flow's netlist. The co-simulated deck beside the logic deck took 18.2 minutes in run C1, and the bench 49.5 CPU minutes in all.
+The figures are schematic with the extracted comparator, with the control co-simulated from its Yosys gate netlist and the logic deck on the flow's netlist. The co-simulated deck beside the logic deck took 18.2 minutes in run F4 and 19 in run F3, on a machine shared with other runs.
 
-The clock tree is new in the logic deck and switches every cycle. OpenSTA's estimate at tt from the Liberty tables (`report_power` on the final netlist with the flow's parasitics and an input activity of 0.05, run P1) puts 45 nW in the tree, and no clock-network power in the Yosys netlist, whose clock the deck's one `clkbuf_2` drives. The estimate reads high on both netlists (113 and 68 nW against the 71.5 and 45.9 nW simulated), but it puts the difference in the tree. A tree of smaller buffers (`CTS_BUF_LIST`) has not been tried.
+The clock tree and the 40 port buffers are new in the logic deck, and the tree switches every cycle. OpenSTA's estimate at tt from the Liberty tables (`report_power` on the final netlist of run F1 with the flow's parasitics and an input activity of 0.05, run P1) put 45 nW in the tree of `clkbuf_8`, and no clock-network power in the Yosys netlist, whose clock the deck's one `clkbuf_2` drives. The estimate reads high on both netlists (113 and 68 nW against the 71.5 and 45.9 nW simulated), but it put the difference in the tree, and the smaller tree took 14.8 nW of it back. The rest of the 10.8 nW above the Yosys netlist is the flow's own synthesis, with more gates, and the port buffers.
