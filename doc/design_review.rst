@@ -180,10 +180,10 @@ Review of the first landing
        none for a gate whose clock leaves the block (logic flow note,
        clock-gating check).
      - ``flow`` bench, figures ``gating_setup_slack_ns`` and
-       ``gating_hold_slack_ns``. Run F1 (``make flow`` in a clean clone of
-       commit 7d0fc6b), extracted layout of the flow: hold slack 1.613 ns
-       slow and 0.559 ns fast, setup slack 15256.819 ns slow and
-       15258.104 ns fast.
+       ``gating_hold_slack_ns``. Run F2 of the logic flow note (``make
+       flow`` at commit 09f81a4), extracted layout of the flow: hold slack
+       1.857 ns slow and 0.656 ns fast, setup slack 15256.546 ns slow and
+       15258.016 ns fast.
    * - R5
      - moderate
      - ``d_cosim`` only warns when its library fails to load or its ports
@@ -197,8 +197,11 @@ Review of the first landing
      - serious
      - The CPU table counted benches, not runs.
      - The README's CPU table is written by runs, from a clean-clone
-       ``.ci/run``.
-     - README, CPU table.
+       ``.ci/run``. The logic deck runs at tt only, a mismatch sample of
+       the model simulates the two capacitor arrays alone, and a corner run
+       of the model takes its droop from one frame.
+     - README, CPU table: run C2 took 45.3 minutes of wall time and
+       272.7 CPU minutes on 8 cores, 15 minutes over the aim.
    * - R7
      - serious
      - A co-simulated deck that rebuilt the top level by hand would leave
@@ -218,8 +221,9 @@ Review of the first landing
        netlist of the OpenROAD flow, with the flow's clock tree and port
        buffers.
      - Tests of that check with a right frame, a wrong code and a late
-       ``eoc``. Run C1 (``converter`` bench at tt on the flow's netlist):
-       the frame check passed and the logic took 71.5 nW.
+       ``eoc``. Run F3 of the logic flow note (``converter`` bench at tt on
+       the flow's netlist): the frame check passed and the logic took
+       56.7 nW.
    * - R9
      - moderate
      - The comparator's noise bench probes inner nets that a layout must

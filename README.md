@@ -18,69 +18,87 @@ The input is sampled on the bottom plates of two binary-weighted arrays of 1024 
 
 The whole-frame benches (`converter`, `agreement`, `offset`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the logic on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That netlist is the final netlist of the stock OpenROAD flow, with its clock tree and port buffers (logic flow note). That deck checks its own frame and fails on a wrong one, and it runs beside the co-simulated deck. Every bench simulates the comparator as extracted from its layout and the other blocks from their schematics, so figures from these benches are stated as schematic with the extracted comparator, control co-simulated from its gate netlist.
 
+## Sign-off
+
+`signoff` is the machine's sign-off command, and this project needs it. `make check` runs `signoff run` on `signoff/angle_range.toml` (kind models, every row of the specification and the project's own rows) and on `signoff/comparator.toml` (kind analog, the drawn comparator). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
+
+The converter model (`model/converter.py`) gives the SNDR and DNL rows. The `model` bench simulates the model's blocks at the run's corner (both capacitor arrays, the front end's top-plate swing, the extracted comparator's noise, offset and kickback, and one droop frame of the front end) and builds the model from them, and in each mismatch sample it simulates the two capacitor arrays alone (converter model note). The `agreement` bench holds the model against four co-simulated frames at every corner. The logic goes through the kit's stock OpenROAD flow at its slow and fast corners (logic flow note).
+
 ## Results
 
-Rows marked `signoff run` come from the sign-off run of a clean clone of commit 2445dee (`.ci/run`, 38 minutes, `signoff/angle_range.toml` SIGNOFF OPEN with 11 of 19 rows met and every failing row pending, `signoff/comparator.toml` SIGNOFF PASS). In that run every bench simulated the comparator as extracted from its layout and the other blocks from their schematics. Converter and offset figures are schematic with the extracted comparator, control co-simulated from its gate netlist. Other rows name their run. Rows not yet met are listed in `signoff/pending`.
+Rows marked C2 come from the clean-clone `.ci/run` of commit ef9c526 (run C2, described under CPU time). Every bench there simulated the comparator as extracted from its layout and the other blocks from their schematics. Converter, agreement and offset figures are schematic with the extracted comparator, control co-simulated from its gate netlist. Model figures take their parameters from block simulations at the same corner. Other rows name their run, and the runs are listed below the table.
 
-| figure | specification | result | corner | source and run |
-|---|---|---|---|---|
-| code error of the whole converter, seven frames | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator, `signoff run`, `converter` bench |
-| power of the whole converter, co-simulated front end plus logic deck | <= 350 nW (stretch 200) | 133.2 nW | tt | schematic, extracted comparator, logic deck on the flow's netlist, run C1, `converter` bench |
-| power parts: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 42.0, 19.7 and 71.5 nW | tt | schematic, extracted comparator, logic deck on the flow's netlist, run C1, `converter` bench |
-| front-end power parts: `vdd`, `refp_wide` | | 32.3 and 23.2 nW, 65.4 and 16.6 nW | ss_cold, ff_hot | schematic, extracted comparator, `signoff run`, `converter` bench |
-| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -3.31 to +3.83 mV | tt | schematic, extracted comparator without mismatch, `signoff run`, `offset` bench |
-| differential top-plate droop | <= 100 uV | 3.4 uV | ff_hot | schematic, extracted comparator, `signoff run`, `droop` deck |
-| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted, `signoff run`, `comparator_noise` deck |
-| smallest input beyond the comparator's own offset that it decides rightly in both signs, 4 and 8 kOhm returns | <= 61 uV (own row) | 25.3, 10.6, 45.0 uV | tt, ss_cold, ff_hot | extracted, `signoff run`, `kickback` deck |
-| comparator offset without mismatch, decision time, energy a decision | | -0.005 mV, 0.54 us, 3.42 pJ | tt | extracted, `signoff run signoff/comparator.toml` (comparator note, run L1) |
-| comparator DRC and LVS | clean, matched | clean, 40 devices and 7 ports matched | | extracted, `signoff run signoff/comparator.toml` |
-| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (design target) | 11.3 kOhm | ss_cold | schematic, `signoff run`, `switch_ron` deck |
-| top-plate switch leakage difference | <= 1.5 pA (design target) | 0.006 pA | ff_hot | schematic, `signoff run`, `topplate_leak` deck |
-| front-end supply leakage in conversion | | 0.62, 0.055 and 0.019 nA | ff_hot, tt, ss_cold | schematic comparator, `leakage` deck, `signoff sim` (switch note) |
-| logic bench failures, RTL and gate netlist | 0 | 0 | none | `signoff run`, `logic` bench |
-| outputs unknown after reset | 0 | 0 | none | `signoff run`, `logic` bench |
-| worst setup slack of the logic, 5% derate | >= 0 | 8255.860 ns | flow's slow and fast | flow's extracted layout, run F1, `flow` bench |
-| worst hold slack of the logic, 5% derate | >= 0 | 0.194 ns | flow's slow and fast | flow's extracted layout, run F1, `flow` bench |
-| violations after detailed routing | 0 | 0 | none | run F1, `flow` bench |
-| clock-gating check of `clkc`, setup and hold slack | | 15256.819 and 0.559 ns | flow's slow and fast | flow's extracted layout, run F1, `flow` bench |
-
-Run C1 is `signoff sim signoff/angle_range.toml converter --corner tt` with the logic deck on the flow's final netlist, the netlist that run F1 writes. It gave every code exactly (`error_lsb` 0), and the logic deck's own frame check passed. Run F1 is `make flow` in a clean clone of commit 7d0fc6b with an empty HOME. The logic's part rose from 45.9 nW on the Yosys netlist to 71.5 nW, mostly in the flow's clock tree, which switches every cycle (logic flow note).
-
-The seven frames of the converter bench are, in order: wide +0.6 V (beyond full scale, must give 1023), wide code 300, wide 1021, wide 2, narrow 1021, narrow -0.15 V (beyond full scale, must give 0) and narrow 2. Each input in range sits at the centre of its code. The common mode is at `vcm` beyond full scale and at `vcm` - 0.1 V and `vcm` + 0.1 V elsewhere in each range, and the range changes between the fourth and fifth frames. Codes 1021 and 2 put one DAC side mostly on `refp` and the other on `refn`, where the comparator's kickback returns through unequal resistance (failure note on comparator kickback). The power is taken over the second frame. Every frame gave its code at every corner in the run above. The front end leaks little (0.62 nA at ff_hot), so its `vdd` power is switching energy at every corner, mostly the comparator's (3.4 pJ a decision at tt), the switch drivers' and that of the control's boundary cells.
-
-The planted faults are caught in that run: a regular-threshold input PMOS in the bit switch fails `switch_ron`, and a via that drops `dan` onto the `dap` bar in the comparator's layout fails LVS. A third fault, planted since, ends the decision window of the RTL a cycle early. Applied to a copy of commit 7d0fc6b and judged by `signoff sim signoff/angle_range.toml logic`, it gave 656 failures and missed the logic_bench row. It has not yet been through a whole `signoff run`.
-
-The agreement bench converts four DC levels on transistors and in the converter model at the run's corner, and prints the largest code difference in each range (`error_wide_lsb`, `error_narrow_lsb`) with each frame's two codes. No level sits at a code centre, so a model transfer shifted by half an LSB either way changes one code in each range. The range changes between the second and third frames. The transistor codes below come from one `signoff sim` at tt (schematic with the extracted comparator, control co-simulated from its gate netlist). The model is not built yet, so that run stopped with an error after the transistor frames, and the bench has printed no figure.
-
-| frame | range | level | common mode | transistor code, tt | ideal code |
+| figure | specification | result | corner | source | run |
 |---|---|---|---|---|---|
-| 0 | wide | 0.3 LSB into code 858 (+338.18 mV) | `vcm` | 858 | 858 |
-| 1 | wide | 0.7 LSB into code 141 (-361.62 mV) | `vcm` - 0.1 V | 141 | 141 |
-| 2 | narrow | 0.7 LSB into code 900 (+94.90 mV) | `vcm` + 0.1 V | 900 | 900 |
-| 3 | narrow | 0.3 LSB into code 173 (-82.69 mV) | `vcm` | 173 | 173 |
+| SNDR, wide range, -1 dBFS at 249.25 Hz, 4096 samples | >= 56 dB | 60.51, 60.62, 60.28 dB | tt, ss_cold, ff_hot | model | C2 |
+| SNDR, narrow range | >= 50 dB (stretch 54) | 56.93, 57.43, 55.71 dB | tt, ss_cold, ff_hot | model | C2 |
+| wide DNL, mean plus three sigma of 30 mismatch samples | <= 0.6 LSB | 0.091 LSB | tt | model, capacitor arrays under mismatch | C2 |
+| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C2 |
+| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -3.31 to +3.83 mV | tt | schematic with mismatch, extracted comparator without it | C2 |
+| differential top-plate droop | <= 100 uV | 3.4 uV | ff_hot | schematic, extracted comparator | C2 |
+| power of the whole converter, co-simulated front end plus logic deck | <= 350 nW (stretch 200) | 118.4 nW | tt | schematic, extracted comparator, logic deck on the flow's netlist | C2 |
+| model against transistors, four DC levels, wide and narrow | <= 1 LSB | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C2 |
+| code error of the whole converter, seven frames | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator | C2 |
+| logic bench failures, RTL and gate netlist | 0 | 0 | none | Icarus | C2 |
+| outputs unknown after reset | 0 | 0 | none | Icarus | C2 |
+| worst setup slack of the logic, 5% derate | >= 0 | 8255.709 ns | flow's slow and fast | flow's extracted layout | C2 |
+| worst hold slack of the logic, 5% derate | >= 0 | 0.206 ns | flow's slow and fast | flow's extracted layout | C2 |
+| violations after detailed routing | 0 | 0 | none | flow's routed layout | C2 |
+| clock-gating check of `clkc`, setup and hold slack | | 15256.546 and 0.656 ns | flow's slow and fast | flow's extracted layout | C2 |
+| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (own row) | 11.3 kOhm | ss_cold | schematic | C2 |
+| top-plate switch leakage difference | <= 1.5 pA (own row) | 0.006 pA | ff_hot | schematic | C2 |
+| smallest input beyond the comparator's own offset that it decides rightly in both signs, 4 and 8 kOhm returns | <= 61 uV (own row) | 25.3, 10.6, 45.0 uV | tt, ss_cold, ff_hot | extracted | C2 |
+| the rows ending in `_low_supply`: code error, droop, comparator noise, top-plate leakage, kickback | as their rows | 0 LSB, 4.0 uV, 97.5 uV rms, 0.006 pA, 28.2 uV | ff_hot at 1.62 V | as their rows | C2 |
+| comparator DRC and LVS | clean, matched | clean, 40 devices and 7 ports matched | | extracted | C2, `signoff/comparator.toml` |
+| comparator offset without mismatch, decision time, energy a decision | | -0.005 mV, 0.54 us, 3.42 pJ | tt | extracted | comparator note, run L1 |
+| power parts: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 42.0, 19.7 and 56.7 nW | tt | as the power row | C2 |
+| front-end power parts: `vdd`, `refp_wide` | | 32.3 and 23.2 nW, 65.4 and 16.6 nW | ss_cold, ff_hot | schematic, extracted comparator | C2 |
+| front-end supply leakage in conversion | | 0.62, 0.056 and 0.019 nA | ff_hot, tt, ss_cold | schematic, extracted comparator | datasheet, run D6 |
+
+The seven frames of the converter bench are, in order: wide +0.6 V (beyond full scale, must give 1023), wide code 300, wide 1021, wide 2, narrow 1021, narrow -0.15 V (beyond full scale, must give 0) and narrow 2. Each input in range sits at the centre of its code. The common mode is at `vcm` beyond full scale and at `vcm` - 0.1 V and `vcm` + 0.1 V elsewhere in each range, and the range changes between the fourth and fifth frames. Codes 1021 and 2 put one DAC side mostly on `refp` and the other on `refn`, where the comparator's kickback returns through unequal resistance (failure note on comparator kickback). The power is taken over the second frame. The front end leaks little (0.62 nA at ff_hot), so its `vdd` power is switching energy at every corner, mostly the comparator's (3.4 pJ a decision at tt), the switch drivers' and that of the control's boundary cells.
+
+The agreement bench converts four DC levels, each 0.3 LSB from a code edge, so a model transfer shifted by half an LSB either way changes one code in each range: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173). The common mode is at `vcm` for the first and last and at `vcm` - 0.1 V and `vcm` + 0.1 V for the others, and the range changes between the second and third frames. The model converts the same held inputs with the corner's own block parameters, and every code agreed at every corner.
+
+Four faults are planted in C2, each a patch to a copy of the project:
+
+| fault | patch | caught by | figure in C2 |
+|---|---|---|---|
+| regular-threshold input PMOS in the bit switch | `tests/faults/input_pmos_regular.patch` | `switch_ron` row | 617.7 kOhm at ss_cold |
+| dummy unit wired to the LSB's bottom plate in the array generator | `tests/faults/dummy_on_lsb.patch` | `dnl_wide` row of the model | 1.003 LSB |
+| decision window of the RTL ending a cycle early | `tests/faults/decision_window_short.patch` | `logic_bench` row | 656 failures |
+| via that drops `dan` onto the `dap` bar in the comparator's layout | `tests/faults/dan_bar_short.patch` | LVS in `signoff/comparator.toml` | LVS mismatch |
+
+Runs named above other than C2:
+
+| run | what it is |
+|---|---|
+| L1 | `signoff run signoff/comparator.toml`, recorded in the comparator note |
+| D6 | `signoff sim` of the `leakage` deck at the three corners, recorded in the datasheet |
 
 ## CPU time
 
-Minutes a run, one ngspice thread each, read from the run folders of the clean-clone `.ci/run` above, where about eight runs shared the 8 cores at a time. That `.ci/run` took 38 minutes of wall time, its `signoff run` on `signoff/angle_range.toml` 37.6 minutes and its `signoff run` on `signoff/comparator.toml` about half a minute. signoff started the offset samples first, and the converter's runs 12.6 to 15.3 minutes in, so the converter at tt, at 22.9 minutes, set the end. This misses the aim of 30 minutes by 8. The logic deck has since moved to the flow's netlist. In run C1, on a machine shared with other runs, it took 31.4 minutes against 18.2 for the co-simulated deck beside it, so the logic deck now sets the converter's time at tt. `make flow` adds about 1.5 minutes ahead of `signoff run`. No clean-clone `.ci/run` has been made since.
+Run C2 is `.ci/run` in a clean clone of commit ef9c526 with an empty HOME. It took 45.3 minutes of wall time and 272.7 CPU minutes on 8 cores. `signoff run` on `signoff/angle_range.toml` took 43.1 minutes for its rows, 17 s for its three faults and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` took about half a minute and ended SIGNOFF PASS. The tests and `make flow` took about 1.5 minutes ahead of them. signoff started the model's runs and the offset samples first, and the converter's runs 11 to 18 minutes in. The converter at tt, whose logic deck on the flow's netlist takes about 32 minutes, set the end. CI misses its aim of 30 minutes by 15.
 
-| run | runs in CI | minutes a run |
+Minutes a run, read from the run folders of C2, where about eight runs shared the 8 cores at a time. One ngspice thread a run, except the converter at tt, which runs its logic deck in a second thread.
+
+| run | runs in C2 | minutes a run |
 |---|---|---|
-| `converter` bench at tt, seven co-simulated frames, with the logic deck on the flow's netlist beside it (run C1, `signoff sim`) | 1 | 31.5 wall, 49.5 CPU (co-simulated deck 18.2, logic deck 31.4 in a second thread) |
-| the same with the logic deck on the Yosys netlist, in the `.ci/run` above | 0, replaced by the row above | 22.9 (logic deck 17.0, in a second thread) |
-| `converter` bench at ss_cold and ff_hot, seven co-simulated frames | 2 | 22.2 and 21.8 |
-| `agreement` bench at tt, four co-simulated frames, without the model | 3, not yet in a clean-clone run | 11.3 (`signoff sim`, stopped at the model step) |
-| `offset` deck, one co-simulated frame a sample | 30 | 2.9 to 5.4 |
-| `droop` deck, front end for four frames | 1 | 6.3 |
-| `kickback` deck, six comparators, 14 bisection steps | 3 | 2.1 to 2.2 |
-| `comparator_noise` deck | 3 | 0.5 to 0.6 |
-| `switch_ron`, `topplate_leak` and `logic` benches, and the `switch_ron` fault | 1 each | a few seconds |
+| `converter` bench at tt, seven co-simulated frames, with the logic deck on the flow's netlist beside it | 1 | 32.2 |
+| `converter` bench at ss_cold, ff_hot and ff_hot at 1.62 V, seven co-simulated frames | 3 | 21.2, 23.7 and 21.1 |
+| `agreement` bench, four co-simulated frames and the model's block decks | 3 | 17.5 to 17.8 (the deck 11.9 CPU at tt) |
+| `offset` deck, one co-simulated frame a sample | 30 | 2.2 to 3.2 |
+| `model` bench at a corner: capacitor, attenuation, comparator, kickback and droop-frame decks | 3 | 3.5 to 3.7 |
+| `model` bench in a mismatch sample, the capacitor deck alone | 30 | about 1 s |
+| `droop` deck, front end for four frames, at ff_hot and at ff_hot at 1.62 V | 2 | 5.8 and 6.9 |
+| `kickback` deck, six comparators, 14 bisection steps | 4 | 2.2 to 2.3 |
+| `comparator_noise` deck | 4 | 0.3 |
+| `switch_ron`, `topplate_leak`, `logic` and `flow` benches | 5 | a few seconds |
+| the three faults of `signoff/angle_range.toml`, each its row alone | 3 | 17 s in all |
 | `signoff run signoff/comparator.toml`: lock, DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault | 1 | about 0.5 wall |
-| `leakage` and `switch_drive` decks | 0, no row uses them | a few seconds (`signoff sim`) |
-| `make flow`, the stock OpenROAD flow of the logic, two threads, and the logic's kit-cell netlist from its final netlist | 1, ahead of `signoff run` | 1.8 CPU, 1.4 wall (run F1) |
-| `flow` bench, the flow's figures read from its reports | 1 | a second |
-| `make frame-cells`, the offset frame with the logic on kit cells | 0 | 29.8 CPU (`signoff sim`, on the Yosys netlist, not rerun on the flow's) |
-| `conversion` deck, one co-simulated frame for the datasheet's plot | 0, no row uses it | 3.3 (`signoff sim`) |
-| `make crossings`, five crossings | 0 | 35.3 CPU, 19.6 wall (crossings note) |
+| `make flow`, the stock OpenROAD flow of the logic, two threads, and the logic's kit-cell netlist from its final netlist | 1, ahead of `signoff run` | 1.6 CPU, 1.4 wall (logic flow note, run F2) |
+| `leakage`, `switch_drive` and `conversion` decks | 0, no row uses them | a few seconds, and 3.3 for `conversion` (`signoff sim`) |
+| `make frame-cells`, the offset frame with the logic on kit cells | 0 | 29.8 CPU (`signoff sim` on the Yosys netlist, not rerun on the flow's) |
+| `make crossings`, five crossings of five benches | 0 | 39 CPU, about 20 wall (crossings note, run X9) |
 
 ## Layout of the repository
 
@@ -115,7 +133,7 @@ The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with
 | `make signoff-comparator` | draws the layout and runs `signoff run` on `signoff/comparator.toml` |
 | `make datasheet-runs` | runs the model at ff_hot, the model at tt with its 30 mismatch samples, the `conversion` deck at tt and the `comparator_noise` deck at the three corners into `build/datasheet/` (about 12 CPU minutes) |
 | `make datasheet-plots` | draws the datasheet's plots into `doc/` from those runs, with matplotlib, and fails on a missing or wrong run |
-| `make crossings` | runs the droop, comparator_noise, switch_ron and topplate_leak benches once at each crossing of supply, temperature and passives that the sign-off corners leave out, and writes the table to `build/crossings/crossings.md` (about 20 minutes, two runs at a time) |
-| `make check` | runs the tests (measurement code, flow report reader, netlist writer, RTL bench), the flow, and `signoff run` on `signoff/angle_range.toml` and on `signoff/comparator.toml` |
+| `make crossings` | runs the droop, comparator_noise, switch_ron, topplate_leak and kickback benches once at each crossing of supply, temperature and passives that the sign-off corners leave out, and writes the table to `build/crossings/crossings.md` (39 CPU minutes, about 20 minutes of wall time at two runs at a time) |
+| `make check` | runs the tests (model, measurement code, flow report reader, netlist writer, RTL bench), the flow, and `signoff run` on `signoff/angle_range.toml` and on `signoff/comparator.toml` |
 
-`make check` is the test command, and `.ci/run` calls it. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
+`make check` is the test command, and `.ci/run` calls it.

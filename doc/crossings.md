@@ -46,7 +46,7 @@ No block stops working and no row's limit is missed at any crossing, in X1 or in
 
 ### Extracted comparator (X9)
 
-In X9 every bench simulated the comparator as extracted from its layout and the other blocks from their schematics. The sign-off corners are from the clean-clone sign-off run recorded in the README (run C1), on the same netlists.
+In X9 every bench simulated the comparator as extracted from its layout and the other blocks from their schematics. The sign-off corners are from the clean-clone sign-off run C2 of the README, and the comparator's offset, decision time and energy at tt from run L1 of the comparator note, on the same netlists.
 
 | figure | limit | tt | ss_cold | ff_hot | ff_1v62_hot | ss_cold_low_rc | ff_hot_high_rc | ss_1v98_hot | ff_1v62_cold |
 |---|---|---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ In X9 every bench simulated the comparator as extracted from its layout and the 
 | `decision_us` | | 0.54 | | | 0.56 | 0.66 | 0.53 | 0.69 | 0.50 |
 | `energy_pj` | | 3.42 | | | 2.76 | 2.43 | 5.11 | 4.90 | 2.48 |
 | `kickback.smallest_uv` | 61 uV | 25.3 | 10.6 | 45.0 | 28.2 | 12.8 | 36.6 | 23.4 | 24.2 |
-| run | | C1 | C1 | C1 | X9 | X9 | X9 | X9 | X9 |
+| run | | C2, L1 | C2 | C2 | X9 | X9 | X9 | X9 | X9 |
 
 The switch figures of X9 equal those of X1 below to the last digit shown (`inject_top_uv` within 1 uV), because the long PMOS sit in the drivers, not in the switched paths. The droop at the crossings fell by about half with the extracted comparator, and it still rises at low supply, as the next section describes for X1. X9 took 39 CPU minutes, 10.6 of them in the kickback bench.
 
@@ -155,7 +155,7 @@ At ff, 1.62 V and 70 C a floating bottom plate leaks 3.0 nA (`leak_bit_max_pa`),
 
 ## Rows for ff at 1.62 V and 70 C
 
-The configuration holds the first crossing as rows with `corners = ["ff_hot"]` and `at = {vdd = 1.62}`: `function_low_supply`, `droop_low_supply`, `comparator_noise_low_supply`, `topplate_leak_low_supply` and `kickback_low_supply`, each with its sign-off row's limit. They add one run of each bench in sign-off, about 22 CPU minutes for the converter, 6 for droop, 2 for kickback and less than a minute for the others.
+The configuration holds the first crossing as rows with `corners = ["ff_hot"]` and `at = {vdd = 1.62}`: `function_low_supply`, `droop_low_supply`, `comparator_noise_low_supply`, `topplate_leak_low_supply` and `kickback_low_supply`, each with its sign-off row's limit. They add one run of each bench in sign-off, about 22 CPU minutes for the converter, 6 for droop, 2 for kickback and less than a minute for the others. In the sign-off run C2 of the README they gave 0 LSB, 4.0 uV, 97.5 uV rms, 0.0056 pA and 28.2 uV, the figures of X9 and X10.
 
 X8 is `signoff sim signoff/angle_range.toml converter --corner ff_hot --at vdd=1.62`, then with four co-simulated frames. Every code came out right (`error_lsb` 0). The front end drew 239.3 nW from `vdd` and 16.8 nW from `refp_wide`. X10 repeats it with the seven frames, the extracted comparator and the long driver PMOS. Every code came out right again, and the front end drew 36.3 nW from `vdd` and 16.7 nW from `refp_wide`. The power figure itself is printed at tt alone, so signoff reported the power rows as not measured in these runs.
 

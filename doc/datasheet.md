@@ -1,6 +1,6 @@
 # angle-range datasheet
 
-angle-range is a 10-bit fully differential SAR ADC on SKY130 for the biopotential channel of an ECG and EEG sensor chip. It converts at 1.024 kS/s from a 32.768 kHz clock, 32 cycles a sample, and draws 108 nW at the typical corner (schematic, extracted comparator, run D8). The input is sampled on the bottom plates of two binary-weighted arrays of 1024 MIM units, and the code is found by charge redistribution with a two-stage dynamic comparator. A range pin switches both arrays from the wide reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. The converter has no trim.
+angle-range is a 10-bit fully differential SAR ADC on SKY130 for the biopotential channel of an ECG and EEG sensor chip. It converts at 1.024 kS/s from a 32.768 kHz clock, 32 cycles a sample, and draws 118 nW at the typical corner (schematic, extracted comparator, run F3). The input is sampled on the bottom plates of two binary-weighted arrays of 1024 MIM units, and the code is found by charge redistribution with a two-stage dynamic comparator. A range pin switches both arrays from the wide reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. The converter has no trim.
 
 Every figure below names its run, listed under Runs at the end, and says whether it comes from the model, the schematic or an extracted layout. The whole-frame benches simulate every analog block on transistors, the comparator as extracted from its layout and the other blocks from their schematics, with the SAR control co-simulated from its gate netlist. Such figures are marked "schematic, extracted comparator".
 
@@ -72,25 +72,30 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 | `sndr_narrow` | >= 50 dB | 56.93, 57.43, 55.71 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | D2, D3, D1 |
 | `dnl_wide` | <= 0.6 LSB, mean plus three sigma of 30 samples | 0.091 LSB (samples 0.016 to 0.092) | tt | model | D2 |
 | `comparator_noise` | <= 150 uV rms, estimate from .noise | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | D5 |
-| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -3.31 to +3.83 mV | tt | schematic with mismatch, extracted comparator without it | S1 |
+| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -3.31 to +3.83 mV | tt | schematic with mismatch, extracted comparator without it | S1, C2 |
 | `droop` | <= 100 uV | 3.4 uV | ff_hot | schematic, extracted comparator | D7 |
-| `power` | <= 350 nW | 107.6 nW | tt | schematic, extracted comparator, and the logic deck on kit cells | D8 |
-| `agreement_wide` | <= 1 LSB | **not built** | every corner | | |
-| `agreement_narrow` | <= 1 LSB | **not built** | every corner | | |
+| `power` | <= 350 nW | 118.4 nW | tt | schematic, extracted comparator, and the logic deck on the flow's netlist of kit cells | F3 |
+| `agreement_wide` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | A1, A2, A3 |
+| `agreement_narrow` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | A1, A2, A3 |
 | `function_typical` | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator | D8 |
 | `function_corners` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator | D8, D9, D10 |
 | `logic_bench` | 0 failures | 0 | none | RTL and gate netlist in Icarus | D11 |
 | `logic_reset` | 0 unknown outputs | 0 | none | RTL and gate netlist in Icarus | D11 |
-| `flow_setup` | >= 0 ns | **not built** | slow and fast | | |
-| `flow_hold` | >= 0 ns | **not built** | slow and fast | | |
-| `flow_route` | 0 violations | **not built** | | | |
+| `flow_setup` | >= 0 ns | 8255.709 ns | flow's slow and fast, 5% derate | flow's extracted layout | F2 |
+| `flow_hold` | >= 0 ns | 0.206 ns | flow's slow and fast, 5% derate | flow's extracted layout | F2 |
+| `flow_route` | 0 violations | 0 | | flow's routed layout | F2 |
 | `sndr_narrow_stretch` | >= 54 dB (stretch) | 56.93, 57.43, 55.71 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | D2, D3, D1 |
-| `power_stretch` | <= 200 nW (stretch) | 107.6 nW | tt | schematic, extracted comparator, and the logic deck on kit cells | D8 |
+| `power_stretch` | <= 200 nW (stretch) | 118.4 nW | tt | schematic, extracted comparator, and the logic deck on the flow's netlist of kit cells | F3 |
 | `switch_ron` (own) | <= 20 kOhm from 0.6 to 1.2 V | 11.25 kOhm | ss_cold | schematic | D6 |
 | `topplate_leak` (own) | <= 1.5 pA | 0.0056 pA | ff_hot | schematic | D6 |
 | `kickback` (own) | <= 61 uV | 25.3, 10.6, 45.0 uV | tt, ss_cold, ff_hot | extracted | D2, D3, D1 |
+| `function_low_supply` (own) | <= 1 LSB | 0 LSB | ff_hot at 1.62 V | schematic, extracted comparator | X10 |
+| `droop_low_supply` (own) | <= 100 uV | 4.0 uV | ff_hot at 1.62 V | schematic, extracted comparator | X9 |
+| `comparator_noise_low_supply` (own) | <= 150 uV rms | 97.5 uV rms | ff_hot at 1.62 V | extracted | X9 |
+| `topplate_leak_low_supply` (own) | <= 1.5 pA | 0.0056 pA | ff_hot at 1.62 V | schematic | X9 |
+| `kickback_low_supply` (own) | <= 61 uV | 28.2 uV | ff_hot at 1.62 V | extracted | X9 |
 
-The agreement bench (model against transistors at two DC levels a range) and the OpenROAD flow of the SAR logic are not built yet, so their five rows stand open in the sign-off run. The offset row was not rerun for this datasheet, because its 30 co-simulated frames take about 120 CPU minutes. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error, and is the one that the `kickback` bench prints.
+The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The clean-clone sign-off run C2 (`.ci/run` of commit ef9c526, README) gave every figure of this table again, with the same value, and ended SIGNOFF PASS. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error, and is the one that the `kickback` bench prints.
 
 The function rows come from seven co-simulated frames at each corner: wide +0.6 V (beyond full scale, 1023), wide codes 300, 1021 and 2, narrow code 1021, narrow -0.15 V (beyond full scale, 0) and narrow code 2, with each input in range at the centre of its code, the common mode at both edges of its window and a range change between the fourth and fifth frames.
 
@@ -128,7 +133,7 @@ The comparator with its SR latch, 25.75 um by 40.47 um, drawn from the GDS that 
 
 ## Power
 
-The converter bench takes each bench source's energy over the second frame, a whole wide-range frame (code 300), at 1.024 kS/s. `vdd` is the front end with the control's boundary cells. A source that takes energy back, as `refn_wide` and `vcm` do, counts zero, because a reference buffer does not return the energy that it sinks. The logic's energy is simulated at tt alone, by one frame of the gate netlist on kit cells. Leakage is the front end's `vdd` current in conversion from the `leakage` deck (run D6) times the supply, and its share is taken of the `vdd` part.
+The converter bench takes each bench source's energy over the second frame, a whole wide-range frame (code 300), at 1.024 kS/s. `vdd` is the front end with the control's boundary cells. A source that takes energy back, as `refn_wide` and `vcm` do, counts zero, because a reference buffer does not return the energy that it sinks. The logic's energy is simulated at tt alone, by one frame of the flow's final netlist on kit cells, with its clock tree and port buffers. Leakage is the front end's `vdd` current in conversion from the `leakage` deck (run D6) times the supply, and its share is taken of the `vdd` part.
 
 | part (nW) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -137,12 +142,12 @@ The converter bench takes each bench source's energy over the second frame, a wh
 | `refn_wide`, which takes energy back | 0 | 0 | 0 |
 | `refp_narrow` and `refn_narrow` | 0 | 0 | 0 |
 | `vcm`, which takes energy back | 0 | 0 | 0 |
-| logic on kit cells | 45.85 | not simulated | not simulated |
-| whole converter | 107.57 | 55.44 without the logic | 81.93 without the logic |
+| logic on kit cells, the flow's netlist | 56.71 | not simulated | not simulated |
+| whole converter | 118.43 | 55.44 without the logic | 81.93 without the logic |
 | front-end leakage current in conversion (nA) | 0.056 | 0.019 | 0.622 |
 | front-end leakage power | 0.101 | 0.031 | 1.232 |
 | leakage share of the `vdd` part | 0.24% | 0.10% | 1.9% |
-| runs | D8, D6 | D9, D6 | D10, D6 |
+| runs | D8, F3, D6 | D9, D6 | D10, D6 |
 
 The `vdd` part is switching energy at every corner, most of it the comparator's. Ten decisions a frame at the comparator's energy under Other figures give 35.1, 27.4 and 47.4 nW at tt, ss_cold and ff_hot. The rest is the switch drivers and the control's boundary cells. The leakage deck gives each block a supply of its own and holds the front end in its conversion state, with the comparator in reset. The boundary cells' leakage is in the `vdd` part but not in the leakage figure. The power of a narrow-range frame was not measured.
 
@@ -165,11 +170,9 @@ The injection of the top-plate switches is common mode. Its mismatch was not rer
 
 ## Not covered
 
-- The agreement of the model with the transistors and the logic's flow at its slow and fast corners are not built, and their rows are open.
 - The logic's energy is simulated at tt only, so the ss_cold and ff_hot power leaves it out.
-- The crossings of supply, temperature and passives that the corners leave out were run on the block benches before the comparator's layout and the long driver PMOS, and are not in this datasheet (crossings note).
-- The converter offset comes from the clean-clone sign-off run of an earlier commit, with the same circuits and offset deck, and was not rerun.
 - Input settling, the input network's noise and the top-plate switches' injection are not in the model (converter model note, Parameters).
+- The model was not run at the crossings, and the converter and the offset deck were run at one crossing only (ff at 1.62 V and 70 C, converter).
 
 ## Runs
 
@@ -188,6 +191,12 @@ Each `signoff sim` run is of `signoff/angle_range.toml` from the project's root 
 | D9 | `signoff sim signoff/angle_range.toml converter --corner ss_cold` | ss_cold |
 | D10 | `signoff sim signoff/angle_range.toml converter --corner ff_hot` | ff_hot |
 | D11 | `signoff sim signoff/angle_range.toml logic` | none |
+| A1, A2, A3 | `signoff sim signoff/angle_range.toml agreement --corner C` | tt, ss_cold, ff_hot |
+| F2 | `make flow` at commit 09f81a4 (logic flow note) | flow's slow and fast |
+| F3 | `signoff sim signoff/angle_range.toml converter --corner tt` on the netlist of F2 (logic flow note) | tt |
+| X9 | `make crossings`, the five crossings on the extracted comparator (crossings note) | ff at 1.62 V and 70 C, and four more |
+| X10 | `signoff sim signoff/angle_range.toml converter --corner ff_hot --at vdd=1.62` (crossings note) | ff_hot at 1.62 V |
 | S1 | `.ci/run` in a clean clone of commit 2445dee, whose `signoff run` gave the offset row (README, Results) | tt, 30 mismatch samples |
+| C2 | `.ci/run` in a clean clone of commit ef9c526, whose `signoff run` gave every row (README, Results) | every corner, 30 mismatch samples |
 
 The plots are drawn by `make datasheet-plots` from the folders of runs D1, D2 (sample 29), D4 and D5, which `make datasheet-runs` makes under `build/datasheet/`. Neither target runs in CI.

@@ -48,7 +48,7 @@ The kit's other slow library at 1.60 V, `ss_n40C_1v60`, gives a `dfrtp_1` clock-
 
 ## Results
 
-All figures below come from the flow's extracted layout (OpenRCX parasitics of the routed block) in run F2: `make flow` at commit 09f81a4, with the tree of `clkbuf_1` and `clkbuf_2`, 1.4 minutes of wall time and 1.6 CPU minutes on two threads. The `flow` bench of `signoff/angle_range.toml` prints them from the flow's reports, worst over both corners. Run F1, `make flow` in a clean clone of commit 7d0fc6b with the platform's tree of `clkbuf_8`, gave a hold slack of 0.194 ns and a gate hold slack of 0.559 ns at the fast corner, and the same setup slack within 0.2 ns.
+All figures below come from the flow's extracted layout (OpenRCX parasitics of the routed block) in run F2: `make flow` at commit 09f81a4, with the tree of `clkbuf_1` and `clkbuf_2`, 1.4 minutes of wall time and 1.6 CPU minutes on two threads. The `flow` bench of `signoff/angle_range.toml` prints them from the flow's reports, worst over both corners, and the clean-clone sign-off run C2 (README) gave the same worst figures. Run F1, `make flow` in a clean clone of commit 7d0fc6b with the platform's tree of `clkbuf_8`, gave a hold slack of 0.194 ns and a gate hold slack of 0.559 ns at the fast corner, and the same setup slack within 0.2 ns.
 
 | figure | slow | fast | worst |
 |---|---|---|---|

@@ -51,10 +51,10 @@ From `signoff sim signoff/angle_range.toml model` at each corner (run M1 at tt, 
 
 The narrow range loses 3.2 to 5.2 dB to the ideal 60.96 dB, almost all of it comparator noise (0.32 narrow LSB at tt). A comparator's noise costs less than the same input noise would, because it is drawn anew at each decision. The tests hold it between the two. The DNL samples range from 0.016 to 0.092 LSB, near the 0.09 LSB of the design review's Monte Carlo of the kit's MIM matching.
 
-Each corner run took 3.5 to 4.5 minutes of wall time beside other runs, most of it the kickback deck and the droop frame. A mismatch sample runs the capacitor deck alone, in about a second.
+The clean-clone sign-off run C2 (README) gave the same figures at every corner and the same DNL. There each corner run took 3.5 to 3.7 minutes of wall time beside other runs, most of it the kickback deck and the droop frame, and a mismatch sample ran the capacitor deck alone in about a second.
 
 ## Tests
 
 `tests/test_converter_model.py` holds the model to known answers: the codes of code centres and beyond full scale, an offset that moves every edge by its value, a decision error that turns a decision 0.1 LSB from its threshold, the ideal quantiser's SNDR within 0.1 dB of 60.96 dB, kT/C noise of 1 LSB against the SNDR of the same input noise within 0.3 dB, comparator noise between that and half of it, the DNL of a planted MSB unit in both signs (+0.998 and -1 LSB at code 511), and missing or garbled parameters and logs, which must fail.
 
-The planted circuit fault `dummy_on_lsb` wires the dummy unit to the LSB's bottom plate in the array's generator, so the LSB holds two units. In run M4 (that patch on a copy, tt) every mismatch sample gave a DNL of 1.00 LSB and the dnl_wide row failed. The wide SNDR fell to 55.1 dB there too.
+The planted circuit fault `dummy_on_lsb` wires the dummy unit to the LSB's bottom plate in the array's generator, so the LSB holds two units. In run M4 (that patch on a copy, tt) every mismatch sample gave a DNL of 1.00 LSB and the dnl_wide row failed. The wide SNDR fell to 55.1 dB there too. The sign-off run C2 planted it again and the dnl_wide row failed, so the fault was caught.
