@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,23 +14,9 @@ RANGES = [0, 0, 1, 1]
 
 
 def simulate(folder):
-    """Runs the deck under the corner's header and netlist, one ngspice thread, and returns its log."""
-    lines = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    lines[1:1] = [f".include {blocks.environment('SIGNOFF_HEADER')}",
-                  f".include {blocks.environment('SIGNOFF_NETLIST')}"]
-    run = folder / DECK.name
-    run.write_text("\n".join(lines) + "\n")
+    """Runs the deck under the corner's header and netlist and returns its log."""
     (folder / "agreement.dat").unlink(missing_ok=True)
-    log = run.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    code = subprocess.run(["ngspice", "-b", "-o", log.name, run.name], cwd=folder,
-                          stdout=subprocess.DEVNULL).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if code != 0:
-        raise measure.MeasureError(f"ngspice failed on {DECK.name} (exit {code}), see {log}")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"{DECK.name}: {cpu / 60:.1f} CPU minutes")
-    return log
+    return blocks.run_deck(DECK, folder)
 
 
 def model_codes(folder, found):
@@ -54,9 +38,8 @@ def model_codes(folder, found):
 def main():
     try:
         folder = Path(blocks.environment("SIGNOFF_DIR"))
-        (folder / ".spiceinit").write_text("\n".join(blocks.SPICEINIT) + "\n")
         log = simulate(folder)
-        found = measure.agreement_frames(measure.read_wrdata(folder / "agreement.dat"), log, FRAMES)
+        found = measure.checked_frames(measure.read_wrdata(folder / "agreement.dat"), log, FRAMES)
         for index, frame in enumerate(found):
             print(f"frame {index}: vinp {frame['vinp']:.6f} V, vinn {frame['vinn']:.6f} V, "
                   f"narrow {frame['narrow']}, code {frame['code']}")

@@ -53,7 +53,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata agreement.dat v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
-* Analysis CPU time. ngspice prints nothing for the keyword totcputime.
 rusage time
 .endc
 .end

@@ -43,6 +43,6 @@ foreach bit 9 8 7 6 5 4 3 2 1 0
   let weight = weight/2
 end
 echo "code = $&code"
-rusage totcputime
+rusage time
 .endc
 .end

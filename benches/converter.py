@@ -1,30 +1,18 @@
 #!/usr/bin/env python3
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-import measure  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model import blocks, converter, measure  # noqa: E402
 
 FRAMES = 7
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasureError(f"{name} is not set")
-    return value
 
 
 def start(deck, folder):
     """Starts a bench deck under the corner's header and netlist, one ngspice thread."""
-    lines = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    lines[1:1] = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
-    run = folder / deck.name
-    run.write_text("\n".join(lines) + "\n")
+    run = blocks.write_deck(deck, folder)
     log = run.with_suffix(".log")
     process = subprocess.Popen(["ngspice", "-b", "-o", log.name, run.name], cwd=folder, stdout=subprocess.DEVNULL)
     return deck, process, log
@@ -40,14 +28,13 @@ def finish(run):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     # The logic's energy is not simulated in the co-simulated deck, so the
     # power row adds one frame of the logic on kit cells, at tt only. It runs
     # beside the co-simulated deck, each in one thread.
-    typical = environment("SIGNOFF_CORNER") == "tt"
     runs = []
     try:
+        folder = Path(blocks.environment("SIGNOFF_DIR"))
+        typical = blocks.environment("SIGNOFF_CORNER") == "tt"
         runs.append(start(ROOT / "benches/converter.sp", folder))
         if typical:
             runs.append(start(ROOT / "benches/logic_power.sp", folder))
@@ -59,7 +46,7 @@ def main():
                                            measure.parameter("vdd"))
             print(f"power_logic_nw = {logic * 1e9:.2f}")
             print(f"power_nw = {(sum(powers.values()) + logic) * 1e9:.2f}")
-    except measure.MeasureError as error:
+    except (measure.MeasureError, converter.ModelError) as error:
         print(f"converter: {error}", file=sys.stderr)
         return 1
     finally:

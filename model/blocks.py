@@ -50,21 +50,32 @@ def parameter(name, values=None):
 
 
 # RUNNING
-def simulate(deck, folder):
-    """Runs one block deck under the run's header and netlist, and returns the figures that it printed."""
+def write_deck(deck, folder):
+    """Writes a bench deck into the run folder under the run's header and netlist, and returns its path."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     lines = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
     lines[1:1] = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
     run = folder / deck.name
     run.write_text("\n".join(lines) + "\n")
+    return run
+
+
+def run_deck(deck, folder):
+    """Runs a bench deck in the run folder, one ngspice thread, and returns its log."""
+    run = write_deck(deck, folder)
     log = run.with_suffix(".log")
-    code = subprocess.run(["ngspice", "-b", "-o", log.name, run.name], cwd=folder,
+    code = subprocess.run(["ngspice", "-b", "-o", log.name, run.name], cwd=run.parent,
                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace") if log.is_file() else ""
     if code != 0:
         raise converter.ModelError(f"ngspice failed on {deck.name} (exit {code}), see {log}")
-    return figures(text, f"{log}")
+    return log
+
+
+def simulate(deck, folder):
+    """Runs one block deck and returns the figures that it printed."""
+    log = run_deck(deck, folder)
+    return figures(log.read_text(errors="replace"), f"{log}")
 
 
 def read(deck, folder):

@@ -210,16 +210,23 @@ def parameter(name):
     return float(value)
 
 
-def converter(data, log, expected_frames):
-    """Code error of every frame, and the power of each source over the first whole wide frame."""
+def checked_frames(data, log, expected_frames):
+    """Frames of a co-simulated run, each with its code, its range and its held inputs, after the
+    control's log, the frame count and the timing of smp_top and eoc have been checked."""
     check_cosim_log(log)
     vdd = parameter("vdd")
-    vref_wide = parameter("vrefp_wide") - parameter("vrefn_wide")
-    vref_narrow = parameter("vrefp_narrow") - parameter("vrefn_narrow")
     found = frames(data, vdd)
     if len(found) != expected_frames:
         raise MeasureError(f"{len(found)} frames converted, {expected_frames} expected")
     check_frame_timing(data, vdd, found)
+    return found
+
+
+def converter(data, log, expected_frames):
+    """Code error of every frame, and the power of each source over the first whole wide frame."""
+    vref_wide = parameter("vrefp_wide") - parameter("vrefn_wide")
+    vref_narrow = parameter("vrefp_narrow") - parameter("vrefn_narrow")
+    found = checked_frames(data, log, expected_frames)
     for index, frame in enumerate(found):
         print(f"frame {index}: vdiff {frame['vdiff'] * 1e3:+.4f} mV, narrow {frame['narrow']}, "
               f"code {frame['code']}")
@@ -228,17 +235,6 @@ def converter(data, log, expected_frames):
     if not wide:
         raise MeasureError("no whole wide-range frame for power")
     return error, source_powers(data, found[wide[0] - 1]["end"], found[wide[0]]["end"])
-
-
-def agreement_frames(data, log, expected_frames):
-    """Transistor frames of the agreement deck, each with its code, its range and its held inputs."""
-    check_cosim_log(log)
-    vdd = parameter("vdd")
-    found = frames(data, vdd)
-    if len(found) != expected_frames:
-        raise MeasureError(f"{len(found)} frames converted, {expected_frames} expected")
-    check_frame_timing(data, vdd, found)
-    return found
 
 
 def agreement_errors(found, model_codes):

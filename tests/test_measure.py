@@ -171,7 +171,7 @@ def agreement_run(tmp_path, plan=AGREEMENT_PLAN):
 
 
 def test_agreement_frames_hold_codes_ranges_and_inputs(tmp_path):
-    found = measure.agreement_frames(agreement_run(tmp_path), CLEAN_LOG, 4)
+    found = measure.checked_frames(agreement_run(tmp_path), CLEAN_LOG, 4)
     assert [f["code"] for f in found] == [858, 141, 900, 173]
     assert [f["narrow"] for f in found] == [0, 0, 1, 1]
     assert [f["pin_narrow"] for f in found] == [0, 0, 1, 1]
@@ -208,21 +208,21 @@ def test_agreement_needs_both_ranges():
 def test_agreement_dead_control_fails(tmp_path):
     data = agreement_run(tmp_path)
     with pytest.raises(measure.MeasureError, match="co-simulated control"):
-        measure.agreement_frames(data, CASES / "cosim_dead.log", 4)
+        measure.checked_frames(data, CASES / "cosim_dead.log", 4)
     data[measure.SAMPLE_NODE][:] = 0.0
     data["v(eoc)"][:] = 0.0
     with pytest.raises(measure.MeasureError, match="0 frames"):
-        measure.agreement_frames(data, CLEAN_LOG, 4)
+        measure.checked_frames(data, CLEAN_LOG, 4)
 
 
 def test_agreement_missing_frame_or_late_eoc_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="3 frames"):
-        measure.agreement_frames(agreement_run(tmp_path, AGREEMENT_PLAN[:3]), CLEAN_LOG, 4)
+        measure.checked_frames(agreement_run(tmp_path, AGREEMENT_PLAN[:3]), CLEAN_LOG, 4)
     data = agreement_run(tmp_path)
     phase = (data["time"] / CYCLE * 2).astype(int) % 64
     data[measure.SAMPLE_NODE][:] = np.where((phase >= 2) & (phase < 37), VDD, 0.0)
     with pytest.raises(measure.MeasureError, match="11.5 expected"):
-        measure.agreement_frames(data, CLEAN_LOG, 4)
+        measure.checked_frames(data, CLEAN_LOG, 4)
 
 
 def test_agreement_missing_or_truncated_data_fails(tmp_path):

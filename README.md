@@ -77,7 +77,7 @@ Runs named above other than C2:
 
 ## CPU time
 
-Run C2 is `.ci/run` in a clean clone of commit ef9c526 with an empty HOME. It took 45.3 minutes of wall time and 272.7 CPU minutes on 8 cores. `signoff run` on `signoff/angle_range.toml` took 43.1 minutes for its rows, 17 s for its three faults and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` took about half a minute and ended SIGNOFF PASS. The tests and `make flow` took about 1.5 minutes ahead of them. signoff started the model's runs and the offset samples first, and the converter's runs 11 to 18 minutes in. The converter at tt, whose logic deck on the flow's netlist takes about 32 minutes, set the end. CI misses its aim of 30 minutes by 15.
+Run C2 is `.ci/run` in a clean clone of commit ef9c526 with an empty HOME. It took 45.3 minutes of wall time and 272.7 CPU minutes on 8 cores. `signoff run` on `signoff/angle_range.toml` took 43.1 minutes for its rows, 17 s for its three faults and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` took about half a minute and ended SIGNOFF PASS. The tests and `make flow` took about 1.5 minutes ahead of them. signoff started the model's runs and the offset samples first, and the converter's runs 11 to 18 minutes in. The converter at tt, whose logic deck on the flow's netlist takes about 32 minutes, set the end. CI misses its aim of 30 minutes by 15, and the logic deck misses the aim of 30 minutes for one run, both listed in `signoff/pending` (failure note on the logic clock tree). A second clean-clone `.ci/run`, of commit d4ba1e3, which changed only documents after ef9c526, took 48.6 minutes with the same verdicts.
 
 Minutes a run, read from the run folders of C2, where about eight runs shared the 8 cores at a time. One ngspice thread a run, except the converter at tt, which runs its logic deck in a second thread.
 
