@@ -9,10 +9,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, converter  # noqa: E402
 
-# The tone's noise draws are fixed, so a corner always prints the same SNDR.
-TONE_SEED = 1
-
-
 def corner(folder):
     params = blocks.corner_parameters(folder)
     atten_p, atten_n = params.attenuation()
@@ -24,7 +20,7 @@ def corner(folder):
     print(f"decision_error_uv = {params.decision_error * 1e6:.2f}")
     print(f"droop_signed_uv = {params.droop * 1e6:.2f}")
     for narrow, name in ((False, "wide"), (True, "narrow")):
-        codes = converter.sine_codes(params, narrow, seed=TONE_SEED)
+        codes = converter.sine_codes(params, narrow)
         print(f"sndr_{name}_db = {converter.sndr_db(codes):.3f}")
 
 

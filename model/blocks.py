@@ -86,17 +86,21 @@ def read(deck, folder):
     return figures(log.read_text(errors="replace"), f"{log}")
 
 
-def header_values(folder):
-    """Temperature and corner parameters of the header that an earlier run left in folder."""
-    path = Path(folder) / "header.spice"
+def header_values(folder, name="header.spice"):
+    """Temperature and numeric parameters of the header that an earlier run left in folder.
+
+    A deck bench's run.sp holds the header at its head, so the first value of
+    a name is taken and the deck's own expressions are passed over.
+    """
+    path = Path(folder) / name
     if not path.is_file():
         raise converter.ModelError(f"{path}: no such header")
     values = {}
     for line in path.read_text().splitlines():
-        if match := re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", line):
-            values[match[1].lower()] = float(match[2])
-        elif match := re.match(r"^\.temp\s+(\S+)\s*$", line):
-            values["temp"] = float(match[1])
+        if match := re.match(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line):
+            values.setdefault(match[1].lower(), float(match[2]))
+        elif match := re.match(r"^\.temp\s+([-+0-9.eE]+)\s*$", line):
+            values.setdefault("temp", float(match[1]))
     return values
 
 

@@ -18,6 +18,9 @@ TONE_SAMPLES = 4096
 TONE_CYCLES = 997
 TONE_DBFS = -1.0
 
+# Fixed noise draws, so a corner always gives the same SNDR
+TONE_SEED = 1
+
 # Reading noise of an unwired dummy in the capacitor deck
 DUMMY_FLOOR = 1e-18
 
@@ -183,7 +186,7 @@ def tone(params, narrow=False, dbfs=TONE_DBFS, samples=TONE_SAMPLES, cycles=TONE
     return amplitude * np.sin(2 * np.pi * cycles * n / samples + 0.1)
 
 
-def sine_codes(params, narrow=False, seed=1, **tone_args):
+def sine_codes(params, narrow=False, seed=TONE_SEED, **tone_args):
     vdiff = tone(params, narrow, **tone_args)
     rng = np.random.default_rng(seed)
     return convert(params, params.vcm + vdiff / 2, params.vcm - vdiff / 2, narrow, rng)

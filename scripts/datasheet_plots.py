@@ -15,10 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, converter, measure  # noqa: E402
 
-# The model bench draws the tone's noise with this seed, so the plotted
-# record is the one whose SNDR the bench printed.
-TONE_SEED = 1
-
 CYCLE = 1 / 32768
 SIZE = (6.4, 4.0)
 DPI = 100
@@ -38,20 +34,6 @@ def folder_of(path, what):
     return path
 
 
-def deck_values(path):
-    """Corner parameters that signoff put at the head of a deck."""
-    if not path.is_file():
-        raise PlotError(f"{path}: no such deck")
-    values = {}
-    for line in path.read_text().splitlines():
-        if match := re.match(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line):
-            values.setdefault(match[1].lower(), float(match[2]))
-    for name in ("vdd", "vrefp_wide", "vrefn_wide"):
-        if name not in values:
-            raise PlotError(f"{path}: no .param {name}")
-    return values
-
-
 # READING
 # Every input is read and checked before the first plot is drawn, so a
 # missing or wrong run leaves the plots in doc/ as they were.
@@ -60,7 +42,7 @@ def read_spectrum(model_folder):
     params = blocks.corner_parameters(folder, run=blocks.read, values=blocks.header_values(folder))
     records = {}
     for narrow, name in ((False, "wide"), (True, "narrow")):
-        codes = converter.sine_codes(params, narrow, seed=TONE_SEED)
+        codes = converter.sine_codes(params, narrow)
         records[name] = (converter.spectrum_dbfs(codes), converter.sndr_db(codes))
     return {"corner": folder.name, "records": records}
 
@@ -78,8 +60,8 @@ def read_conversion(run_folder):
     folder = folder_of(run_folder, "conversion run")
     data = measure.read_wrdata(folder / "conversion.dat")
     time = measure.column(data, "time")
-    values = deck_values(folder / "run.sp")
-    vdd = values["vdd"]
+    values = blocks.header_values(folder, "run.sp")
+    vdd = blocks.parameter("vdd", values)
 
     opened = measure.crossings(time, measure.column(data, "v(xdut.smp_top)"), vdd / 2, rising=False)
     ends = measure.crossings(time, measure.column(data, "v(eoc)"), vdd / 2, rising=True)
@@ -95,7 +77,7 @@ def read_conversion(run_folder):
     window = (time >= opened[0] - CYCLE) & (time <= ends[0] + 0.5 * CYCLE)
     traces = {name: measure.column(data, f"v(xdut.{name})")[window]
               for name in ("xfront.top_p", "xfront.top_n", "clkc", "cmp")}
-    lsb = 2 * (values["vrefp_wide"] - values["vrefn_wide"]) / converter.CODES
+    lsb = 2 * (blocks.parameter("vrefp_wide", values) - blocks.parameter("vrefn_wide", values)) / converter.CODES
     return {"corner": folder.name, "time_us": (time[window] - opened[0]) * 1e6, "traces": traces,
             "vdd": vdd, "code": code, "input_mv": (CONVERSION_CODE - 511.5) * lsb * 1e3}
 
