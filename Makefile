@@ -108,7 +108,7 @@ DATASHEET_SAMPLE ?= $(DATASHEET)/model_tt/spec/model/tt_sample_29
 DATASHEET_CONVERSION ?= $(DATASHEET)/conversion/spec/conversion/tt
 DATASHEET_NOISE ?= $(DATASHEET)/comparator_noise/spec/values.csv
 
-datasheet-runs: synth clocks layout
+datasheet-runs: synth flow clocks layout
 	signoff sim $(CONFIG) model --corner ff_hot --samples 0 --out $(DATASHEET)/model_ff_hot
 	signoff sim $(CONFIG) model --corner tt --samples 30 -j 2 --out $(DATASHEET)/model_tt
 	signoff sim $(CONFIG) conversion --corner tt --out $(DATASHEET)/conversion
