@@ -7,7 +7,12 @@ export TMPDIR := /tmp
 
 .PHONY: all synth flow clocks cdac tables decks layout layout-plot converter offset frame-cells crossings datasheet-runs datasheet-plots rtl-test rtl-test-raw test signoff signoff-comparator check clean
 
-all: synth flow clocks layout
+# Every target that runs signoff takes its prerequisites from this one list,
+# because the configuration simulates the extracted comparator and the
+# co-simulated control.
+SIGNOFF_PREREQS := synth flow clocks layout
+
+all: $(SIGNOFF_PREREQS)
 
 # SAR LOGIC
 build/sar_logic.json build/sar_logic_gates.v &: rtl/sar_logic.sv rtl/synth.tcl
@@ -78,10 +83,15 @@ build/clock_%.inc: benches/clock.py
 clocks: build/clock_37.inc build/clock_230.inc
 
 # RUNS
-converter: synth flow clocks
-	signoff sim $(CONFIG) converter --corner tt
+# The converter at tt alone. Without --at the low-supply row would add a
+# second run at 1.62 V.
+CONVERTER_RUN := build/runs/converter
 
-offset: synth flow clocks
+converter: $(SIGNOFF_PREREQS)
+	signoff sim $(CONFIG) converter --corner tt --at vdd=1.8 --out $(CONVERTER_RUN)
+	@grep -h -E '^(frame [0-9]|error_lsb|power)' $(CONVERTER_RUN)/spec/converter/*/run.log
+
+offset: $(SIGNOFF_PREREQS)
 	signoff sim $(CONFIG) offset --corner tt
 
 # The offset deck's frame with the logic on kit cells in place of the
@@ -91,12 +101,12 @@ build/frame_cells.toml: $(CONFIG)
 	  -e 's#^options = .*#options = "method=gear reltol=1e-4 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15"#' \
 	  -e 's#^minutes = 20$$#minutes = 90#' $< > $@
 
-frame-cells: synth flow clocks build/frame_cells.toml
+frame-cells: $(SIGNOFF_PREREQS) build/frame_cells.toml
 	signoff sim build/frame_cells.toml offset --corner tt --samples 0
 
 # Block benches at the crossings of supply, temperature and passives that the
 # sign-off corners leave out, two runs at a time
-crossings:
+crossings: $(SIGNOFF_PREREQS)
 	$(PYTHON) scripts/crossings.py
 
 # DATASHEET
@@ -108,7 +118,7 @@ DATASHEET_SAMPLE ?= $(DATASHEET)/model_tt/spec/model/tt_sample_29
 DATASHEET_CONVERSION ?= $(DATASHEET)/conversion/spec/conversion/tt
 DATASHEET_NOISE ?= $(DATASHEET)/comparator_noise/spec/values.csv
 
-datasheet-runs: synth flow clocks layout
+datasheet-runs: $(SIGNOFF_PREREQS)
 	signoff sim $(CONFIG) model --corner ff_hot --samples 0 --out $(DATASHEET)/model_ff_hot
 	signoff sim $(CONFIG) model --corner tt --samples 30 -j 2 --out $(DATASHEET)/model_tt
 	signoff sim $(CONFIG) conversion --corner tt --out $(DATASHEET)/conversion
@@ -135,10 +145,10 @@ rtl-test: build/sar_logic_gates.v
 test: rtl-test
 	$(PYTHON) -m pytest -q tests
 
-signoff: synth flow clocks layout
+signoff: $(SIGNOFF_PREREQS)
 	signoff run $(CONFIG)
 
-signoff-comparator: layout
+signoff-comparator: $(SIGNOFF_PREREQS)
 	signoff run signoff/comparator.toml
 
 check: test signoff signoff-comparator

@@ -10,6 +10,7 @@ import numpy as np
 BITS = 10
 CODES = 2 ** BITS
 RANGE_MISMATCH_LSB = CODES
+RANGE_NAMES = ("wide", "narrow")
 SAMPLE_NODE = "v(xdut.smp_top)"
 CYCLE = 1 / 32768
 FRAME_CYCLES = 32
@@ -228,8 +229,11 @@ def converter(data, log, expected_frames):
     vref_narrow = parameter("vrefp_narrow") - parameter("vrefn_narrow")
     found = checked_frames(data, log, expected_frames)
     for index, frame in enumerate(found):
-        print(f"frame {index}: vdiff {frame['vdiff'] * 1e3:+.4f} mV, narrow {frame['narrow']}, "
-              f"code {frame['code']}")
+        vref = vref_narrow if frame["pin_narrow"] else vref_wide
+        common = (frame["vinp"] + frame["vinn"]) / 2
+        print(f"frame {index}: vdiff {frame['vdiff'] * 1e3:+.4f} mV, common mode {common:.4f} V, "
+              f"range {RANGE_NAMES[frame['narrow']]}, code {frame['code']}, "
+              f"ideal {ideal_code(frame['vdiff'], vref)} in the {RANGE_NAMES[frame['pin_narrow']]} range")
     error = max(code_error(f, vref_wide, vref_narrow) for f in found)
     wide = [k for k in range(1, len(found)) if not found[k]["narrow"]]
     if not wide:
