@@ -2,6 +2,17 @@
 
 angle-range is a 10-bit, 1.024 kS/s fully differential SAR ADC for the biopotential channel of an ECG and EEG sensor chip on SKY130. Reference scaling gives two input ranges. The `narrow` pin switches both capacitor DACs from the wide bench reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. The converter runs from a 32.768 kHz clock, 32 cycles a sample, from 1.62 to 1.98 V and 0 to 70 C, with no trim.
 
+## Quick start
+
+Two commands on a fresh clone, with the tools below installed. Each was run on a fresh clone with an empty HOME (run Q1).
+
+| command | what it does | time in Q1 |
+|---|---|---|
+| `make converter` | draws the comparator, synthesises the logic, runs the flow and then the converter bench at tt: each frame's level, common mode, range, code and ideal code, the largest code error and the power with its parts | QS_CONVERTER |
+| `make test` | the tests of the model, the measurement code, the flow report reader and the netlist writer, and the RTL bench on the RTL and the gate netlist | QS_TEST |
+
+`make check` is the whole sign-off, which `.ci/run` calls.
+
 ```
             vinp ──► bit_switch x11 ──► cdac (p) ──top_p──┐        ┌──► comparator ──► cmp ─┐
  refp_wide ─┐                 ▲ refp/refn      top_p ◄── topplate_switch ◄── vcm            │
@@ -13,6 +24,8 @@ angle-range is a 10-bit, 1.024 kS/s fully differential SAR ADC for the biopotent
 ```
 
 The input is sampled on the bottom plates of two binary-weighted arrays of 1024 `cap_mim_m3_1` units (19.8 fF at tt). The top plates are held at `vcm` by leakage-controlled switches that open half a cycle before the input gates. Conventional charge redistribution then searches the code, one decision a cycle, with a two-stage dynamic comparator (integrating preamp, regenerative latch, NAND SR latch). The SAR control is synthesised from SystemVerilog to `sky130_fd_sc_hd` cells.
+
+The converter has no feedback amplifier and no self-biased block. The comparator is dynamic and clocked, and every switch is driven from the logic, so no loop can ring and no bias point has to start up. That is why the specification's rows hold no stability or start-up figure.
 
 ## Simulation
 
