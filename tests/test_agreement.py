@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import types
 from pathlib import Path
@@ -50,3 +51,46 @@ def test_model_with_wrong_count_fails(monkeypatch, tmp_path):
 def test_bench_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main() == 1
+
+
+# SHIFTED MODEL
+# The deck's four levels, each 0.3 LSB from a code edge, with its common modes
+LEVELS = [(858.3, 0, 0.9), (141.7, 0, 0.8), (900.7, 1, 1.0), (173.3, 1, 0.9)]
+MODEL = bench.converter.convert
+
+
+def deck_frames():
+    found = []
+    for level, narrow, cm in LEVELS:
+        lsb = 2 * (0.125 if narrow else 0.5) / 1024
+        vdiff = (level - 512) * lsb
+        found.append({"code": int(level), "narrow": narrow, "pin_narrow": narrow,
+                      "vinp": cm + vdiff / 2, "vinn": cm - vdiff / 2})
+    return found
+
+
+def printed_errors(monkeypatch, capsys, tmp_path, shift):
+    """The bench's figures with a stand-in for the model in the comparison: the
+    ideal converter with every edge moved by shift LSB of the range."""
+    def shifted(params, vinp, vinn, narrow):
+        return MODEL(dataclasses.replace(params, offset=shift * params.lsb(narrow)), vinp, vinn, narrow)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "simulate", lambda folder: folder / "agreement.log")
+    monkeypatch.setattr(bench.measure, "read_wrdata", lambda path: None)
+    monkeypatch.setattr(bench.measure, "checked_frames", lambda data, log, frames: deck_frames())
+    monkeypatch.setattr(bench.blocks, "corner_parameters", lambda folder: bench.converter.ideal())
+    monkeypatch.setattr(bench.converter, "convert", shifted)
+    assert bench.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    return int(figures["error_wide_lsb"]), int(figures["error_narrow_lsb"])
+
+
+@pytest.mark.parametrize("shift", [0.5, -0.5])
+def test_half_an_lsb_of_shift_lifts_each_figure_from_0_to_1(monkeypatch, capsys, tmp_path, shift):
+    assert printed_errors(monkeypatch, capsys, tmp_path, 0.0) == (0, 0)
+    assert printed_errors(monkeypatch, capsys, tmp_path, shift) == (1, 1)
+
+
+@pytest.mark.parametrize("shift, errors", [(0.25, (0, 0)), (-0.25, (0, 0)), (0.35, (1, 1)), (-0.35, (1, 1))])
+def test_a_shift_beyond_three_tenths_of_an_lsb_changes_a_code(monkeypatch, capsys, tmp_path, shift, errors):
+    assert printed_errors(monkeypatch, capsys, tmp_path, shift) == errors
