@@ -29,6 +29,10 @@ def sample(folder):
     dnl = converter.dnl(params, narrow=False)
     print(f"dnl_wide_lsb = {np.max(np.abs(dnl)):.5f}")
     print(f"dnl_code_wide = {int(np.argmax(np.abs(dnl))) + 1}")
+    # the sample's arrays and kT/C, no comparator term
+    for narrow, name in ((False, "wide"), (True, "narrow")):
+        codes = converter.sine_codes(params, narrow)
+        print(f"sndr_{name}_mismatch_db = {converter.sndr_db(codes):.3f}")
 
 
 def main():
