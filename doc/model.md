@@ -31,30 +31,64 @@ The binary search is monotonic in its input whatever the DAC, because two inputs
 
 Both arrays sit in one capacitor deck, so in a mismatch sample they draw in sequence from the sample's seed as they do in the converter. A mismatch run simulates only that deck. Its top plates then carry the arrays' own wiring, since the rest of the parasitic scales both sides alike and moves no code edge.
 
+## Capacitor mismatch in SNDR
+
+The SNDR rows of the specification are judged at the three corners, where the arrays take their nominal values, so they carry no capacitor mismatch. Mismatch enters SNDR through two of the project's own rows (design review, R16). In each of the 30 fixed-seed mismatch samples at tt the bench converts the same 4096-sample tone in both ranges with that sample's arrays and kT/C over its top plates, and prints `sndr_wide_mismatch_db` and `sndr_narrow_mismatch_db`. A sample simulates the capacitor deck alone, so these figures carry no comparator noise, offset, decision error or droop. Those terms do not depend on the arrays and are judged at each corner by the SNDR rows. The rows `sndr_wide_mismatch` and `sndr_narrow_mismatch` take the mean minus three sigma of the 30 samples, against at least 60.5 dB in the wide range and 60 dB in the narrow one. The ideal quantiser gives 60.96 dB, and kT/C alone takes the narrow range to 60.6 dB at tt, so the limits leave about half a dB for mismatch.
+
+A sample's top plates carry the arrays' own wiring only, 20.59 pF at tt against 20.64 pF for the whole top plate of the corner run. With the nominal arrays of run M5 the narrow SNDR with kT/C alone is 60.616 dB over the arrays' own top plates and 60.613 dB over the whole top plate, so the sample reads 0.003 dB high.
+
 The model leaves out reference and input settling (0.1 LSB in 7 us at ss_cold against the 15 us half cycle), the input network's own noise, which the 1 kOhm source and the top-plate switch band-limit, charge injection of the top-plate switches (an offset common to every code), and any dependence of the comparator on its input common mode.
 
 ## Results
 
-From `signoff sim signoff/angle_range.toml model` at each corner (run M1 at tt, M2 at ss_cold and M3 at ff_hot, with the comparator extracted and every other block from its schematic). DNL is from the 30 fixed-seed mismatch samples of run M1 at tt.
+From `signoff sim signoff/angle_range.toml model` at each corner (run M1 at tt, M2 at ss_cold and M3 at ff_hot, with the comparator extracted and every other block from its schematic). DNL is from the 30 fixed-seed mismatch samples of run M1 at tt. Run M5 repeated tt with its 30 samples after the samples began to print SNDR, and gave the same corner figures and DNL. Run M6 is the model at ff_hot with the supply at 1.62 V, where the comparator is noisiest (design review, R19).
 
-| figure | specification | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| SNDR, wide, -1 dBFS at 249.25 Hz | >= 56 dB | 60.51 dB | 60.62 dB | 60.28 dB |
-| SNDR, narrow | >= 50 dB (stretch 54) | 56.93 dB | 57.43 dB | 55.71 dB |
-| wide DNL, mean plus three sigma | <= 0.6 LSB | 0.091 LSB | | |
-| unit capacitance | | 19.85 fF | 23.48 fF | 16.61 fF |
-| attenuation, p and n | | 0.9843, 0.9843 | 0.9867, 0.9867 | 0.9814, 0.9813 |
-| comparator noise | | 79.0 uV | 74.0 uV | 88.1 uV |
-| comparator offset | | -4.7 uV | -1.6 uV | -7.3 uV |
-| decision error | | 24.5 uV | 9.9 uV | 44.3 uV |
-| droop of the frame | | -1.6 uV | -0.8 uV | -2.4 uV |
+| figure | specification | tt | ss_cold | ff_hot | ff_hot at 1.62 V |
+|---|---|---|---|---|---|
+| SNDR, wide, -1 dBFS at 249.25 Hz | >= 56 dB | 60.51 dB | 60.62 dB | 60.28 dB | 60.35 dB |
+| SNDR, narrow | >= 50 dB (stretch 54) | 56.93 dB | 57.43 dB | 55.71 dB | 55.84 dB |
+| wide DNL, mean plus three sigma | <= 0.6 LSB | 0.091 LSB | | | |
+| SNDR with each sample's arrays and kT/C, wide, mean minus three sigma | >= 60.5 dB (own row) | 60.886 dB | | | |
+| the same, narrow | >= 60 dB (own row) | 60.554 dB | | | |
+| unit capacitance | | 19.85 fF | 23.48 fF | 16.61 fF | 16.61 fF |
+| attenuation, p and n | | 0.9843, 0.9843 | 0.9867, 0.9867 | 0.9814, 0.9813 | 0.9814, 0.9813 |
+| comparator noise | | 79.0 uV | 74.0 uV | 88.1 uV | 97.5 uV |
+| comparator offset | | -4.7 uV | -1.6 uV | -7.3 uV | -3.1 uV |
+| decision error | | 24.5 uV | 9.9 uV | 44.3 uV | 27.5 uV |
+| droop of the frame | | -1.6 uV | -0.8 uV | -2.4 uV | -1.6 uV |
 
 The narrow range loses 3.2 to 5.2 dB to the ideal 60.96 dB, almost all of it comparator noise (0.32 narrow LSB at tt). A comparator's noise costs less than the same input noise would, because it is drawn anew at each decision. The tests hold it between the two. The DNL samples range from 0.016 to 0.092 LSB, near the 0.09 LSB of the design review's Monte Carlo of the kit's MIM matching.
 
+At 1.62 V the comparator at ff_hot is 11% noisier than at 1.98 V, but its decision error falls from 44.3 to 27.5 uV, so the narrow SNDR there, 55.84 dB, is 0.13 dB above that of ff_hot at 1.98 V. The block figures of run M6 with the decision error set to 44.3 uV give 55.27 dB, and with the noise set to 88.1 uV 56.24 dB. The lowest narrow SNDR of the four points stays at ff_hot, 5.7 dB above the limit and 1.7 dB above the stretch.
+
+Over the 30 samples of run M5 the wide SNDR with the sample's arrays and kT/C ran from 60.894 to 60.932 dB (mean 60.914, sigma 0.009) and the narrow from 60.573 to 60.630 dB (mean 60.599, sigma 0.015). With the nominal arrays of the same run they are 60.921 and 60.616 dB, so mismatch costs 0.01 and 0.02 dB on average and 0.03 and 0.04 dB in the worst sample.
+
 The clean-clone sign-off run C2 (README) gave the same figures at every corner and the same DNL. There each corner run took 3.5 to 3.7 minutes of wall time beside other runs, most of it the kickback deck and the droop frame, and a mismatch sample ran the capacitor deck alone in about a second.
+
+| run | command | CPU |
+|---|---|---|
+| M5 | `signoff sim signoff/angle_range.toml model --corner tt --samples 30 -j 1` | 7.4 minutes for tt, tt at 1.62 V (which `signoff sim` adds for the low-supply rows) and the 30 samples, beside four to six ngspice runs of other work on the 8 cores |
+| M6 | `signoff sim signoff/angle_range.toml model --corner ff_hot --at vdd=1.62 --samples 0` | 3.1 minutes, beside four to six ngspice runs of other work on the 8 cores |
+
+## Agreement with the transistors
+
+The `agreement` bench converts four DC levels on transistors and in the model with the corner's own block parameters. Each level sits 0.3 LSB from a code edge, one above an edge and one below in each range, so any shift of the model's transfer beyond 0.3 LSB, either way, changes one code in each range. The specification's agreement rows allow 1 LSB. The project's own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes at every corner (design review, R14). A model whose transfer moves by more than 0.3 LSB at one of the levels fails them, as the review's model with the dummies swapped, whose every edge moved by 1 LSB, would have. The clean-clone sign-off run C2 gave 0 in both ranges at every corner.
+
+The agreement holds the model's static transfer: the array weights, the attenuation, the dummy connection and the offset, droop and decision error at those levels. It does not hold the noise terms, since the transistor frames are noiseless (devices are silent in transient) and the model converts them without noise. Comparator noise and kT/C rest on the block decks and on the tests of the parameter reader.
 
 ## Tests
 
 `tests/test_converter_model.py` holds the model to known answers: the codes of code centres and beyond full scale, an offset that moves every edge by its value, a decision error that turns a decision 0.1 LSB from its threshold, the ideal quantiser's SNDR within 0.1 dB of 60.96 dB, kT/C noise of 1 LSB against the SNDR of the same input noise within 0.3 dB, comparator noise between that and half of it, the DNL of a planted MSB unit in both signs (+0.998 and -1 LSB at code 511), and missing or garbled parameters and logs, which must fail.
+
+`tests/test_model_parameters.py` gives the parameter reader stand-in block figures, printed in the decks' units, whose answers are known by hand, and checks every field of the corner's and of a sample's parameters in SI units (design review, R15). The two sides differ in every figure, so a side read for the other fails. Two more tests run the reader's parameters through the model:
+
+- A planted droop of 0.4 wide LSB moves the MSB edge by 2/11 of it and the edge decided by the LSB by all of it, each over the attenuation, and both upward.
+- With a top plate of twice its array, the spread of 20 000 codes of one held input matches kT/C over the whole top plate, with the quantiser's 1/12 LSB^2, within 3%. kT/C over the array alone reads 1.41 times higher.
+
+Each of these slips, planted one at a time in a scratch copy of the model, made at least one of these tests fail: comparator noise read at half, offset read in uV as if it were mV, the top plate halved in the corner's or in a sample's parameters, droop read with its sign swapped or doubled, droop applied in the model with its sign swapped or doubled, and kT/C over the array alone. No slip was committed.
+
+`tests/test_model_bench.py` runs the bench's mismatch sample on stand-in parameters: it prints DNL and SNDR in both ranges, within 0.1 dB of 60.96 dB in the wide range for ideal arrays, and a planted MSB four units heavy loses more than 3 dB in both ranges.
+
+`tests/test_agreement.py` runs the agreement bench on the deck's four levels with a stand-in for the model in the comparison, the ideal converter with every edge moved by a given shift. With no shift both figures are 0, with half an LSB either way both are 1, and the figures change between a shift of 0.25 and 0.35 LSB.
 
 The planted circuit fault `dummy_on_lsb` wires the dummy unit to the LSB's bottom plate in the array's generator, so the LSB holds two units. In run M4 (that patch on a copy, tt) every mismatch sample gave a DNL of 1.00 LSB and the dnl_wide row failed. The wide SNDR fell to 55.1 dB there too. The sign-off run C2 planted it again and the dnl_wide row failed, so the fault was caught.
