@@ -67,7 +67,7 @@ The kickback figure is the same, to the bisection's 0.37 uV, with the default tr
 
 The energy at 10 decisions a frame and 1.024 kS/s is 32 nW at tt, against the comparator's 10 nW budget. The integration capacitance and the slow ramp follow from the noise target and the kickback, so we accept it while the power row holds with margin.
 
-The offset with mismatch is judged on the whole converter by the `offset` bench (30 samples). The earlier runs over the common-mode window and with mismatch on the comparator alone were made on the circuit before the kickback fix and are not repeated here.
+The offset with mismatch is judged on the whole converter by the `offset` bench (30 samples), in which the extracted comparator draws its own mismatch with the rest of the front end. Its offset under mismatch alone is under Offset under mismatch (run L5). The earlier runs over the common-mode window and with mismatch on the schematic comparator alone were made on the circuit before the kickback fix and are not repeated here.
 
 ## Layout
 
@@ -124,6 +124,7 @@ The layout has no DRC error in the kit's KLayout deck or in Magic's full rules, 
 - L2: `signoff sim signoff/comparator.toml comparator_noise --corner C --schematic` at each corner, on the schematic of the present circuit.
 - L3: the tt deck of L1, rerun in ngspice with a 1 fF capacitor from one node of the extracted netlist to `vss`.
 - L4: `signoff sim signoff/comparator.toml comparator_noise --corner C` at each corner, on the extracted netlist of the drawing before the changes under Matching.
+- L5: `signoff sim CONFIG comparator_noise --corner tt --samples 30 -j 1`, where CONFIG is a scratch copy of `signoff/angle_range.toml` with one row on `comparator_noise.offset_mv` that has `samples = 30`. The copy is not kept in the project. The deck ran on the extracted comparator at tt, at tt with 1.62 V (which `signoff sim` adds for the low-supply row) and in 30 fixed-seed mismatch samples, 8.8 CPU minutes in all, beside four to six ngspice runs of other work on the 8 cores.
 
 | figure | netlist | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -140,9 +141,23 @@ The layout has no DRC error in the kit's KLayout deck or in Magic's full rules, 
 | integration time T (ns) | schematic | 295 | 356 | 260 | L2 |
 | | extracted | 321 | 383 | 286 | L1 |
 
-The wiring adds to the integration capacitance, so T is 8 to 10% longer and the noise estimate 3 to 4% lower than on the schematic. The energy is 9 to 10% higher, since the wiring is recharged every decision. Mismatch was not simulated on the extracted netlist.
+The wiring adds to the integration capacitance, so T is 8 to 10% longer and the noise estimate 3 to 4% lower than on the schematic. The energy is 9 to 10% higher, since the wiring is recharged every decision.
+
+### Offset under mismatch
+
+The extracted netlist keeps each finger as its own instance, so in a mismatch sample every finger of the extracted comparator draws its own mismatch. Run L5 shows it on the extracted comparator alone at tt:
+
+| figure | extracted, L5 |
+|---|---|
+| offset over 30 mismatch samples, mean and sigma | -0.085 mV, 1.12 mV |
+| smallest and largest sample | -2.41 and +2.03 mV |
+| mean minus and plus three sigma | -3.45 to +3.28 mV |
+| noise estimate over the samples | 78.6 to 79.5 uV rms |
+| offset of the same deck without mismatch | -0.005 mV |
+
+The first three samples gave -0.75, +1.12 and -0.72 mV. The sigma, 1.12 mV, is above the 0.84 mV that the kit's threshold matching constant gives the input pair alone (Design) and below the pair budget of 1.2 mV (angle-range architecture, Budgets). It was not broken down by device. The `offset` bench therefore judges the comparator's mismatch together with that of the front end, and its 30 samples at tt gave -3.31 to +3.83 mV at mean minus and plus three sigma (README, run C2), a sigma of about 1.19 mV, of which the comparator's 1.12 mV is most.
 
 ## Open items
 
 - The energy, 3.14 pJ a decision at tt, is three times the comparator's budget of about 1 pJ (32 nW against 10 nW). The power row holds with margin.
-- Mismatch was not simulated on the extracted comparator alone. The `offset` bench judges it on the whole converter.
+- The offset under mismatch was simulated at tt only, where signoff draws its samples.

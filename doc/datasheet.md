@@ -72,7 +72,7 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 | `sndr_narrow` | >= 50 dB | 56.93, 57.43, 55.71 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | D2, D3, D1 |
 | `dnl_wide` | <= 0.6 LSB, mean plus three sigma of 30 samples | 0.091 LSB (samples 0.016 to 0.092) | tt | model | D2 |
 | `comparator_noise` | <= 150 uV rms, estimate from .noise | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | D5 |
-| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -3.31 to +3.83 mV | tt | schematic with mismatch, extracted comparator without it | S1, C2 |
+| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -3.31 to +3.83 mV | tt | schematic and extracted comparator, both with mismatch | S1, C2 |
 | `droop` | <= 100 uV | 3.4 uV | ff_hot | schematic, extracted comparator | D7 |
 | `power` | <= 350 nW | 118.4 nW | tt | schematic, extracted comparator, and the logic deck on the flow's netlist of kit cells | F3 |
 | `agreement_wide` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | A1, A2, A3 |
@@ -94,8 +94,14 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 | `comparator_noise_low_supply` (own) | <= 150 uV rms | 97.5 uV rms | ff_hot at 1.62 V | extracted | X9 |
 | `topplate_leak_low_supply` (own) | <= 1.5 pA | 0.0056 pA | ff_hot at 1.62 V | schematic | X9 |
 | `kickback_low_supply` (own) | <= 61 uV | 28.2 uV | ff_hot at 1.62 V | extracted | X9 |
+| `sndr_wide_low_supply` (own) | >= 56 dB | 60.35 dB | ff_hot at 1.62 V | model, extracted comparator parameters | M6 |
+| `sndr_narrow_low_supply` (own) | >= 50 dB | 55.84 dB | ff_hot at 1.62 V | model, extracted comparator parameters | M6 |
+| `agreement_exact_wide` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | A1, A2, A3 |
+| `agreement_exact_narrow` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | A1, A2, A3 |
+| `sndr_wide_mismatch` (own) | >= 60.5 dB, mean minus three sigma of 30 samples | 60.886 dB (samples 60.894 to 60.932) | tt | model, capacitor arrays under mismatch with kT/C, no comparator term | M5 |
+| `sndr_narrow_mismatch` (own) | >= 60 dB, mean minus three sigma of 30 samples | 60.554 dB (samples 60.573 to 60.630) | tt | model, capacitor arrays under mismatch with kT/C, no comparator term | M5 |
 
-The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The clean-clone sign-off run C2 (`.ci/run` of commit ef9c526, README) gave every figure of this table again, with the same value, and ended SIGNOFF PASS. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error, and is the one that the `kickback` bench prints.
+The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). The clean-clone sign-off run C2 (`.ci/run` of commit ef9c526, README) gave every figure of this table again, with the same value, and ended SIGNOFF PASS. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error, and is the one that the `kickback` bench prints.
 
 The function rows come from seven co-simulated frames at each corner: wide +0.6 V (beyond full scale, 1023), wide codes 300, 1021 and 2, narrow code 1021, narrow -0.15 V (beyond full scale, 0) and narrow code 2, with each input in range at the centre of its code, the common mode at both edges of its window and a range change between the fourth and fifth frames.
 
@@ -158,6 +164,7 @@ The `vdd` part is switching energy at every corner, most of it the comparator's.
 | MIM unit (fF) | 19.85 | 23.48 | 16.61 | model, capacitor deck | D2, D3, D1 |
 | top-plate attenuation, p and n | 0.9843, 0.9843 | 0.9867, 0.9867 | 0.9813, 0.9813 | model, attenuation deck | D2, D3, D1 |
 | comparator offset without mismatch (uV) | -4.7 | -1.6 | -7.2 | extracted | D5 |
+| comparator offset over 30 mismatch samples, mean and sigma (mV) | -0.085, 1.12 | | | extracted | L5 |
 | comparator decision time, 0.1 mV, worse sign (us) | 0.54 | 0.72 | 0.47 | extracted | D5 |
 | comparator energy a decision, clock input included (pJ) | 3.42 | 2.67 | 4.63 | extracted | D5 |
 | comparator decision error from kickback, 4 and 8 kOhm returns (uV) | 24.5 | 9.9 | 44.3 | extracted | D2, D3, D1 |
@@ -172,7 +179,7 @@ The injection of the top-plate switches is common mode. Its mismatch was not rer
 
 - The logic's energy is simulated at tt only, so the ss_cold and ff_hot power leaves it out.
 - Input settling, the input network's noise and the top-plate switches' injection are not in the model (converter model note, Parameters).
-- The model was not run at the crossings, and the converter and the offset deck were run at one crossing only (ff at 1.62 V and 70 C, converter).
+- The model and the converter were run at one crossing only, ff at 1.62 V and 70 C (runs M6 and X10). The offset deck was not run at the crossings.
 
 ## Runs
 
@@ -192,6 +199,9 @@ Each `signoff sim` run is of `signoff/angle_range.toml` from the project's root 
 | D10 | `signoff sim signoff/angle_range.toml converter --corner ff_hot` | ff_hot |
 | D11 | `signoff sim signoff/angle_range.toml logic` | none |
 | A1, A2, A3 | `signoff sim signoff/angle_range.toml agreement --corner C` | tt, ss_cold, ff_hot |
+| M5 | `signoff sim signoff/angle_range.toml model --corner tt --samples 30 -j 1` (converter model note) | tt, 30 mismatch samples |
+| M6 | `signoff sim signoff/angle_range.toml model --corner ff_hot --at vdd=1.62 --samples 0` (converter model note) | ff_hot at 1.62 V |
+| L5 | `comparator_noise` in 30 mismatch samples through a scratch copy of the configuration with a samples row on `comparator_noise.offset_mv` (comparator note) | tt, 30 mismatch samples |
 | F2 | `make flow` at commit 09f81a4 (logic flow note) | flow's slow and fast |
 | F3 | `signoff sim signoff/angle_range.toml converter --corner tt` on the netlist of F2 (logic flow note) | tt |
 | X9 | `make crossings`, the five crossings on the extracted comparator (crossings note) | ff at 1.62 V and 70 C, and four more |
