@@ -69,10 +69,11 @@ The clean-clone sign-off run C2 (README) gave the same figures at every corner a
 |---|---|---|
 | M5 | `signoff sim signoff/angle_range.toml model --corner tt --samples 30 -j 1` | 7.4 minutes for tt, tt at 1.62 V (which `signoff sim` adds for the low-supply rows) and the 30 samples, beside four to six ngspice runs of other work on the 8 cores |
 | M6 | `signoff sim signoff/angle_range.toml model --corner ff_hot --at vdd=1.62 --samples 0` | 3.1 minutes, beside four to six ngspice runs of other work on the 8 cores |
+| M7 | `signoff sim signoff/angle_range.toml agreement --corner tt --samples 0` | 11.7 minutes, 8.6 of them the co-simulated deck's analysis, beside four to six ngspice runs of other work on the 8 cores |
 
 ## Agreement with the transistors
 
-The `agreement` bench converts four DC levels on transistors and in the model with the corner's own block parameters. Each level sits 0.3 LSB from a code edge, one above an edge and one below in each range, so any shift of the model's transfer beyond 0.3 LSB, either way, changes one code in each range. The specification's agreement rows allow 1 LSB. The project's own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes at every corner (design review, R14). A model whose transfer moves by more than 0.3 LSB at one of the levels fails them, as the review's model with the dummies swapped, whose every edge moved by 1 LSB, would have. The clean-clone sign-off run C2 gave 0 in both ranges at every corner.
+The `agreement` bench converts four DC levels on transistors and in the model with the corner's own block parameters. Each level sits 0.3 LSB from a code edge, one above an edge and one below in each range, so any shift of the model's transfer beyond 0.3 LSB, either way, changes one code in each range. The specification's agreement rows allow 1 LSB. The project's own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes at every corner (design review, R14). A model whose transfer moves by more than 0.3 LSB at one of the levels fails them, as the review's model with the dummies swapped, whose every edge moved by 1 LSB, would have. The clean-clone sign-off run C2 gave 0 in both ranges at every corner. Run M7 at tt on the present model gave 0 in both ranges again, with codes 858, 141, 900 and 173 from both the transistors and the model.
 
 The agreement holds the model's static transfer: the array weights, the attenuation, the dummy connection and the offset, droop and decision error at those levels. It does not hold the noise terms, since the transistor frames are noiseless (devices are silent in transient) and the model converts them without noise. Comparator noise and kT/C rest on the block decks and on the tests of the parameter reader.
 
