@@ -47,7 +47,7 @@ Rows marked C2 come from the clean-clone `.ci/run` of commit ef9c526 (run C2, de
 | SNDR, narrow range | >= 50 dB (stretch 54) | 56.93, 57.43, 55.71 dB | tt, ss_cold, ff_hot | model | C2 |
 | wide DNL, mean plus three sigma of 30 mismatch samples | <= 0.6 LSB | 0.091 LSB | tt | model, capacitor arrays under mismatch | C2 |
 | comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C2 |
-| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -3.31 to +3.83 mV | tt | schematic with mismatch, extracted comparator without it | C2 |
+| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -3.31 to +3.83 mV | tt | schematic and extracted comparator, both with mismatch | C2 |
 | differential top-plate droop | <= 100 uV | 3.4 uV | ff_hot | schematic, extracted comparator | C2 |
 | power of the whole converter, co-simulated front end plus logic deck | <= 350 nW (stretch 200) | 118.4 nW | tt | schematic, extracted comparator, logic deck on the flow's netlist | C2 |
 | model against transistors, four DC levels, wide and narrow | <= 1 LSB | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C2 |
@@ -70,7 +70,9 @@ Rows marked C2 come from the clean-clone `.ci/run` of commit ef9c526 (run C2, de
 
 The seven frames of the converter bench are, in order: wide +0.6 V (beyond full scale, must give 1023), wide code 300, wide 1021, wide 2, narrow 1021, narrow -0.15 V (beyond full scale, must give 0) and narrow 2. Each input in range sits at the centre of its code. The common mode is at `vcm` beyond full scale and at `vcm` - 0.1 V and `vcm` + 0.1 V elsewhere in each range, and the range changes between the fourth and fifth frames. Codes 1021 and 2 put one DAC side mostly on `refp` and the other on `refn`, where the comparator's kickback returns through unequal resistance (failure note on comparator kickback). The power is taken over the second frame. The front end leaks little (0.62 nA at ff_hot), so its `vdd` power is switching energy at every corner, mostly the comparator's (3.4 pJ a decision at tt), the switch drivers' and that of the control's boundary cells.
 
-The agreement bench converts four DC levels, each 0.3 LSB from a code edge, so a model transfer shifted by half an LSB either way changes one code in each range: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173). The common mode is at `vcm` for the first and last and at `vcm` - 0.1 V and `vcm` + 0.1 V for the others, and the range changes between the second and third frames. The model converts the same held inputs with the corner's own block parameters, and every code agreed at every corner.
+The agreement bench converts four DC levels, each 0.3 LSB from a code edge, so a model transfer shifted by half an LSB either way changes one code in each range: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173). The common mode is at `vcm` for the first and last and at `vcm` - 0.1 V and `vcm` + 0.1 V for the others, and the range changes between the second and third frames. The model converts the same held inputs with the corner's own block parameters, and every code agreed at every corner. The agreement holds the model's static transfer to within 0.3 LSB, not its noise terms: the transistor frames are noiseless and the model converts them without noise, so comparator noise and kT/C rest on the block decks and on the tests of the parameter reader (converter model note, Agreement with the transistors). The project's rows `agreement_exact_wide` and `agreement_exact_narrow` judge the agreement figures at 0 codes at every corner.
+
+The extracted comparator keeps each finger as its own instance, so it draws mismatch in the offset samples too. On its own, over 30 samples at tt, it gave a sigma of 1.12 mV (comparator note, run L5), most of the converter's spread.
 
 Four faults are planted in C2, each a patch to a copy of the project:
 
