@@ -61,11 +61,35 @@ xrange rsel_p rsel_n refp_wide refn_wide refp_narrow refn_narrow narrow vrange 0
 crsel_p rsel_p 0 1p
 crsel_n rsel_n 0 1p
 
+* RANGE CHANGE
+* A second selector on references of its own, each 1 kOhm with 10 pF at the
+* pin, switches with narrow. Ammeters at its reference pins give the current
+* that one pair passes to the other while both conduct.
+vdrv_cross vdrv_cross 0 {vdd}
+xdcross narrow_src 0 0 vdrv_cross vdrv_cross narrow_x sky130_fd_sc_hd__buf_2
+rxrpw rpw_src xrpw 1k
+rxrnw rnw_src xrnw 1k
+rxrpn rpn_src xrpn 1k
+rxrnn rnn_src xrnn 1k
+cxrpw xrpw 0 10p
+cxrnw xrnw 0 10p
+cxrpn xrpn 0 10p
+cxrnn xrnn 0 10p
+vipw xrpw xpin_pw 0
+vinw xrnw xpin_nw 0
+vipn xrpn xpin_pn 0
+vinn xrnn xpin_nn 0
+xcross xsel_p xsel_n xpin_pw xpin_nw xpin_pn xpin_nn narrow_x vdrv_cross 0 range_select
+cxsel_p xsel_p 0 1p
+cxsel_n xsel_n 0 1p
+
 .control
 set num_threads=1
 save v(vbit) i(vbit) i(vtop) i(vrange) i(vdrv_bit) i(vref_bit) i(vdrv_top) i(vref_top)
 + i(vdrv_range) i(vref_range) v(xbit.smp_b) v(xbit.smp_t) v(xbit.refp_on) v(xbit.refp_off)
-+ v(xbit.refn_on) v(xbit.refn_off) v(xtop.smp_b) v(xtop.smp_t) v(xrange.narrow_b) v(xrange.narrow_t)
++ v(xbit.refn_on) v(xbit.refn_off) v(xtop.smp_b) v(xtop.smp_t) v(xrange.wide_b) v(xrange.wide_t)
++ v(xrange.narrow_bb) v(xrange.narrow_t)
++ i(vipw) i(vinw) i(vipn) i(vinn)
 tran 0.1n 7u 0 10n
 
 * CHARGE FROM EACH SUPPLY
@@ -101,7 +125,7 @@ foreach at 1u 2u 3u 4u 5u 6u
       let settle_top = settle
     end
   end
-  foreach node xrange.narrow_b xrange.narrow_t
+  foreach node xrange.wide_b xrange.wide_t xrange.narrow_bb xrange.narrow_t
     let seg = v($node)[k0, k0 + window]
     let outside = abs(seg - seg[length(seg) - 1]) gt 0.01*supply_v
     let settle = dt * mean(outside) * length(outside)
@@ -128,6 +152,26 @@ let rise_refp_off = dt * mean(below) * length(below)
 let fall_refn_off = dt * mean(above) * length(above)
 let ref_overlap_ns = (rise_refp_off - fall_refn_off) * 1e9
 echo "ref_overlap_ns = $&ref_overlap_ns"
+
+* CURRENT BETWEEN THE PAIRS
+* Where one pin of a pair sources current and the pin of the same polarity in
+* the other pair sinks it, the smaller of the two passes between the
+* references. The load's own charge flows through one pair only.
+let a = i(vipw)
+let b = i(vipn)
+let ab = (a lt -b)*a + (a ge -b)*(-b)
+let ba = (-a lt b)*(-a) + (-a ge b)*b
+let cross_p = ab*(ab gt 0) + ba*(ba gt 0)
+let a = i(vinw)
+let b = i(vinn)
+let ab = (a lt -b)*a + (a ge -b)*(-b)
+let ba = (-a lt b)*(-a) + (-a ge b)*b
+let cross_n = ab*(ab gt 0) + ba*(ba gt 0)
+let range_cross_ua = 1e6*vecmax(cross_p)
+if vecmax(cross_n) > vecmax(cross_p)
+  let range_cross_ua = 1e6*vecmax(cross_n)
+end
+echo "range_cross_ua = $&range_cross_ua"
 
 * CHARGE A FRAME
 * Each edge's charge is taken over 0.5 us and less the static current that

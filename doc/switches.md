@@ -16,7 +16,7 @@ Each bottom plate has three transmission gates. The input gate conducts while `s
 
 ### Range selector
 
-Two transmission gates on each output pick the wide or the narrow pair. An inverter pair buffers `narrow` and drives the gates in both polarities. The selector carries the charge of both DACs, up to 24 pF at the MSB trial, so its gates are twice the width of the bit switch's.
+Two transmission gates on each output pick the wide or the narrow pair. Each pair has its own enable, a NOR gate followed by two inverters, the first driving the pair's PMOS and the second its NMOS. The wide pair's NOR takes `narrow` and the narrow pair's NMOS gate, and the narrow pair's NOR takes the inverted `narrow` and the wide pair's NMOS gate. The NMOS gate is the last stage of each chain, so a pair turns on only after both devices of the other pair are off, and the references of the two ranges are never joined (failure note on the range selector pairs). The selector carries the charge of both DACs, up to 24 pF at the MSB trial, so its gates are twice the width of the bit switch's.
 
 ### Top-plate switch
 
@@ -38,8 +38,8 @@ The gm/ID tables (tt, 27 C, |VDS| = 0.9 V) give 87 uA/um for `nfet_01v8_lvt` at 
 | `bit_switch` | driver NMOS (11 devices) | nfet_01v8 | 0.42 / 0.15 | minimum, a few pA off at any length |
 | `range_select` | XMWPN, XMWNN, XMNPN, XMNNN | nfet_01v8_lvt | 2 / 0.15 | twice the bit switch, 24 pF load |
 | `range_select` | XMWPP, XMWNP, XMNPP, XMNNP | pfet_01v8_lvt | 4 / 0.35 | 5.1 kOhm worst with its NMOS at ss_cold |
-| `range_select` | driver PMOS (2 devices) | pfet_01v8 | 0.42 / 0.5 | as the bit switch, about 30 fF load |
-| `range_select` | driver NMOS (2 devices) | nfet_01v8 | 0.42 / 0.15 | minimum |
+| `range_select` | driver PMOS (9 devices) | pfet_01v8 | 0.42 / 0.5 | as the bit switch, about 30 fF load |
+| `range_select` | driver NMOS (9 devices) | nfet_01v8 | 0.42 / 0.15 | minimum |
 | `topplate_switch` | XM1 | nfet_01v8_lvt | 2 / 0.15 | small injection, 91 kOhm with XM2 at ss_cold |
 | `topplate_switch` | XM2 | nfet_01v8_lvt | 4 / 0.15 | its charge stays off the top plate |
 | `topplate_switch` | XM3 | nfet_01v8_lvt | 0.42 / 0.15 | minimum, holds the middle node |
@@ -158,6 +158,17 @@ After each decision the comparator draws a current that decays over the half cyc
 | `drive_power_nw` | 2.21 | 2.85 | 3.46 | 2.31 | 2.38 | 2.20 |
 
 The slowest gate settles in 3.6 ns against 15 us of half cycle. The long PMOS cost 0.36 pC a frame at tt, 0.65 nW. At ss_cold the drivers of the first landing gave 1.5, 1.4 and 1.9 ns and 1.04 pC a frame.
+
+The deck also changes `narrow` both ways on a second selector, whose references each come through 1 kOhm with 10 pF at the pin, and reads the current at its four reference pins. Where a pin of one pair sources current and the pin of the same polarity in the other pair sinks it, the smaller of the two passes between the references, and `range_cross_ua` is the largest such current. The table above has the range selector before its break-before-make enables. With them, `signoff sim` of the deck gave the following.
+
+| figure | tt, before | tt, after | ff_hot, before | ff_hot, after |
+|---|---|---|---|---|
+| `range_cross_ua` | 2.84 | 0.053 | 4.62 | 0.110 |
+| `settle_range_ns` | 2.7 | 3.1 | 2.2 | 2.5 |
+| `charge_range_fc` | 47.3 | 77.5 | 57.3 | 92.2 |
+| `charge_range_inputs_fc` | 3.1 | 6.3 | 2.6 | 5.7 |
+
+What remains after the fix is displacement current through the off pair's capacitance while the other pair's gates move. The other figures of the deck are unchanged within 0.1%.
 
 When a bit is rejected, the `refp` PMOS gate rises through one long PMOS of its NAND while the `refn` PMOS gate falls through the NMOS stack, so the two reference gates overlap by about 0.2 ns at vdd/2 (`ref_overlap_ns`). Both PMOS are then only partly on. With 0.5 V across two such devices in series, the charge that passes from `refp` to `refn` is a few tens of fC at most by estimate, against 6 pC that the MSB's bottom plate draws on a 0.5 V step.
 

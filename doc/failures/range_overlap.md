@@ -1,0 +1,19 @@
+# Range selector pairs conducting together
+
+## What failed
+At each range change both pairs of the range selector conducted for a moment and joined `refp_wide` to `refp_narrow` and `refn_wide` to `refn_narrow` (design review, R22). The range-change case of the `switch_drive` deck, which changes `narrow` both ways on a selector whose references each come through 1 kOhm with 10 pF at the pin, measured up to 2.84 uA between the pairs at tt and 4.62 uA at ff_hot (`range_cross_ua`, schematic, `signoff sim` of the deck before the fix). The bench's references hid it in the converter benches, but an on-chip reference shared with other blocks would take the glitch.
+
+## Cause
+One inverter pair buffered `narrow`. Its first stage drove the wide pair's NMOS and the narrow pair's PMOS, and its second stage drove the other two gates an inverter delay later. So at either edge one device of the pair that was turning on conducted before the device of the other pair that was turning off had stopped.
+
+## Fix
+Each pair now has its own enable: a NOR gate and two inverters, whose first inverter drives the pair's PMOS and whose second drives its NMOS. The wide pair's NOR takes `narrow` and the narrow pair's NMOS gate, and the narrow pair's NOR takes the inverted `narrow` and the wide pair's NMOS gate. The NMOS gate is the last stage of each chain, so a pair turns on only after both devices of the other pair are off. The new gates are sized as the other drivers: PMOS of 0.42/0.5 um for leakage, NMOS at minimum.
+
+| figure (`switch_drive`, schematic) | tt, before | tt, after | ff_hot, before | ff_hot, after |
+|---|---|---|---|---|
+| `range_cross_ua` | 2.84 | 0.053 | 4.62 | 0.110 |
+| `settle_range_ns` | 2.7 | 3.1 | 2.2 | 2.5 |
+| `charge_range_fc` | 47.3 | 77.5 | 57.3 | 92.2 |
+| `charge_range_inputs_fc` | 3.1 | 6.3 | 2.6 | 5.7 |
+
+What remains is displacement current through the off pair's capacitance while the other pair's gates move: at ff_hot the largest point lies 1.4 ns after the `narrow` edge, before the narrow pair's enable has moved. The selector moves only when the range changes, so its larger gate charge costs no measurable power. The `switch_ron` row is unchanged at 11.25 kOhm at ss_cold, with the selector paths at 5.11 kOhm.
