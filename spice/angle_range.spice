@@ -17,6 +17,29 @@ Cw_conv conv vss 30f
 Cw_smp_top smp_top vss 10f
 Cw_clkc clkc vss 5f
 Cw_cmp cmp vss 5f
+* each bit line runs to one bit switch, half the smp run
+Cw_dp9 dp9 vss 15f
+Cw_dp8 dp8 vss 15f
+Cw_dp7 dp7 vss 15f
+Cw_dp6 dp6 vss 15f
+Cw_dp5 dp5 vss 15f
+Cw_dp4 dp4 vss 15f
+Cw_dp3 dp3 vss 15f
+Cw_dp2 dp2 vss 15f
+Cw_dp1 dp1 vss 15f
+Cw_dp0 dp0 vss 15f
+Cw_dn9 dn9 vss 15f
+Cw_dn8 dn8 vss 15f
+Cw_dn7 dn7 vss 15f
+Cw_dn6 dn6 vss 15f
+Cw_dn5 dn5 vss 15f
+Cw_dn4 dn4 vss 15f
+Cw_dn3 dn3 vss 15f
+Cw_dn2 dn2 vss 15f
+Cw_dn1 dn1 vss 15f
+Cw_dn0 dn0 vss 15f
+* to the range selector between the arrays
+Cw_narrow_q narrow_q vss 15f
 .ends angle_range
 
 .subckt sar_frontend vdd vss vinp vinn vcm refp_wide refn_wide refp_narrow refn_narrow narrow_q smp smp_top conv
