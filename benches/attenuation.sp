@@ -1,7 +1,7 @@
 angle_range front end, top-plate swing per bottom-plate volt
 .include $ROOT/spice/angle_range.spice
 .param T = {1/32768}
-.param te = 5n
+.param te = 1n
 
 * SUPPLY, REFERENCES AND COMMON MODE
 Vvdd vdd 0 {vdd}
@@ -31,23 +31,44 @@ Rvinn vinn_src vinn 1k
 * CONTROLS
 * Track from 0.5 T, top plates open at 3.5 T and the input gates at 4 T. In
 * cycle 5 every bit of both sides sits on refn, in cycle 6 on refp. The dummy
-* units stay where they are, p on refn and n on refp.
-Vnarrow narrow_q_src 0 0
-Rnarrow narrow_q_src narrow_q 1k
-Vsmp smp_src 0 PWL(0 0 {0.5*T} 0 {0.5*T+te} {vdd} {4*T} {vdd} {4*T+te} 0)
-Rsmp smp_src smp 1k
-Vsmp_top smp_top_src 0 PWL(0 0 {0.5*T} 0 {0.5*T+te} {vdd} {3.5*T} {vdd} {3.5*T+te} 0)
-Rsmp_top smp_top_src smp_top 1k
-Vconv conv_src 0 PWL(0 0 {5*T} 0 {5*T+te} {vdd})
-Rconv conv_src conv 1k
-Vbits bits_src 0 PWL(0 0 {6*T} 0 {6*T+te} {vdd})
-Rbits bits_src bits 1k
-Vclkc clkc_src 0 0
-Rclkc clkc_src clkc 1k
+* units stay where they are, p on refn and n on refp. Each control enters a
+* kit buf_2 on vdd, as the co-simulation wrapper's output cells do, with the
+* 1 ns edges of its bridges.
+Vnarrow narrow_q_in 0 0
+Xnarrow narrow_q_in 0 0 vdd vdd narrow_q sky130_fd_sc_hd__buf_2
+Vsmp smp_in 0 PWL(0 0 {0.5*T} 0 {0.5*T+te} {vdd} {4*T} {vdd} {4*T+te} 0)
+Xsmp smp_in 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
+Vsmp_top smp_top_in 0 PWL(0 0 {0.5*T} 0 {0.5*T+te} {vdd} {3.5*T} {vdd} {3.5*T+te} 0)
+Xsmp_top smp_top_in 0 0 vdd vdd smp_top sky130_fd_sc_hd__buf_2
+Vconv conv_in 0 PWL(0 0 {5*T} 0 {5*T+te} {vdd})
+Xconv conv_in 0 0 vdd vdd conv sky130_fd_sc_hd__buf_2
+Vclkc clkc_in 0 0
+Xclkc clkc_in 0 0 vdd vdd clkc sky130_fd_sc_hd__buf_2
+Vbits bits_in 0 PWL(0 0 {6*T} 0 {6*T+te} {vdd})
+Xdp9 bits_in 0 0 vdd vdd dp9 sky130_fd_sc_hd__buf_2
+Xdp8 bits_in 0 0 vdd vdd dp8 sky130_fd_sc_hd__buf_2
+Xdp7 bits_in 0 0 vdd vdd dp7 sky130_fd_sc_hd__buf_2
+Xdp6 bits_in 0 0 vdd vdd dp6 sky130_fd_sc_hd__buf_2
+Xdp5 bits_in 0 0 vdd vdd dp5 sky130_fd_sc_hd__buf_2
+Xdp4 bits_in 0 0 vdd vdd dp4 sky130_fd_sc_hd__buf_2
+Xdp3 bits_in 0 0 vdd vdd dp3 sky130_fd_sc_hd__buf_2
+Xdp2 bits_in 0 0 vdd vdd dp2 sky130_fd_sc_hd__buf_2
+Xdp1 bits_in 0 0 vdd vdd dp1 sky130_fd_sc_hd__buf_2
+Xdp0 bits_in 0 0 vdd vdd dp0 sky130_fd_sc_hd__buf_2
+Xdn9 bits_in 0 0 vdd vdd dn9 sky130_fd_sc_hd__buf_2
+Xdn8 bits_in 0 0 vdd vdd dn8 sky130_fd_sc_hd__buf_2
+Xdn7 bits_in 0 0 vdd vdd dn7 sky130_fd_sc_hd__buf_2
+Xdn6 bits_in 0 0 vdd vdd dn6 sky130_fd_sc_hd__buf_2
+Xdn5 bits_in 0 0 vdd vdd dn5 sky130_fd_sc_hd__buf_2
+Xdn4 bits_in 0 0 vdd vdd dn4 sky130_fd_sc_hd__buf_2
+Xdn3 bits_in 0 0 vdd vdd dn3 sky130_fd_sc_hd__buf_2
+Xdn2 bits_in 0 0 vdd vdd dn2 sky130_fd_sc_hd__buf_2
+Xdn1 bits_in 0 0 vdd vdd dn1 sky130_fd_sc_hd__buf_2
+Xdn0 bits_in 0 0 vdd vdd dn0 sky130_fd_sc_hd__buf_2
 
 * FRONT END
 xfront vdd 0 vinp vinn vcm refp_wide refn_wide refp_narrow refn_narrow narrow_q smp smp_top conv
-+ bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + clkc cmp sar_frontend
 Ccmp cmp 0 5f
 

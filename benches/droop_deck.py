@@ -1,13 +1,22 @@
 #!/usr/bin/env python3
 """Types out benches/droop.sp and benches/droop_frame.sp, the front end held through the real trial sequences."""
 import math
+import re
 from pathlib import Path
 
 BITS = 10
 CODES = 2 ** BITS
 VREF_WIDE = 0.5
-EDGE = "5n"
 CYCLE = 1 / 32768
+
+# Each control enters a kit buf_2 on vdd, as the co-simulation wrapper's output
+# cells do, from a source with the 1 ns edges of the wrapper's bridges.
+DRIVER = "sky130_fd_sc_hd__buf_2"
+EDGE = "1n"
+TOP = Path(__file__).resolve().parents[1] / "spice/angle_range.spice"
+
+# Simulator options of these decks, ahead of tran (tolerance study, Block decks)
+OPTIONS = "option klu"
 
 # Inputs near both ends of the wide full scale, at both edges of the common-mode window
 CASES = [(+0.49, -0.1), (+0.49, +0.1), (-0.49, -0.1), (-0.49, +0.1)]
@@ -64,7 +73,18 @@ def source(name, node, body):
 
 def logic(name, node, points):
     levels = [(cycle, "{vdd}" if value else "0") for cycle, value in points]
-    return source(name, node, steps(levels, "0", EDGE))
+    return [f"V{name} {node}_in 0 PWL({steps(levels, '0', EDGE)})",
+            f"X{name} {node}_in 0 0 vdd vdd {node} {DRIVER}"]
+
+
+def wire_loads():
+    """The top level's estimated wire loads on the nets that the controls drive."""
+    text = TOP.read_text()
+    body = text[text.index(".subckt angle_range"):text.index(".ends angle_range")]
+    loads = re.findall(r"^(Cw_\w+) (\w+) vss (\S+)$", body, re.MULTILINE)
+    if not loads:
+        raise SystemExit(f"{TOP}: no estimated wire loads in angle_range")
+    return [f"{name} {net} 0 {value}" for name, net, value in loads]
 
 
 def deck(cases, title, signed):
@@ -120,9 +140,12 @@ def deck(cases, title, signed):
         "xfront vdd 0 vinp vinn vcm refp_wide refn_wide refp_narrow refn_narrow narrow_q smp smp_top conv",
         "+ " + " ".join(f"dp{k}" for k in reversed(range(BITS))) + " "
         + " ".join(f"dn{k}" for k in reversed(range(BITS))) + " clkc cmp sar_frontend",
-        "Ccmp cmp 0 5f",
+        "",
+        "* ESTIMATED WIRE LOADS OF THE TOP LEVEL",
+        *wire_loads(),
         "",
         ".control",
+        OPTIONS,
         "save v(xfront.top_p) v(xfront.top_n)",
         f"tran 0.1u {stop * CYCLE:.6e} 0 1u",
         "let worst = 0",
