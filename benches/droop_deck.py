@@ -16,7 +16,7 @@ EDGE = "1n"
 TOP = Path(__file__).resolve().parents[1] / "spice/angle_range.spice"
 
 # Simulator options of these decks, ahead of tran (tolerance study, Block decks)
-OPTIONS = "option klu"
+OPTIONS = "option klu reltol=1e-3"
 
 # Inputs near both ends of the wide full scale, at both edges of the common-mode window
 CASES = [(+0.49, -0.1), (+0.49, +0.1), (-0.49, -0.1), (-0.49, +0.1)]
