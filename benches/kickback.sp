@@ -66,16 +66,18 @@ option klu
 let supply = @vdd[dc]
 setplot new
 set scratch = $curplot
-let lo = vector(6)*0 - 3m
-let hi = vector(6)*0 + 3m
+let lo = vector(6)*0 - 1m
+let hi = vector(6)*0 + 1m
 let qend = vector(6)*0
 let undecided = 0
 
 * BISECTION
-* 14 steps resolve 0.37 uV. A q between 20% and 80% of vdd at the end of the
-* second decision is counted and voids the figures.
+* 12 steps from +-1 mV resolve 0.49 uV. A q between 20% and 80% of vdd at
+* the end of the second decision is counted and voids the figures. Each tran
+* caps its step at 200 ns, not at the print step's 20 ns (tolerance study,
+* Block decks).
 save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-repeat 14
+repeat 12
   setplot $scratch
   let mid = (lo + hi)/2
   let m = mid[0]
@@ -90,7 +92,7 @@ repeat 14
   alter vx5 dc = $&m
   let m = mid[5]
   alter vx6 dc = $&m
-  tran 20n 61u
+  tran 20n 61u 0 200n
   let last = length(time) - 1
   let {$scratch}.qend[0] = v(q1)[last]
   let {$scratch}.qend[1] = v(q2)[last]
@@ -120,7 +122,7 @@ let equal[2] = trip[4]
 let equal[3] = trip[5]
 let err = trip[0,3] - equal
 let resolution = hi[0] - lo[0]
-let ok = (undecided eq 0) and (maximum(abs(trip)) lt 2.9m)
+let ok = (undecided eq 0) and (maximum(abs(trip)) lt 0.97m)
 if ok
   let trip_equal_pos_uv = 1e6*trip[4]
   let trip_equal_neg_uv = 1e6*trip[5]
@@ -139,5 +141,6 @@ if ok
 else
   echo "kickback: a decision was left undecided or a trip point left the search range"
 end
+rusage time
 .endc
 .end
