@@ -168,7 +168,7 @@ The deck also changes `narrow` both ways on a second selector, whose references 
 | `charge_range_fc` | 47.3 | 77.5 | 57.3 | 92.2 |
 | `charge_range_inputs_fc` | 3.1 | 6.3 | 2.6 | 5.7 |
 
-What remains after the fix is displacement current through the off pair's capacitance while the other pair's gates move. The other figures of the deck are unchanged within 0.1%.
+What remains after the fix is displacement current through the off pair's capacitance while the other pair's gates move. The other figures of the deck are unchanged within 0.1%. The leakage table above is also from the earlier selector. With the new enables the `leakage` deck gives 0.035 and 0.030 nA for `leak_range_wide_na` and `leak_range_narrow_na` at ff_hot, and 0.649 nA for `leak_frontend_na`.
 
 When a bit is rejected, the `refp` PMOS gate rises through one long PMOS of its NAND while the `refn` PMOS gate falls through the NMOS stack, so the two reference gates overlap by about 0.2 ns at vdd/2 (`ref_overlap_ns`). Both PMOS are then only partly on. With 0.5 V across two such devices in series, the charge that passes from `refp` to `refn` is a few tens of fC at most by estimate, against 6 pC that the MSB's bottom plate draws on a 0.5 V step.
 
