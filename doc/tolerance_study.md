@@ -82,7 +82,7 @@ The landed deck bisected 14 times from +-3 mV, a resolution of 0.37 uV, with eac
 | K3, copy of K0 | 12 from +-1 mV | 200 ns | KLU (chosen) | -2.20, -2.20 | -52.73, -53.22, 53.22, 52.73 | 54.20 | 0.79 |
 | K4, copy of K0 | 12 from +-1 mV | 20 ns | K3 ten times tighter: KLU, reltol 1e-5, abstol 1e-14, vntol 1e-8, chgtol 1e-16 | -1.71, -2.20 | -53.22, -52.73, 52.73, 52.73 | 54.20 | 2.75 |
 
-The step cap of 200 ns changed no trip point against 20 ns (K1 against K2) and halved the cost. Against K4, which is ten times tighter and keeps the 20 ns cap, every trip point of K3 is within one bisection step (0.49 uV) and the figure is the same. Eleven steps would have cost 0.06 minutes less and lifted the figure by 1.5 uV through the coarser resolution, so the deck keeps twelve. Through the bench (run K5, `signoff sim`, the deck as chosen) the kickback rows gave the following.
+The step cap of 200 ns changed no trip point against 20 ns (K1 against K2) and halved the cost. Against K4, which is ten times tighter and keeps the 20 ns cap, every trip point of K3 is within one bisection step (0.49 uV) and the figure is the same. At tt the same comparison (run K6, a copy of the K5 run at tt below, ten times tighter with the 20 ns cap, 4.47 minutes) gave own trip points of -0.24 and -0.73 uV against -0.73 and -0.73, every shift within one step, and the same figure, 25.88 uV. Eleven steps would have cost 0.06 minutes less and lifted the figure by 1.5 uV through the coarser resolution, so the deck keeps twelve. Through the bench (run K5, `signoff sim`, the deck as chosen) the kickback rows gave the following.
 
 | row | corner | K0 (uV) | K5 (uV) | K0 CPU (min) | K5 CPU (min) |
 |---|---|---|---|---|---|
