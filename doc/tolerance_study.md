@@ -106,4 +106,4 @@ The model's five block decks at tt, from `signoff sim` of the `model` bench with
 | `droop_frame` | 1.03 | 0.61 |
 | all five | 3.05 | 1.89 |
 
-The whole `signoff sim` of M1 took 1.89 CPU minutes (`time`, user). The model's figures at tt, M0 then M1 (model, with the block decks above): decision error 24.54 and 24.90 uV, signed droop -1.6 and -2.9 uV, wide SNDR 60.507 and 60.499 dB, narrow SNDR 56.934 and 56.903 dB, with the capacitor, attenuation, noise and offset figures unchanged.
+The whole `signoff sim` of M1 took 1.89 CPU minutes (`time`, user). CPU time varies with the load on the machine: the same droop-frame deck at tt took 0.58 minutes of analysis in M1 and 1.09 minutes in the `agreement` bench at tt a quarter of an hour later (`signoff sim`, about eight runs on the machine), with the same figure, so the minutes here compare only roughly. The model's figures at tt, M0 then M1 (model, with the block decks above): decision error 24.54 and 24.90 uV, signed droop -1.6 and -2.9 uV, wide SNDR 60.507 and 60.499 dB, narrow SNDR 56.934 and 56.903 dB, with the capacitor, attenuation, noise and offset figures unchanged.
