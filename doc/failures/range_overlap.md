@@ -16,4 +16,4 @@ Each pair now has its own enable: a NOR gate and two inverters, whose first inve
 | `charge_range_fc` | 47.3 | 77.5 | 57.3 | 92.2 |
 | `charge_range_inputs_fc` | 3.1 | 6.3 | 2.6 | 5.7 |
 
-What remains is displacement current through the off pair's capacitance while the other pair's gates move: at ff_hot the largest point lies 1.4 ns after the `narrow` edge, before the narrow pair's enable has moved. The selector moves only when the range changes, so its larger gate charge costs no measurable power. Its larger driver raises its leakage at ff_hot from 0.0077 to 0.035 nA with the wide pair selected and to 0.030 nA with the narrow pair, and the front end's in conversion from 0.622 to 0.649 nA (`leakage` deck, schematic with the extracted comparator, `signoff sim` before and after). The `switch_ron` row is unchanged at 11.25 kOhm at ss_cold, with the selector paths at 5.11 kOhm.
+What remains is displacement current through the off pair's capacitance. At ff_hot its largest point lies 1.4 ns after `narrow` rises, where the wide pair's gates already sit at 0 and 1.85 V and the narrow pair's PMOS gate is falling through 1.55 V (a copy of the deck's run with those gates printed). The selector moves only when the range changes, so its larger gate charge costs no measurable power. Its larger driver raises its leakage at ff_hot from 0.0077 to 0.035 nA with the wide pair selected and to 0.030 nA with the narrow pair, and the front end's in conversion from 0.622 to 0.649 nA (`leakage` deck, schematic with the extracted comparator, `signoff sim` before and after). The `switch_ron` row is unchanged at 11.25 kOhm at ss_cold, with the selector paths at 5.11 kOhm.
