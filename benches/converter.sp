@@ -57,14 +57,15 @@ Vrst rst_src 0 PWL(0 0 {2*T} 0 {2*T+5n} {vdd})
 Vnarrow narrow_src 0 PWL(0 0 {tchg4} 0 {tchg4+5n} {vdd})
 
 .control
-* KLU takes less CPU than SPARSE on this deck.
-option klu
+* Whole-frame tolerances (tolerance study, whole-frame decks). KLU takes less
+* CPU than SPARSE on this deck.
+option method=gear reltol=5e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
 + v(vdd) i(vvdd) v(refp_wide_src) i(vrefp_wide) v(refn_wide_src) i(vrefn_wide)
 + v(refp_narrow_src) i(vrefp_narrow) v(refn_narrow_src) i(vrefn_narrow) v(vcm_src) i(vvcm)
-* 229 cycles: start-up and seven frames
-tran 0.1u 6.9885e-3 0 1u
+* 229 cycles: start-up and seven frames, steps of up to 5 us between edges
+tran 0.1u 6.9885e-3 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata converter.dat v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -16,12 +16,13 @@ Vrst rst_src 0 PWL(0 0 {2*T} 0 {2*T+5n} {vdd})
 Vnarrow narrow_src 0 {vdd}
 
 .control
-* KLU takes less CPU than SPARSE on this deck.
-option klu
+* Whole-frame tolerances (tolerance study, whole-frame decks). KLU takes less
+* CPU than SPARSE on this deck.
+option method=gear reltol=5e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
-* 36.5 cycles: start-up and one frame
-tran 0.1u 1.1139e-3 0 1u
+* 36.5 cycles: start-up and one frame, steps of up to 5 us between edges
+tran 0.1u 1.1139e-3 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
