@@ -32,7 +32,7 @@ The droop figure rose from 1.8 uV to 11 uV with the kickback fix. The crossings 
 
 ## Chosen options
 
-The configuration's `[spice]` options are set B: `method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7`. It meets the rule and costs the least. Gear stays, because the earlier study found trapezoidal integration unreliable on the kit cells. The logic deck of the converter bench sets trtol 1 itself for the kit flip-flops, which took wrong states at some clock edges with trapezoidal integration and the default trtol (see the failure note on the logic in transient).
+The configuration's `[spice]` options are set B: `method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7`. It meets the rule and costs the least. The whole-frame decks and the logic deck set their own options ahead of `tran` (Whole-frame decks and the logic deck, below). Gear stays, because the earlier study found trapezoidal integration unreliable on the kit cells. The logic deck of the converter bench sets trtol 1 itself for the kit flip-flops, which took wrong states at some clock edges with trapezoidal integration and the default trtol (see the failure note on the logic in transient).
 
 ## Earlier study
 
@@ -41,3 +41,97 @@ Before the co-simulated benches, the droop deck at ff_hot gave 16.3 uV with ngsp
 ## Not run
 
 The seven-frame converter deck has not been run at ten times tighter tolerances. Set B was run on the converter deck at the three corners as part of the sign-off runs that the README records.
+
+## Whole-frame decks and the logic deck
+
+The co-simulated whole-frame decks (`converter.sp`, `agreement.sp`, `offset.sp`, `conversion.sp`) and the converter bench's logic deck set most of the CPU time of a CI run (design review, R23). Each now sets its own options in its `.control` block ahead of `tran`, and `[spice]` stays the set of the other benches. We held every choice to this study's rule at ten times tighter tolerances: every code the same, and every top-plate residual (the differential top-plate voltage 50 ns before each rising edge of `clkc`) within 10 uV. The logic deck must keep its energy within 2 % and pass its own frame check.
+
+Every figure in this section is schematic with the extracted comparator, control co-simulated from its gate netlist, except the logic deck's, which are the flow's netlist on kit cells. Runs W, F and K were made by `ngspice -b` on copies of the decks that `signoff sim` wrote (the `conversion` deck at tt and ff_hot, the `converter` bench at tt and ff_hot), with only the options, the maximum step and the saved vectors changed. The conversion copies at ff_hot convert the centre of code 1021 in place of 682. `scripts/residuals.py` compares two runs' residuals and `scripts/frame_profile.py` counts a frame's time points by phase. One ngspice thread a run, while five to seven other runs shared the 8 cores, so CPU times compare only roughly. Iteration and time-point counts are exact.
+
+### Profile
+
+One wide frame of the conversion deck at tt (36.5 cycles, code 682), with `rusage all`:
+
+| | W0, set B, maximum step 1 us | W6, chosen set |
+|---|---|---|
+| accepted, rejected time points | 11 490, 4 077 | 6 417, 2 166 |
+| iterations | 56 703 | 36 250 |
+| CPU (s), of which loading devices | 166, 116 (70 %) | 114, 83 (73 %) |
+| start-up, 4.5 cycles (points) | 579 | 328 |
+| sampling, a cycle (points) | 149 | 86 |
+| first decision cycle, then each of the nine others (points) | 545, 727 to 760 | 306, 386 to 421 |
+| last cycle, after the decisions (points) | 582 | 319 |
+
+In a decision cycle the points gather in two places. About 270 lie within 25 ns of the rising clock edge, where the control's outputs step and the DACs switch, at steps of 5 to 30 ps, and about 280 within 500 ns of the falling edge, where the comparator regenerates over a few hundred ns. The rest follow the settling tail at growing steps. A sampling cycle holds the two clock edges and, with a 1 us maximum step, about 30 steps of 1 us. Loading devices takes 70 % of the time, so the cost follows the number of points and iterations.
+
+### Whole-frame decks
+
+The references are W1 (tt) and F1 (ff_hot), set C (`reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, default trtol, maximum step 1 us). Set C is ten times tighter than the sets at reltol 1e-3, twenty times in reltol than those at 2e-3, and five times in reltol than those at 5e-4, whose own reference W8 is given under Chosen options. Every run keeps gear and `xtrtol=7`.
+
+| run | options changed from set B | maximum step | CPU (s) | iterations | points | code | largest residual difference from the reference (uV) |
+|---|---|---|---|---|---|---|---|
+| W0, tt | none | 1 us | 166 | 56 703 | 11 490 | 682 | 0.13 |
+| W1, tt | set C | 1 us | 231 | 82 701 | 17 342 | 682 | reference |
+| W2, tt | reltol 1e-3, abstol 1e-12, vntol 1e-6, chgtol 1e-14 | 1 us | 57 | 16 871 | 3 614 | 681 | 1917 |
+| W3, tt | reltol 1e-3 | 1 us | 92 | 28 073 | 5 464 | 682 | 1.76 |
+| W4, tt | reltol 1e-3, vntol 1e-6 | 1 us | 78 | 27 750 | 5 467 | 682 | 2.40 (against W0) |
+| W5, tt | reltol 1e-3 | 5 us | 74 | 26 697 | 4 797 | 682 | 1.52 |
+| W6, tt | reltol 5e-4 | 5 us | 116 | 36 250 | 6 417 | 682 | 1.27 |
+| W7, tt | reltol 2e-3 | 5 us | 47 | 21 375 | 3 679 | 682 | 4.52 |
+| W8, tt | reltol 5e-5, abstol 1e-14, vntol 1e-8, chgtol 1e-16 | 1 us | 253 | 99 379 | 21 400 | 682 | 0.10 (W1 against W8) |
+| F1, ff_hot | set C | 1 us | 212 | 77 962 | 16 667 | 1021 | reference |
+| F2, ff_hot | reltol 1e-3 | 5 us | 91 | 27 569 | 4 798 | 1021 | 1.77 |
+| F3, ff_hot | reltol 2e-3 | 5 us | 53 | 21 343 | 3 709 | 1021 | 3.05 |
+| F4, ff_hot | reltol 5e-4 | 5 us | 109 | 34 877 | 6 340 | 1021 | 1.85 |
+
+W2 took the ninth decision, a residual of -0.48 mV, with the wrong sign, so abstol, vntol and chgtol stay at set B. Reltol alone moved no single-frame code and no residual by more than 4.5 uV, and the maximum step of 5 us in place of 1 us removed about 650 points, mostly the 1 us steps of the quiet half cycles.
+
+The seven frames of the converter deck are harder than one frame at `vcm`. K0 is `signoff sim` of the converter bench at tt with set B (codes 1023, 300, 1021, 2, 1021, 0, 2, every one exact). At ff_hot:
+
+| run | options | CPU (s), seven frames | codes | error (LSB) | `vdd` and `refp_wide` power (nW) |
+|---|---|---|---|---|---|
+| K1, `signoff sim` | reltol 2e-3, 5 us | 313 | 1023, 299, 1021, 1, 1020, 0, 1 | 1 | 65.41, 15.89 |
+| K1 at 1.62 V | reltol 2e-3, 5 us | 274 | 1023, 300, 1021, 2, 1023, 0, 3 | 2 | 35.93, 15.99 |
+| K2 | reltol 2e-3, 1 us | 333 | 1023, 299, 1021, 1, 1018, 0, 1 | 3 | 68.17, 15.89 |
+| K3 | reltol 1e-3, 5 us | 437 | 1023, 300, 1021, 2, 1022, 0, 2 | 1 | 65.21, 16.14 |
+| K4, at 1.62 V | reltol 1e-3, 5 us | 410 | 1023, 300, 1021, 2, 1021, 0, 2 | 0 | 36.20, 16.25 |
+| K5 | set B, 1 us | 1283 | 1023, 300, 1021, 2, 1021, 0, 2 | 0 | 65.35, 16.58 |
+| K6 | reltol 5e-4, 5 us | 916 | 1023, 300, 1021, 2, 1021, 0, 2 | 0 | 71.11, 16.33 |
+
+Reltol 2e-3 moved four codes at ff_hot and reltol 1e-3 one, the fifth frame (narrow, code 1021, common mode at `vcm` + 0.1 V, first frame after the range change). The maximum step did not cause it (K2 against K1). K5 and K6 also saved the top plates: over the 70 decisions of the seven frames the residuals of K6 lie within 2.0 uV of those of K5. The last two residuals of the fifth frame are +0.115 and -0.124 mV, so its code holds only while the comparator decides half a narrow LSB rightly. In the single frames reltol 1e-3 moved no residual by more than 1.8 uV, so the moved code comes from a decision, not from the residual, as the tool notes found for trtol 1 under the kit clock buffer. K3 saved no top plates, so which decision turned is not known. The `vdd` power of the second frame moved with reltol by up to 8.8 % (K6 against K5), though no row judges power at ff_hot.
+
+K7 is `signoff sim` of the converter bench at tt with the chosen options of both decks (below): every code exact, and the power 117.97 nW (`vdd` 41.99, `refp_wide` 19.38, logic 56.60) against 118.43 nW in K0 (42.04, 19.68, 56.71). Its converter deck took 649 s against 1060 s in K0, its logic deck 658 s against 1619 s, and the bench 11.1 minutes of wall time against 27.1.
+
+### Logic deck
+
+The logic deck converts one frame on the flow's netlist at tt. Its reference is G4 (`reltol=1e-4 trtol=1 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, maximum step 1 us), ten times tighter than G3 and twenty times in reltol than G5. G0 is the deck before this study, run by `signoff sim` beside K0. Every run keeps gear and trtol 1.
+
+| run | reltol, abstol, vntol, chgtol | maximum step | CPU (s) | iterations | points | frame check | energy (nW over the frame) |
+|---|---|---|---|---|---|---|---|
+| G0 | 1e-4, 1e-13, 1e-7, 1e-15 | 1 us | 1619 | not printed | 35 369 | passes | 56.713 |
+| G1 | 1e-3, 1e-12, 1e-6, 1e-14 | 5 us | 403 | 46 983 | 6 770 | fails, `smp` never falls | none |
+| G2 | 1e-3, 1e-12, 1e-6, 1e-14 | 1 us | 403 | 47 839 | 7 504 | fails, `smp` never falls | none |
+| G3 | 1e-3, 1e-13, 1e-7, 1e-15 | 5 us | 1027 | 80 286 | 14 463 | passes | 56.623 |
+| G4 | 1e-4, 1e-14, 1e-8, 1e-16 | 1 us | 3498 | 310 316 | 66 796 | passes | 56.719 |
+| G5 | 2e-3, 1e-13, 1e-7, 1e-15 | 5 us | 648 | 66 081 | 11 066 | passes | 56.598 |
+
+In G1 and G2 the frame counter stuck after reset: looser abstol, vntol and chgtol let a kit flip-flop take a wrong state, as the default trtol did in the failure note on the logic in transient. They stay at set B. The points of the logic deck lie within 5 ns of each clock edge, about 470 after the rising and 280 after the falling edge in each cycle of G0, at steps of about 8 ps while the clock tree and the 47 flip-flops switch.
+
+### Chosen options
+
+| deck | options in its `.control` block | maximum step |
+|---|---|---|
+| `converter.sp`, `agreement.sp`, `offset.sp`, `conversion.sp` | `method=gear reltol=5e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu` | 5 us |
+| `logic_power.sp` | `method=gear reltol=2e-3 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15 klu` | 5 us |
+
+The whole-frame decks take reltol 5e-4, the largest tried that kept every code of the converter deck at ff_hot (K6). Reltol 1e-3 costs about a third less but turned the fifth frame's code there (K3). Against the ten times tighter reference W8 (`reltol=5e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, 1 us) the conversion frame at tt keeps its code and every residual within 1.33 uV, and against set C the frame near full scale at ff_hot within 1.85 uV (F4). One frame now takes 1.6 to 1.9 CPU minutes while six to eight runs share the machine (W6, F4, and the offset deck by `signoff sim` at tt, run O1, 97 s with `offset_mv` 0.1221 as before), against about 2.8 with set B (W0). That misses the aim of 1.5 minutes. Reltol 1e-3 would meet it (W5, F2) but moves a code, and the rule comes first.
+
+The logic deck takes reltol 2e-3 with trtol 1. Its frame check passes and its energy is within 0.2 % of G0 and 0.21 % of the reference G4, at 40 % of G0's CPU time under the same load. Abstol, vntol and chgtol stay, because ten times looser they stuck the counter (G1, G2).
+
+Both keep the bench clock with its four breakpoints a cycle, the pre-roll of reset and 4.5 cycles, the input steps and the saved vectors as they were. The clock's edges are where the points are (Profile), and the kit cells need them listed (failure note on the logic in transient). The pre-roll holds about 5 % of a frame's points. The saved vectors are those that the measurements read.
+
+The configuration's `minutes` are about twice the time that a run should now take while CI runs, scaled from the clean-clone run C2 of the README by the CPU ratios of these runs against set B (0.70 for a frame, 0.41 for the logic deck). `converter` is 35: its decks took 11 to 15 minutes here (K6, K7) and should take about 17 while CI runs. `agreement` is 28: about 8 minutes for its deck and 6 for the model's block decks. `offset` and `conversion` are 5 each, about 2 minutes. A 2-core machine runs two at a time, each nearer its time alone, which is shorter.
+
+### Not run
+
+The seven-frame converter deck was not run at ten times tighter tolerances, and the agreement deck and the converter deck at ss_cold were not run with the chosen set. The converter deck with the chosen set ran at ff_hot (K6) and at tt (K7), and its code check rests on those two corners and on the single frames. No run was made alone, so the CPU times alone (the aims of 1.1 minutes a frame and 8 minutes for the logic deck) were not measured. Scaled by G5 against G0 from the 13 minutes that the logic deck took alone before, it should take about 5.3 minutes alone, and about 13 while CI runs. The minutes above are estimates until the next clean-clone CI run.
