@@ -46,7 +46,7 @@ The seven-frame converter deck has not been run at ten times tighter tolerances.
 
 The co-simulated whole-frame decks (`converter.sp`, `agreement.sp`, `offset.sp`, `conversion.sp`) and the converter bench's logic deck set most of the CPU time of a CI run (design review, R23). Each now sets its own options in its `.control` block ahead of `tran`, and `[spice]` stays the set of the other benches. We held every choice to this study's rule at ten times tighter tolerances: every code the same, and every top-plate residual (the differential top-plate voltage 50 ns before each rising edge of `clkc`) within 10 uV. The logic deck must keep its energy within 2 % and pass its own frame check.
 
-Every figure in this section is schematic with the extracted comparator, control co-simulated from its gate netlist, except the logic deck's, which are the flow's netlist on kit cells. Runs W, F and K were made by `ngspice -b` on copies of the decks that `signoff sim` wrote (the `conversion` deck at tt and ff_hot, the `converter` bench at tt and ff_hot), with only the options, the maximum step and the saved vectors changed. The conversion copies at ff_hot convert the centre of code 1021 in place of 682. `scripts/residuals.py` compares two runs' residuals and `scripts/frame_profile.py` counts a frame's time points by phase. One ngspice thread a run, while five to seven other runs shared the 8 cores, so CPU times compare only roughly. Iteration and time-point counts are exact.
+Every figure in this section is schematic with the extracted comparator, control co-simulated from its gate netlist, except the logic deck's, which are the flow's netlist on kit cells. K0, K1 and K7 are `signoff sim` runs of the converter bench, and O1 one of the offset deck. The other W, F, K and G runs were made by `ngspice -b` on copies of the decks that `signoff sim` wrote (the `conversion` deck at tt and ff_hot, the `converter` bench at tt and ff_hot), with only the options, the maximum step and the saved vectors changed. The conversion copies at ff_hot convert the centre of code 1021 in place of 682. `scripts/residuals.py` compares two runs' residuals and `scripts/frame_profile.py` counts a frame's time points by phase. One ngspice thread a run, while five to seven other runs shared the 8 cores, so CPU times compare only roughly. Iteration and time-point counts are exact.
 
 ### Profile
 
@@ -66,7 +66,7 @@ In a decision cycle the points gather in two places. About 270 lie within 25 ns 
 
 ### Whole-frame decks
 
-The references are W1 (tt) and F1 (ff_hot), set C (`reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, default trtol, maximum step 1 us). Set C is ten times tighter than the sets at reltol 1e-3, twenty times in reltol than those at 2e-3, and five times in reltol than those at 5e-4, whose own reference W8 is given under Chosen options. Every run keeps gear and `xtrtol=7`.
+The references are W1 (tt) and F1 (ff_hot), set C (`reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, default trtol, maximum step 1 us). Set C is ten times tighter than the sets at reltol 1e-3, twenty times in reltol than those at 2e-3, and five times in reltol than those at 5e-4, whose own references are W8 and F5. Every run keeps gear and `xtrtol=7`.
 
 | run | options changed from set B | maximum step | CPU (s) | iterations | points | code | largest residual difference from the reference (uV) |
 |---|---|---|---|---|---|---|---|
@@ -80,9 +80,10 @@ The references are W1 (tt) and F1 (ff_hot), set C (`reltol=1e-4 abstol=1e-14 vnt
 | W7, tt | reltol 2e-3 | 5 us | 47 | 21 375 | 3 679 | 682 | 4.52 |
 | W8, tt | reltol 5e-5, abstol 1e-14, vntol 1e-8, chgtol 1e-16 | 1 us | 253 | 99 379 | 21 400 | 682 | 0.10 (W1 against W8) |
 | F1, ff_hot | set C | 1 us | 212 | 77 962 | 16 667 | 1021 | reference |
+| F5, ff_hot | reltol 5e-5, abstol 1e-14, vntol 1e-8, chgtol 1e-16 | 1 us | 260 | 94 004 | 20 439 | 1021 | 0.12 (F1 against F5) |
 | F2, ff_hot | reltol 1e-3 | 5 us | 91 | 27 569 | 4 798 | 1021 | 1.77 |
 | F3, ff_hot | reltol 2e-3 | 5 us | 53 | 21 343 | 3 709 | 1021 | 3.05 |
-| F4, ff_hot | reltol 5e-4 | 5 us | 109 | 34 877 | 6 340 | 1021 | 1.85 |
+| F4, ff_hot | reltol 5e-4 | 5 us | 109 | 34 877 | 6 340 | 1021 | 1.85 (1.90 against F5) |
 
 W2 took the ninth decision, a residual of -0.48 mV, with the wrong sign, so abstol, vntol and chgtol stay at set B. Reltol alone moved no single-frame code and no residual by more than 4.5 uV, and the maximum step of 5 us in place of 1 us removed about 650 points, mostly the 1 us steps of the quiet half cycles.
 
@@ -124,7 +125,7 @@ In G1 and G2 the frame counter stuck after reset: looser abstol, vntol and chgto
 | `converter.sp`, `agreement.sp`, `offset.sp`, `conversion.sp` | `method=gear reltol=5e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu` | 5 us |
 | `logic_power.sp` | `method=gear reltol=2e-3 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15 klu` | 5 us |
 
-The whole-frame decks take reltol 5e-4, the largest tried that kept every code of the converter deck at ff_hot (K6). Reltol 1e-3 costs about a third less but turned the fifth frame's code there (K3). Against the ten times tighter reference W8 (`reltol=5e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, 1 us) the conversion frame at tt keeps its code and every residual within 1.33 uV, and against set C the frame near full scale at ff_hot within 1.85 uV (F4). One frame now takes 1.6 to 1.9 CPU minutes while six to eight runs share the machine (W6, F4, and the offset deck by `signoff sim` at tt, run O1, 97 s with `offset_mv` 0.1221 as before), against about 2.8 with set B (W0). That misses the aim of 1.5 minutes. Reltol 1e-3 would meet it (W5, F2) but moves a code, and the rule comes first.
+The whole-frame decks take reltol 5e-4, the largest tried that kept every code of the converter deck at ff_hot (K6). Reltol 1e-3 costs about a third less but turned the fifth frame's code there (K3). Against the ten times tighter reference W8 (`reltol=5e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, 1 us) the conversion frame at tt keeps its code and every residual within 1.33 uV, and against F5 the frame near full scale at ff_hot within 1.90 uV (F4). One frame now takes 1.6 to 1.9 CPU minutes while six to eight runs share the machine (W6, F4, and the offset deck by `signoff sim` at tt, run O1, 97 s with `offset_mv` 0.1221 as before), against about 2.8 with set B (W0). That misses the aim of 1.5 minutes. Reltol 1e-3 would meet it (W5, F2) but moves a code, and the rule comes first.
 
 The logic deck takes reltol 2e-3 with trtol 1. Its frame check passes and its energy is within 0.2 % of G0 and 0.21 % of the reference G4, at 40 % of G0's CPU time under the same load. Abstol, vntol and chgtol stay, because ten times looser they stuck the counter (G1, G2).
 
