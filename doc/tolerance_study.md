@@ -76,7 +76,7 @@ The references are W1 (tt) and F1 (ff_hot), set C (`reltol=1e-4 abstol=1e-14 vnt
 | W3, tt | reltol 1e-3 | 1 us | 92 | 28 073 | 5 464 | 682 | 1.76 |
 | W4, tt | reltol 1e-3, vntol 1e-6 | 1 us | 78 | 27 750 | 5 467 | 682 | 2.40 (against W0) |
 | W5, tt | reltol 1e-3 | 5 us | 74 | 26 697 | 4 797 | 682 | 1.52 |
-| W6, tt | reltol 5e-4 | 5 us | 116 | 36 250 | 6 417 | 682 | 1.27 |
+| W6, tt | reltol 5e-4 | 5 us | 116 | 36 250 | 6 417 | 682 | 1.27 (1.33 against W8) |
 | W7, tt | reltol 2e-3 | 5 us | 47 | 21 375 | 3 679 | 682 | 4.52 |
 | W8, tt | reltol 5e-5, abstol 1e-14, vntol 1e-8, chgtol 1e-16 | 1 us | 253 | 99 379 | 21 400 | 682 | 0.10 (W1 against W8) |
 | F1, ff_hot | set C | 1 us | 212 | 77 962 | 16 667 | 1021 | reference |
@@ -102,6 +102,8 @@ The seven frames of the converter deck are harder than one frame at `vcm`. K0 is
 Reltol 2e-3 moved four codes at ff_hot and reltol 1e-3 one, the fifth frame (narrow, code 1021, common mode at `vcm` + 0.1 V, first frame after the range change). The maximum step did not cause it (K2 against K1). K5 and K6 also saved the top plates: over the 70 decisions of the seven frames the residuals of K6 lie within 2.0 uV of those of K5. The last two residuals of the fifth frame are +0.115 and -0.124 mV, so its code holds only while the comparator decides half a narrow LSB rightly. In the single frames reltol 1e-3 moved no residual by more than 1.8 uV, so the moved code comes from a decision, not from the residual, as the tool notes found for trtol 1 under the kit clock buffer. K3 saved no top plates, so which decision turned is not known. The `vdd` power of the second frame moved with reltol by up to 8.8 % (K6 against K5), though no row judges power at ff_hot.
 
 K7 is `signoff sim` of the converter bench at tt with the chosen options of both decks (below): every code exact, and the power 117.97 nW (`vdd` 41.99, `refp_wide` 19.38, logic 56.60) against 118.43 nW in K0 (42.04, 19.68, 56.71). Its converter deck took 649 s against 1060 s in K0, its logic deck 658 s against 1619 s, and the bench 11.1 minutes of wall time against 27.1.
+
+With the chosen options, K8 (`signoff sim` of the converter bench at ss_cold, and again at 1.62 V, which is the corner's own supply) gave every code exact in 663 and 643 s. A1 (`signoff sim` of the agreement bench at tt) gave 858, 141, 900 and 173 on transistors and in the model, as before, its deck in 416 s and the bench in 10.4 minutes of wall time.
 
 ### Logic deck
 
@@ -135,4 +137,4 @@ The configuration's `minutes` are about twice the time that a run should now tak
 
 ### Not run
 
-The seven-frame converter deck was not run at ten times tighter tolerances, and the agreement deck and the converter deck at ss_cold were not run with the chosen set. The converter deck with the chosen set ran at ff_hot (K6) and at tt (K7), and its code check rests on those two corners and on the single frames. No run was made alone, so the CPU times alone (the aims of 1.1 minutes a frame and 8 minutes for the logic deck) were not measured. Scaled by G5 against G0 from the 13 minutes that the logic deck took alone before, it should take about 5.3 minutes alone, and about 13 while CI runs. The minutes above are estimates until the next clean-clone CI run.
+The seven-frame converter deck was not run at ten times tighter tolerances. With the chosen set it ran at tt, ss_cold and ff_hot (K7, K8, K6) but not at ff_hot at 1.62 V, and the agreement deck ran at tt only (A1). The code check rests on those runs, on K5 at set B and on the single frames. The offset samples were not run. No run was made alone, so the CPU times alone (the aims of 1.1 minutes a frame and 8 minutes for the logic deck) were not measured. Scaled by G5 against G0 from the 13 minutes that the logic deck took alone before, it should take about 5.3 minutes alone, and about 13 while CI runs. The minutes above are estimates until the next clean-clone CI run.
