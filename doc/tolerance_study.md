@@ -103,7 +103,7 @@ Reltol 2e-3 moved four codes at ff_hot and reltol 1e-3 one, the fifth frame (nar
 
 K7 is `signoff sim` of the converter bench at tt with the chosen options of both decks (below): every code exact, and the power 117.97 nW (`vdd` 41.99, `refp_wide` 19.38, logic 56.60) against 118.43 nW in K0 (42.04, 19.68, 56.71). Its converter deck took 649 s against 1060 s in K0, its logic deck 658 s against 1619 s, and the bench 11.1 minutes of wall time against 27.1.
 
-With the chosen options, K8 (`signoff sim` of the converter bench at ss_cold, and again at 1.62 V, which is the corner's own supply) gave every code exact in 663 and 643 s. A1 (`signoff sim` of the agreement bench at tt) gave 858, 141, 900 and 173 on transistors and in the model, as before, its deck in 416 s and the bench in 10.4 minutes of wall time.
+With the chosen options, K8 (`signoff sim` of the converter bench at ss_cold, and again at 1.62 V, which is the corner's own supply) gave every code exact in 663 and 643 s, and K9 (the same at ff_hot at 1.62 V) in 523 s. A1 (`signoff sim` of the agreement bench at tt) gave 858, 141, 900 and 173 on transistors and in the model, as before, its deck in 416 s and the bench in 10.4 minutes of wall time.
 
 ### Logic deck
 
@@ -137,4 +137,4 @@ The configuration's `minutes` are about twice the time that a run should now tak
 
 ### Not run
 
-The seven-frame converter deck was not run at ten times tighter tolerances. With the chosen set it ran at tt, ss_cold and ff_hot (K7, K8, K6) but not at ff_hot at 1.62 V, and the agreement deck ran at tt only (A1). The code check rests on those runs, on K5 at set B and on the single frames. The offset samples were not run. No run was made alone, so the CPU times alone (the aims of 1.1 minutes a frame and 8 minutes for the logic deck) were not measured. Scaled by G5 against G0 from the 13 minutes that the logic deck took alone before, it should take about 5.3 minutes alone, and about 13 while CI runs. The minutes above are estimates until the next clean-clone CI run.
+The seven-frame converter deck was not run at ten times tighter tolerances. With the chosen set it ran at tt, ss_cold, ff_hot and ff_hot at 1.62 V (K7, K8, K6, K9), and the agreement deck at tt only (A1). The code check rests on those runs, on K5 at set B and on the single frames. The offset samples were not run. No run was made alone, so the CPU times alone (the aims of 1.1 minutes a frame and 8 minutes for the logic deck) were not measured. Scaled by G5 against G0 from the 13 minutes that the logic deck took alone before, it should take about 5.3 minutes alone, and about 13 while CI runs. The minutes above are estimates until the next clean-clone CI run.
