@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice before and during design, by reading and
-calculation. The table keeps each failing case that held for the plan, the
-fix that was built, and the test or run that covers it. No limit was eased.
+calculation, and the whole specification was reviewed once more when it was
+built. Each table keeps the failing cases that held, the fix that was built,
+and the test or run that covers it. No limit was eased. R25 belongs to the
+automatic range selection and is not built yet.
 
 First review
 ------------
@@ -275,3 +277,119 @@ Review of the first landing
      - Tolerance study: the kickback deck's smallest right decision is the
        same at trtol 1, at the default trtol and ten times tighter, at every
        corner.
+
+Review of the whole specification built
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R14
+     - serious
+     - The agreement levels sit 0.3 LSB inside a code edge, so a model
+       shifted by up to 1.3 LSB changes one code and passes the 1 LSB row.
+       A model with its dummies swapped passed.
+     - Own rows ``agreement_exact_wide`` and ``agreement_exact_narrow`` judge
+       the agreement figures at 0 codes at every corner. The README and the
+       model note say that the agreement holds the static transfer, not the
+       noise terms.
+     - Those rows in CI. ``tests/test_agreement.py`` runs the bench with a
+       stand-in model shifted by half an LSB either way, which gives 1 in
+       both ranges, against 0 with no shift.
+   * - R15
+     - serious
+     - No test fed the model's parameter reader, so noise read at half, an
+       offset in the wrong unit, a halved top plate, a droop of the wrong
+       sign or size, and kT/C over the array alone all passed.
+     - ``tests/test_model_parameters.py`` gives the reader stand-in block
+       figures with known answers and checks every field in SI units, a
+       planted droop against the MSB edge, and kT/C over the whole top
+       plate.
+     - Each slip, planted alone in a scratch copy, failed at least one of
+       these tests (converter model note, Tests).
+   * - R16
+     - moderate
+     - The SNDR rows carry no capacitor mismatch.
+     - Each mismatch sample also prints SNDR in both ranges with the
+       sample's arrays and kT/C. The model note says how mismatch enters
+       the binding rows.
+     - Own rows ``sndr_wide_mismatch`` (>= 60.5 dB) and
+       ``sndr_narrow_mismatch`` (>= 60 dB), mean minus three sigma of 30
+       samples at tt: 60.886 and 60.554 dB (model, run M5).
+   * - R17
+     - moderate
+     - The README, the datasheet and the comparator note said that the
+       offset samples draw no mismatch in the extracted comparator.
+     - Corrected. The extracted comparator keeps each finger as its own
+       instance and draws mismatch.
+     - Comparator note, run L5: 30 samples of the extracted comparator alone
+       at tt, sigma 1.12 mV.
+   * - R18
+     - moderate
+     - The kickback row was judged with the comparator's inputs at 0.9 V
+       only, and 1.0 V at ff_hot gave 53.8 uV against 61 uV.
+     - Own rows at ff_hot with the inputs at 0.8 and 1.0 V.
+     - ``kickback_inputs_0v8`` and ``kickback_inputs_1v0``: 37.1 and
+       54.2 uV (extracted, tolerance study, Block decks, run K5).
+   * - R19
+     - moderate
+     - SNDR was modelled at the three corners, not where the comparator is
+       noisiest (ff devices, 1.62 V, 70 C).
+     - Model rows at ff_hot with vdd = 1.62.
+     - ``sndr_wide_low_supply`` and ``sndr_narrow_low_supply``: 60.35 and
+       55.84 dB (model, run M6). The decision error is smaller there, so
+       ff_hot at 1.98 V stays the lowest narrow point.
+   * - R20
+     - minor
+     - ``dp``, ``dn`` and ``narrow_q`` had no estimated wire load.
+     - 15 fF on each bit line and on ``narrow_q`` in the top level.
+     - The converter, agreement and offset benches, and the droop decks,
+       which copy the top level's loads.
+   * - R21
+     - moderate
+     - The droop, droop-frame and attenuation decks drove the controls
+       from ideal sources through 1 kOhm.
+     - Each control comes through a kit ``buf_2`` on ``vdd``.
+     - The droop rows and the model's droop frame.
+   * - R22
+     - moderate
+     - Both pairs of ``range_select`` conducted at each range change and
+       joined the wide and narrow references.
+     - Each pair's enable is a NOR of the range and the other pair's last
+       driver stage, so a pair turns on only after the other is off.
+       Failure note on the range selector pairs.
+     - The ``switch_drive`` range-change case: 2.84 to 0.053 uA at tt and
+       4.62 to 0.110 uA at ff_hot (schematic).
+   * - R23
+     - serious
+     - One CI run took 250 CPU minutes, over two hours on 2 cores.
+     - Each deck sets its own tolerances by what its figure needs, held to
+       the tolerance study's rule at ten times tighter: the converter,
+       agreement and conversion decks at reltol 5e-4, the offset deck at
+       1e-3, each with a 5 us maximum step, the logic deck at reltol 2e-3,
+       droop at reltol 1e-3, and the kickback bisection from +-1 mV in 12
+       steps with a 200 ns step cap.
+     - Tolerance study, and the README's CPU table from the clean-clone run
+       C3: CI_RESULT.
+   * - R24
+     - minor
+     - The README did not say why no stability or start-up row applies.
+     - It says that the converter has no feedback amplifier and no
+       self-biased block.
+     - README.
+   * - R26
+     - serious
+     - ``make converter`` failed on a fresh clone because it did not draw
+       the layout, and it printed no frame's code.
+     - Every target that runs signoff takes its prerequisites from one
+       list. ``make converter`` runs tt alone and prints each frame's level,
+       common mode, range, code and ideal code. The README opens with a
+       quick start.
+     - Both quick-start commands on a fresh clone with an empty HOME
+       (README, run Q1).

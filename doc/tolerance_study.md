@@ -120,14 +120,40 @@ The logic deck converts one frame on the flow's netlist at tt. Its reference is 
 
 In G1 and G2 the frame counter stuck after reset: looser abstol, vntol and chgtol let a kit flip-flop take a wrong state, as the default trtol did in the failure note on the logic in transient. They stay at set B. The points of the logic deck lie within 5 ns of each clock edge, about 470 after the rising and 280 after the falling edge in each cycle of G0, at steps of about 8 ps while the clock tree and the 47 flip-flops switch.
 
+### Device bypass
+
+ngspice's `bypass` option skips a device's evaluation while its terminal voltages move by less than the tolerances allow. Since 70 % of a frame's time goes to loading devices, we tried it over the chosen set on copies of the runs above, with two to four other runs on the machine.
+
+| run | copy of | options | CPU (s) | code | largest residual difference (uV) |
+|---|---|---|---|---|---|
+| B0 | W6, conversion at tt | chosen set | 71 | 682 | 1.33 against W8 |
+| B1 | W6, conversion at tt | chosen set, `bypass=1` | 52 | 682 | 1.78 against W8 |
+| B2 | F4, conversion at ff_hot, code 1021 | chosen set, `bypass=1` | 57 | 1021 | 9.61 against F5 |
+| B3 | K6, converter at ff_hot, seven frames | chosen set, `bypass=1` | 310 | all exact | 14.33 against K5 |
+| B4 | G5, logic deck at tt | chosen set, `bypass=1` | 341 | frame check passes | 56.618 nW, 0.18 % from G4 |
+
+Bypass saved about a quarter of a frame's time. B0 and B1 ran side by side, and B0 shows that a frame of the chosen set takes 71 s with few other runs on the machine, against 116 s in W6 with six to eight. But bypass shifts every residual of a frame alike by 5 to 14 uV at ff_hot (B2, B3), a sampling error rather than a decision's, and B3 breaks the 10 uV rule at the narrow frame at code 1021, where the last residuals are 0.12 mV. No deck takes it. The logic deck kept its energy with it (B4), but it was not tried there further.
+
+### Offset deck
+
+The offset samples run at tt only, and their frame converts zero input in the narrow range, far from the ends of the range where reltol 1e-3 turned a code at ff_hot (K3). We ran the deck at reltol 1e-3 with a 5 us maximum step, and at ten times tighter tolerances (`reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, 1 us), each in the first six mismatch samples of the configuration through `signoff sim signoff/angle_range.toml offset --corner tt --samples 6` on a copy of the project that differs only in the deck's option line (runs O2 and O3, three runs of each at a time).
+
+| run | options | `offset_mv` of samples 1 to 6 | analysis time a sample (s) |
+|---|---|---|---|
+| O2 | reltol 1e-3, 5 us | -2.3193, 0.8545, 0.3662, 0.8545, 1.0986, -1.0986 | 58 to 94 |
+| O3 | ten times tighter, 1 us | -2.3193, 0.8545, 0.3662, 0.8545, 1.0986, -1.0986 | 205 to 226 |
+
+Every code is the same. Copies of the first sample of each run with the top plates saved (O4 from O2, O5 from O3) agree within 0.91 uV at every residual, and the same code. The offset deck therefore runs at reltol 1e-3, the other whole-frame decks at 5e-4.
+
 ### Chosen options
 
 | deck | options in its `.control` block | maximum step |
 |---|---|---|
-| `converter.sp`, `agreement.sp`, `offset.sp`, `conversion.sp` | `method=gear reltol=5e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu` | 5 us |
+| `converter.sp`, `agreement.sp`, `conversion.sp` | `method=gear reltol=5e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu` | 5 us |
+| `offset.sp` | `method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu` | 5 us |
 | `logic_power.sp` | `method=gear reltol=2e-3 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15 klu` | 5 us |
 
-The whole-frame decks take reltol 5e-4, the largest tried that kept every code of the converter deck at ff_hot (K6). Reltol 1e-3 costs about a third less but turned the fifth frame's code there (K3). Against the ten times tighter reference W8 (`reltol=5e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, 1 us) the conversion frame at tt keeps its code and every residual within 1.33 uV, and against F5 the frame near full scale at ff_hot within 1.90 uV (F4). One frame now takes 1.6 to 1.9 CPU minutes while six to eight runs share the machine (W6, F4, and the offset deck by `signoff sim` at tt, run O1, 97 s with `offset_mv` 0.1221 as before), against about 2.8 with set B (W0). That misses the aim of 1.5 minutes. Reltol 1e-3 would meet it (W5, F2) but moves a code, and the rule comes first.
+The converter, agreement and conversion decks take reltol 5e-4, the largest tried that kept every code of the converter deck at ff_hot (K6), and the offset deck 1e-3 (Offset deck). Reltol 1e-3 costs about a third less but turned the fifth frame's code there (K3). Against the ten times tighter reference W8 (`reltol=5e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, 1 us) the conversion frame at tt keeps its code and every residual within 1.33 uV, and against F5 the frame near full scale at ff_hot within 1.90 uV (F4). One frame now takes 1.6 to 1.9 CPU minutes while six to eight runs share the machine (W6, F4, and the offset deck by `signoff sim` at tt, run O1, 97 s with `offset_mv` 0.1221 as before), against about 2.8 with set B (W0). That misses the aim of 1.5 minutes. Reltol 1e-3 would meet it (W5, F2) but moves a code, and the rule comes first.
 
 The logic deck takes reltol 2e-3 with trtol 1. Its frame check passes and its energy is within 0.2 % of G0 and 0.21 % of the reference G4, at 40 % of G0's CPU time under the same load. Abstol, vntol and chgtol stay, because ten times looser they stuck the counter (G1, G2).
 
@@ -137,7 +163,7 @@ The configuration's `minutes` are about twice the time that a run should now tak
 
 ### Not run
 
-The seven-frame converter deck was not run at ten times tighter tolerances. With the chosen set it ran at tt, ss_cold, ff_hot and ff_hot at 1.62 V (K7, K8, K6, K9), and the agreement deck at tt only (A1). The code check rests on those runs, on K5 at set B and on the single frames. The offset samples were not run. No run was made alone, so the CPU times alone (the aims of 1.1 minutes a frame and 8 minutes for the logic deck) were not measured. Scaled by G5 against G0 from the 13 minutes that the logic deck took alone before, it should take about 5.3 minutes alone, and about 13 while CI runs. The minutes above are estimates until the next clean-clone CI run.
+The seven-frame converter deck was not run at ten times tighter tolerances. With the chosen set it ran at tt, ss_cold, ff_hot and ff_hot at 1.62 V (K7, K8, K6, K9), and the agreement deck at tt only (A1). The code check rests on those runs, on K5 at set B and on the single frames. The offset samples were run in six of the 30 samples (O2, O3). No run was made alone, so the CPU times alone (the aims of 1.1 minutes a frame and 8 minutes for the logic deck) were not measured. Scaled by G5 against G0 from the 13 minutes that the logic deck took alone before, it should take about 5.3 minutes alone, and about 13 while CI runs. The minutes above are estimates until the next clean-clone CI run.
 
 ## Block decks
 
