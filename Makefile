@@ -89,7 +89,7 @@ CONVERTER_RUN := build/runs/converter
 
 converter: $(SIGNOFF_PREREQS)
 	signoff sim $(CONFIG) converter --corner tt --at vdd=1.8 --out $(CONVERTER_RUN)
-	@grep -h -E '^(frame [0-9]|error_lsb|power)' $(CONVERTER_RUN)/spec/converter/*/run.log
+	@grep -h -E '^(frame [0-9]|error_lsb|power)' $(CONVERTER_RUN)/spec/converter/*/command.log
 
 offset: $(SIGNOFF_PREREQS)
 	signoff sim $(CONFIG) offset --corner tt
