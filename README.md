@@ -123,7 +123,7 @@ Minutes a run, read from the run folders of C2, where about eight runs shared th
 | `layout/` | the comparator's layout script (gdstk) and its plot script (klayout) |
 | `rtl/`, `tb/` | SAR logic, its synthesis script and its Icarus bench |
 | `flow/` | the OpenROAD flow's configuration of the logic, its constraints, the finder of the `clkc` gate, the corner report and `run.sh` |
-| `scripts/` | the writer of the logic's SPICE netlist of kit cells, of its co-simulation wrapper and of the wrapper's output cells alone (the logic deck's load), `flow_figures.py`, which reads the flow's reports for the `flow` bench, `crossings.py`, which runs the block benches at the crossings through `signoff sim`, and `datasheet_plots.py`, which draws the datasheet's plots from earlier runs |
+| `scripts/` | the writer of the logic's SPICE netlist of kit cells, of its co-simulation wrapper and of the wrapper's output cells alone (the logic deck's load), `flow_figures.py`, which reads the flow's reports for the `flow` bench, `crossings.py`, which runs the block benches at the crossings through `signoff sim`, `residuals.py` and `frame_profile.py`, which compare two runs' top-plate residuals and count a frame's time points by phase for the tolerance study, and `datasheet_plots.py`, which draws the datasheet's plots from earlier runs |
 | `benches/` | ngspice decks, `droop.sp` and `droop_frame.sp` typed out by `droop_deck.py`, the commands of the converter, model and agreement benches, and `clock.py`, which make runs to write the bench clocks under `build/` |
 | `model/` | the converter model, its block runner and the measurement code of the converter benches |
 | `design/` | gm/ID tables and their generator |

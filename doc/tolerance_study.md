@@ -145,6 +145,10 @@ The offset samples run at tt only, and their frame converts zero input in the na
 
 Every code is the same. Copies of the first sample of each run with the top plates saved (O4 from O2, O5 from O3) agree within 0.91 uV at every residual, and the same code. The offset deck therefore runs at reltol 1e-3, the other whole-frame decks at 5e-4.
 
+### Agreement deck at reltol 1e-3
+
+The agreement levels sit 0.3 LSB from a code edge, so we tried the agreement deck at reltol 1e-3 too, through `signoff sim signoff/angle_range.toml agreement` at each corner on a copy of the project that differs only in the deck's option line (runs A2 at tt, A3 at ss_cold and A4 at ff_hot, three at a time). At tt and ss_cold every code matched the model. At ff_hot the narrow level at +94.90 mV gave 901 in place of the 900 that set B gave at every corner in the sign-off run C2, and the project's row `agreement_exact_narrow` failed. A code moved at 0.3 LSB from its edge, 73 uV in the narrow range, so reltol 1e-3 is not enough at ff_hot, and the agreement deck stays at 5e-4.
+
 ### Chosen options
 
 | deck | options in its `.control` block | maximum step |
