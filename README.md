@@ -4,12 +4,12 @@ angle-range is a 10-bit, 1.024 kS/s fully differential SAR ADC for the biopotent
 
 ## Quick start
 
-Two commands on a fresh clone, with the tools below installed. Each was run on a fresh clone with an empty HOME (run Q1).
+Two commands on a fresh clone, with the tools below installed. Each was run on a fresh clone of commit 2724409 with an empty HOME, beside four other ngspice runs on the 8 cores (run Q1).
 
 | command | what it does | time in Q1 |
 |---|---|---|
-| `make converter` | draws the comparator, synthesises the logic, runs the flow and then the converter bench at tt: each frame's level, common mode, range, code and ideal code, the largest code error and the power with its parts | QS_CONVERTER |
-| `make test` | the tests of the model, the measurement code, the flow report reader and the netlist writer, and the RTL bench on the RTL and the gate netlist | QS_TEST |
+| `make converter` | draws the comparator, synthesises the logic, runs the flow and then the converter bench at tt: each frame's level, common mode, range, code and ideal code, the largest code error and the power with its parts | 10.6 minutes of wall time, 19.7 CPU minutes (the converter deck and the logic deck run side by side) |
+| `make test` | the tests of the model, the measurement code, the flow report reader and the netlist writer, and the RTL bench on the RTL and the gate netlist | 5.5 s |
 
 `make check` is the whole sign-off, which `.ci/run` calls.
 

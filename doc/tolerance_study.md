@@ -147,7 +147,7 @@ Every code is the same. Copies of the first sample of each run with the top plat
 
 ### Agreement deck at reltol 1e-3
 
-The agreement levels sit 0.3 LSB from a code edge, so we tried the agreement deck at reltol 1e-3 too, through `signoff sim signoff/angle_range.toml agreement` at each corner on a copy of the project that differs only in the deck's option line (runs A2 at tt, A3 at ss_cold and A4 at ff_hot, three at a time). At tt and ss_cold every code matched the model. At ff_hot the narrow level at +94.90 mV gave 901 in place of the 900 that set B gave at every corner in the sign-off run C2, and the project's row `agreement_exact_narrow` failed. A code moved at 0.3 LSB from its edge, 73 uV in the narrow range, so reltol 1e-3 is not enough at ff_hot, and the agreement deck stays at 5e-4.
+The agreement levels sit 0.3 LSB from a code edge, so we tried the agreement deck at reltol 1e-3 too, through `signoff sim signoff/angle_range.toml agreement` at each corner on a copy of the project that differs only in the deck's option line (runs A2 at tt, A3 at ss_cold and A4 at ff_hot, three at a time). At tt and ss_cold every code matched the model. At ff_hot the narrow level at +94.90 mV gave 901 in place of the 900 that set B gave at every corner in the sign-off run C2, and the project's row `agreement_exact_narrow` failed. A code moved at 0.3 LSB from its edge, 73 uV in the narrow range, so reltol 1e-3 is not enough at ff_hot, and the agreement deck stays at 5e-4. At 5e-4 the same bench at ff_hot (run A5, `signoff sim`, the project as chosen) gave 858, 141, 900 and 173, every code equal to the model's.
 
 ### Chosen options
 
