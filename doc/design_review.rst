@@ -376,7 +376,8 @@ Review of the whole specification built
        droop at reltol 1e-3, and the kickback bisection from +-1 mV in 12
        steps with a 200 ns step cap.
      - Tolerance study, and the README's CPU table from the clean-clone run
-       C3: CI_RESULT.
+       C3: 20.3 minutes of wall time and 134.1 CPU minutes on 8 cores, with
+       SIGNOFF PASS on both configurations.
    * - R24
      - minor
      - The README did not say why no stability or start-up row applies.
@@ -392,4 +393,5 @@ Review of the whole specification built
        common mode, range, code and ideal code. The README opens with a
        quick start.
      - Both quick-start commands on a fresh clone with an empty HOME
-       (README, run Q1).
+       (README, run Q1): ``make converter`` in 10.6 minutes of wall time
+       with every frame's code printed, ``make test`` in 5.5 s.

@@ -33,40 +33,45 @@ The whole-frame benches (`converter`, `agreement`, `offset`) run every analog bl
 
 ## Sign-off
 
-`signoff` is the machine's sign-off command, and this project needs it. `make check` runs `signoff run` on `signoff/angle_range.toml` (kind models, every row of the specification and the project's own rows) and on `signoff/comparator.toml` (kind analog, the drawn comparator). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
+`signoff` is the machine's sign-off command, and this project needs it. `make check` runs `signoff run` on `signoff/angle_range.toml` (kind models, every row of the specification and the project's own rows) and on `signoff/comparator.toml` (kind analog, the drawn comparator). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. `signoff/cdac.limits.toml` is an equal copy of the locked limits of the capacitor array, which is not drawn yet, so no configuration includes it and `signoff/pending` lists it. `signoff lock` compares it with the lock.
 
 The converter model (`model/converter.py`) gives the SNDR and DNL rows. The `model` bench simulates the model's blocks at the run's corner (both capacitor arrays, the front end's top-plate swing, the extracted comparator's noise, offset and kickback, and one droop frame of the front end) and builds the model from them, and in each mismatch sample it simulates the two capacitor arrays alone (converter model note). The `agreement` bench holds the model against four co-simulated frames at every corner. The logic goes through the kit's stock OpenROAD flow at its slow and fast corners (logic flow note).
 
 ## Results
 
-Rows marked C2 come from the clean-clone `.ci/run` of commit ef9c526 (run C2, described under CPU time). Every bench there simulated the comparator as extracted from its layout and the other blocks from their schematics. Converter, agreement and offset figures are schematic with the extracted comparator, control co-simulated from its gate netlist. Model figures take their parameters from block simulations at the same corner. Other rows name their run, and the runs are listed below the table.
+Rows marked C3 come from the clean-clone `.ci/run` of commit 00036db (run C3, described under CPU time). Every bench there simulated the comparator as extracted from its layout and the other blocks from their schematics. Converter, agreement and offset figures are schematic with the extracted comparator, control co-simulated from its gate netlist. Model figures take their parameters from block simulations at the same corner. Other rows name their run, and the runs are listed below the table.
 
 | figure | specification | result | corner | source | run |
 |---|---|---|---|---|---|
-| SNDR, wide range, -1 dBFS at 249.25 Hz, 4096 samples | >= 56 dB | 60.51, 60.62, 60.28 dB | tt, ss_cold, ff_hot | model | C2 |
-| SNDR, narrow range | >= 50 dB (stretch 54) | 56.93, 57.43, 55.71 dB | tt, ss_cold, ff_hot | model | C2 |
-| wide DNL, mean plus three sigma of 30 mismatch samples | <= 0.6 LSB | 0.091 LSB | tt | model, capacitor arrays under mismatch | C2 |
-| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C2 |
-| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -3.31 to +3.83 mV | tt | schematic and extracted comparator, both with mismatch | C2 |
-| differential top-plate droop | <= 100 uV | 3.4 uV | ff_hot | schematic, extracted comparator | C2 |
-| power of the whole converter, co-simulated front end plus logic deck | <= 350 nW (stretch 200) | 118.4 nW | tt | schematic, extracted comparator, logic deck on the flow's netlist | C2 |
-| model against transistors, four DC levels, wide and narrow | <= 1 LSB | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C2 |
-| code error of the whole converter, seven frames | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator | C2 |
-| logic bench failures, RTL and gate netlist | 0 | 0 | none | Icarus | C2 |
-| outputs unknown after reset | 0 | 0 | none | Icarus | C2 |
-| worst setup slack of the logic, 5% derate | >= 0 | 8255.709 ns | flow's slow and fast | flow's extracted layout | C2 |
-| worst hold slack of the logic, 5% derate | >= 0 | 0.206 ns | flow's slow and fast | flow's extracted layout | C2 |
-| violations after detailed routing | 0 | 0 | none | flow's routed layout | C2 |
-| clock-gating check of `clkc`, setup and hold slack | | 15256.546 and 0.656 ns | flow's slow and fast | flow's extracted layout | C2 |
-| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (own row) | 11.3 kOhm | ss_cold | schematic | C2 |
-| top-plate switch leakage difference | <= 1.5 pA (own row) | 0.006 pA | ff_hot | schematic | C2 |
-| smallest input beyond the comparator's own offset that it decides rightly in both signs, 4 and 8 kOhm returns | <= 61 uV (own row) | 25.3, 10.6, 45.0 uV | tt, ss_cold, ff_hot | extracted | C2 |
-| the rows ending in `_low_supply`: code error, droop, comparator noise, top-plate leakage, kickback | as their rows | 0 LSB, 4.0 uV, 97.5 uV rms, 0.006 pA, 28.2 uV | ff_hot at 1.62 V | as their rows | C2 |
-| comparator DRC and LVS | clean, matched | clean, 40 devices and 7 ports matched | | extracted | C2, `signoff/comparator.toml` |
+| SNDR, wide range, -1 dBFS at 249.25 Hz, 4096 samples | >= 56 dB | 60.50, 60.62, 60.27 dB | tt, ss_cold, ff_hot | model | C3 |
+| SNDR, narrow range | >= 50 dB (stretch 54) | 56.90, 57.45, 55.68 dB | tt, ss_cold, ff_hot | model | C3 |
+| wide DNL, mean plus three sigma of 30 mismatch samples | <= 0.6 LSB | 0.091 LSB | tt | model, capacitor arrays under mismatch | C3 |
+| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C3 |
+| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -2.66 to +3.25 mV | tt | schematic and extracted comparator, both with mismatch | C3 |
+| differential top-plate droop | <= 100 uV | 8.4 uV | ff_hot | schematic, extracted comparator | C3 |
+| power of the whole converter, co-simulated front end plus logic deck | <= 350 nW (stretch 200) | 119.2 nW | tt | schematic, extracted comparator, logic deck on the flow's netlist | C3 |
+| model against transistors, four DC levels, wide and narrow | <= 1 LSB | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C3 |
+| the same, no code may differ | 0 LSB (own rows `agreement_exact_wide`, `agreement_exact_narrow`) | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C3 |
+| code error of the whole converter, seven frames | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator | C3 |
+| logic bench failures, RTL and gate netlist | 0 | 0 | none | Icarus | C3 |
+| outputs unknown after reset | 0 | 0 | none | Icarus | C3 |
+| worst setup slack of the logic, 5% derate | >= 0 | 8255.709 ns | flow's slow and fast | flow's extracted layout | C3 |
+| worst hold slack of the logic, 5% derate | >= 0 | 0.206 ns | flow's slow and fast | flow's extracted layout | C3 |
+| violations after detailed routing | 0 | 0 | none | flow's routed layout | C3 |
+| clock-gating check of `clkc`, setup and hold slack | | 15256.546 and 0.656 ns | flow's slow and fast | flow's extracted layout | C3 |
+| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (own row) | 11.3 kOhm | ss_cold | schematic | C3 |
+| top-plate switch leakage difference | <= 1.5 pA (own row) | 0.006 pA | ff_hot | schematic | C3 |
+| smallest input beyond the comparator's own offset that it decides rightly in both signs, 4 and 8 kOhm returns | <= 61 uV (own row) | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted | C3 |
+| the same with the comparator's inputs at 0.8 and 1.0 V | <= 61 uV (own rows `kickback_inputs_0v8`, `kickback_inputs_1v0`) | 37.1 and 54.2 uV | ff_hot | extracted | C3 |
+| SNDR with each sample's arrays and kT/C, no comparator term, mean minus three sigma of 30 samples, wide and narrow | >= 60.5 and >= 60 dB (own rows `sndr_wide_mismatch`, `sndr_narrow_mismatch`) | 60.886 and 60.554 dB | tt | model, capacitor arrays under mismatch | C3 |
+| the rows ending in `_low_supply`: code error, droop, comparator noise, top-plate leakage, kickback, wide and narrow SNDR | as their rows | 0 LSB, 5.7 uV, 97.5 uV rms, 0.006 pA, 28.3 uV, 60.33 and 55.79 dB | ff_hot at 1.62 V | as their rows | C3 |
+| comparator DRC and LVS | clean, matched | clean, 40 devices and 7 ports matched | | extracted | C3, `signoff/comparator.toml` |
 | comparator offset without mismatch, decision time, energy a decision | | -0.005 mV, 0.54 us, 3.42 pJ | tt | extracted | comparator note, run L1 |
-| power parts: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 42.0, 19.7 and 56.7 nW | tt | as the power row | C2 |
-| front-end power parts: `vdd`, `refp_wide` | | 32.3 and 23.2 nW, 65.4 and 16.6 nW | ss_cold, ff_hot | schematic, extracted comparator | C2 |
-| front-end supply leakage in conversion | | 0.62, 0.056 and 0.019 nA | ff_hot, tt, ss_cold | schematic, extracted comparator | datasheet, run D6 |
+| comparator offset over 30 mismatch samples, mean and sigma | | -0.085 and 1.12 mV | tt | extracted | comparator note, run L5 |
+| power parts: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 43.2, 19.4 and 56.6 nW | tt | as the power row | C3 |
+| front-end power parts: `vdd`, `refp_wide` | | 33.2 and 22.8 nW, 66.8 and 16.3 nW, 37.1 and 16.5 nW | ss_cold, ff_hot, ff_hot at 1.62 V | schematic, extracted comparator | C3 |
+| largest current between the range selector's wide and narrow pairs at a range change | | 0.053 and 0.110 uA | tt, ff_hot | schematic | failure note on the range selector pairs |
+| front-end supply leakage in conversion | | 0.649 nA | ff_hot | schematic, extracted comparator | failure note on the range selector pairs |
 
 The seven frames of the converter bench are, in order: wide +0.6 V (beyond full scale, must give 1023), wide code 300, wide 1021, wide 2, narrow 1021, narrow -0.15 V (beyond full scale, must give 0) and narrow 2. Each input in range sits at the centre of its code. The common mode is at `vcm` beyond full scale and at `vcm` - 0.1 V and `vcm` + 0.1 V elsewhere in each range, and the range changes between the fourth and fifth frames. Codes 1021 and 2 put one DAC side mostly on `refp` and the other on `refn`, where the comparator's kickback returns through unequal resistance (failure note on comparator kickback). The power is taken over the second frame. The front end leaks little (0.62 nA at ff_hot), so its `vdd` power is switching energy at every corner, mostly the comparator's (3.4 pJ a decision at tt), the switch drivers' and that of the control's boundary cells.
 
@@ -74,46 +79,51 @@ The agreement bench converts four DC levels, each 0.3 LSB from a code edge, so a
 
 The extracted comparator keeps each finger as its own instance, so it draws mismatch in the offset samples too. On its own, over 30 samples at tt, it gave a sigma of 1.12 mV (comparator note, run L5), most of the converter's spread.
 
-Four faults are planted in C2, each a patch to a copy of the project:
+Four faults are planted in C3, each a patch to a copy of the project:
 
-| fault | patch | caught by | figure in C2 |
+| fault | patch | caught by | figure in C3 |
 |---|---|---|---|
 | regular-threshold input PMOS in the bit switch | `tests/faults/input_pmos_regular.patch` | `switch_ron` row | 617.7 kOhm at ss_cold |
 | dummy unit wired to the LSB's bottom plate in the array generator | `tests/faults/dummy_on_lsb.patch` | `dnl_wide` row of the model | 1.003 LSB |
 | decision window of the RTL ending a cycle early | `tests/faults/decision_window_short.patch` | `logic_bench` row | 656 failures |
 | via that drops `dan` onto the `dap` bar in the comparator's layout | `tests/faults/dan_bar_short.patch` | LVS in `signoff/comparator.toml` | LVS mismatch |
 
-Runs named above other than C2:
+Runs named above other than C3:
 
 | run | what it is |
 |---|---|
 | L1 | `signoff run signoff/comparator.toml`, recorded in the comparator note |
-| D6 | `signoff sim` of the `leakage` deck at the three corners, recorded in the datasheet |
+| L5 | `comparator_noise` in 30 mismatch samples at tt through a scratch copy of the configuration, recorded in the comparator note |
+| Q1 | the quick start's two commands on fresh clones of commit 2724409 with an empty HOME |
 
 ## CPU time
 
-Run C2 is `.ci/run` in a clean clone of commit ef9c526 with an empty HOME. It took 45.3 minutes of wall time and 272.7 CPU minutes on 8 cores. `signoff run` on `signoff/angle_range.toml` took 43.1 minutes for its rows, 17 s for its three faults and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` took about half a minute and ended SIGNOFF PASS. The tests and `make flow` took about 1.5 minutes ahead of them. signoff started the model's runs and the offset samples first, and the converter's runs 11 to 18 minutes in. The converter at tt, whose logic deck on the flow's netlist takes about 32 minutes, set the end. CI misses its aim of 30 minutes by 15, and the logic deck misses the aim of 30 minutes for one run, both listed in `signoff/pending` (failure note on the logic clock tree). A second clean-clone `.ci/run`, of commit d4ba1e3, which changed only documents after ef9c526, took 48.6 minutes with the same verdicts.
+Run C3 is `.ci/run` in a clean clone of commit 00036db with an empty HOME, timed by the shell's `time`. It took 20.3 minutes of wall time and 134.1 CPU minutes of user time (1.3 of system time) on 8 cores, within the aims of 30 minutes and 160 CPU minutes. On a machine of 2 cores that should come to about 70 minutes, which was not measured. `signoff run` on `signoff/angle_range.toml` took 18.3 minutes for its 32 row items and 12 s for its three faults, and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` took about 25 s and ended SIGNOFF PASS. The tests and `make flow` came ahead of them. The converter at tt, whose converter and logic decks run side by side, took 11.7 minutes.
 
-Minutes a run, read from the run folders of C2, where about eight runs shared the 8 cores at a time. One ngspice thread a run, except the converter at tt, which runs its logic deck in a second thread.
+Each deck now sets its own tolerances, chosen by what its figure needs and held to the rule of the tolerance study at ten times tighter (tolerance study, Whole-frame decks and the logic deck, and Block decks). Against run C2 of commit ef9c526, which took 45.3 minutes and 272.7 CPU minutes, a co-simulated frame costs less than half, the logic deck a third, and the droop and kickback decks less than half.
 
-| run | runs in C2 | minutes a run |
-|---|---|---|
-| `converter` bench at tt, seven co-simulated frames, with the logic deck on the flow's netlist beside it | 1 | 32.2 |
-| `converter` bench at ss_cold, ff_hot and ff_hot at 1.62 V, seven co-simulated frames | 3 | 21.2, 23.7 and 21.1 |
-| `agreement` bench, four co-simulated frames and the model's block decks | 3 | 17.5 to 17.8 (the deck 11.9 CPU at tt) |
-| `offset` deck, one co-simulated frame a sample | 30 | 2.2 to 3.2 |
-| `model` bench at a corner: capacitor, attenuation, comparator, kickback and droop-frame decks | 3 | 3.5 to 3.7 |
-| `model` bench in a mismatch sample, the capacitor deck alone | 30 | about 1 s |
-| `droop` deck, front end for four frames, at ff_hot and at ff_hot at 1.62 V | 2 | 5.8 and 6.9 |
-| `kickback` deck, six comparators, 14 bisection steps | 4 | 2.2 to 2.3 |
-| `comparator_noise` deck | 4 | 0.3 |
-| `switch_ron`, `topplate_leak`, `logic` and `flow` benches | 5 | a few seconds |
-| the three faults of `signoff/angle_range.toml`, each its row alone | 3 | 17 s in all |
-| `signoff run signoff/comparator.toml`: lock, DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault | 1 | about 0.5 wall |
-| `make flow`, the stock OpenROAD flow of the logic, two threads, and the logic's kit-cell netlist from its final netlist | 1, ahead of `signoff run` | 1.6 CPU, 1.4 wall (logic flow note, run F2) |
-| `leakage`, `switch_drive` and `conversion` decks | 0, no row uses them | a few seconds, and 3.3 for `conversion` (`signoff sim`) |
-| `make frame-cells`, the offset frame with the logic on kit cells | 0 | 29.8 CPU (`signoff sim` on the Yosys netlist, not rerun on the flow's) |
-| `make crossings`, five crossings of five benches | 0 | 39 CPU, about 20 wall (crossings note, run X9) |
+Minutes a run, the analysis time that each deck's log prints (summed over the decks of a command bench), from the run folders of C3, where about eight runs shared the 8 cores at a time. One ngspice thread a run, except the converter at tt, which runs its logic deck in a second thread.
+
+| run | runs in C3 | minutes a run | minutes in all |
+|---|---|---|---|
+| `converter` bench at tt, seven co-simulated frames, with the logic deck on the flow's netlist beside it | 1 | 11.7 and 11.1 | 22.7 |
+| `converter` bench at ss_cold, ff_hot and ff_hot at 1.62 V, seven co-simulated frames | 3 | 12.0, 11.4 and 10.0 | 33.4 |
+| `agreement` bench, four co-simulated frames and the model's block decks | 3 | 8.9 to 9.1 (the deck 7.1 to 7.4) | 27.0 |
+| `offset` deck, one co-simulated frame a sample | 30 | 0.9 to 1.5 | 35.8 |
+| `model` bench at a corner: capacitor, attenuation, comparator, kickback and droop-frame decks | 4 | 1.3 to 1.6 (1.7 to 1.9 wall) | 7.3 wall |
+| `model` bench in a mismatch sample, the capacitor deck alone | 30 | about 1 s | 0.3 wall |
+| `droop` deck, front end for four frames, at ff_hot and at ff_hot at 1.62 V | 2 | 3.0 and 2.5 | 5.5 |
+| `kickback` deck, six comparators, 12 bisection steps | 6 | 0.8 to 0.9 | 5.3 |
+| `comparator_noise` deck | 4 | 0.3 wall | 1.1 wall |
+| `switch_ron`, `topplate_leak`, `logic` and `flow` benches | 5 | a few seconds | |
+| the three faults of `signoff/angle_range.toml`, each its row alone | 3 | 12 s in all | 0.2 |
+| `signoff run signoff/comparator.toml`: lock, DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault | 1 | about 0.4 wall | 0.4 |
+| `make flow`, the stock OpenROAD flow of the logic, two threads, and the logic's kit-cell netlist from its final netlist | 1, ahead of `signoff run` | 1.6 CPU, 1.4 wall (logic flow note, run F2) | 1.6 |
+| `leakage`, `switch_drive` and `conversion` decks | 0, no row uses them | a few seconds, and about 2 for `conversion` (tolerance study, W6) | |
+| `make frame-cells`, the offset frame with the logic on kit cells | 0 | 29.8 CPU (`signoff sim` on the Yosys netlist, not rerun on the flow's) | |
+| `make crossings`, five crossings of five benches | 0 | 39 CPU, about 20 wall (crossings note, run X9, before the block decks' tolerances) | |
+
+The runs add up to about 141 minutes of the logs' analysis and wall times, against 134.1 CPU minutes of user time that `time` measured for the whole run. The two measures differ, so the table gives each run's share, and the total is the measured one.
 
 ## Layout of the repository
 

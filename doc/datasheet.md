@@ -68,40 +68,42 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 
 | row | specification | result | corner | source | run |
 |---|---|---|---|---|---|
-| `sndr_wide` | >= 56 dB | 60.51, 60.62, 60.28 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | D2, D3, D1 |
-| `sndr_narrow` | >= 50 dB | 56.93, 57.43, 55.71 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | D2, D3, D1 |
-| `dnl_wide` | <= 0.6 LSB, mean plus three sigma of 30 samples | 0.091 LSB (samples 0.016 to 0.092) | tt | model | D2 |
-| `comparator_noise` | <= 150 uV rms, estimate from .noise | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | D5 |
-| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -3.31 to +3.83 mV | tt | schematic and extracted comparator, both with mismatch | S1, C2 |
-| `droop` | <= 100 uV | 3.4 uV | ff_hot | schematic, extracted comparator | D7 |
-| `power` | <= 350 nW | 118.4 nW | tt | schematic, extracted comparator, and the logic deck on the flow's netlist of kit cells | F3 |
-| `agreement_wide` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | A1, A2, A3 |
-| `agreement_narrow` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | A1, A2, A3 |
-| `function_typical` | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator | D8 |
-| `function_corners` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator | D8, D9, D10 |
-| `logic_bench` | 0 failures | 0 | none | RTL and gate netlist in Icarus | D11 |
-| `logic_reset` | 0 unknown outputs | 0 | none | RTL and gate netlist in Icarus | D11 |
-| `flow_setup` | >= 0 ns | 8255.709 ns | flow's slow and fast, 5% derate | flow's extracted layout | F2 |
-| `flow_hold` | >= 0 ns | 0.206 ns | flow's slow and fast, 5% derate | flow's extracted layout | F2 |
-| `flow_route` | 0 violations | 0 | | flow's routed layout | F2 |
-| `sndr_narrow_stretch` | >= 54 dB (stretch) | 56.93, 57.43, 55.71 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | D2, D3, D1 |
-| `power_stretch` | <= 200 nW (stretch) | 118.4 nW | tt | schematic, extracted comparator, and the logic deck on the flow's netlist of kit cells | F3 |
-| `switch_ron` (own) | <= 20 kOhm from 0.6 to 1.2 V | 11.25 kOhm | ss_cold | schematic | D6 |
-| `topplate_leak` (own) | <= 1.5 pA | 0.0056 pA | ff_hot | schematic | D6 |
-| `kickback` (own) | <= 61 uV | 25.3, 10.6, 45.0 uV | tt, ss_cold, ff_hot | extracted | D2, D3, D1 |
-| `function_low_supply` (own) | <= 1 LSB | 0 LSB | ff_hot at 1.62 V | schematic, extracted comparator | X10 |
-| `droop_low_supply` (own) | <= 100 uV | 4.0 uV | ff_hot at 1.62 V | schematic, extracted comparator | X9 |
-| `comparator_noise_low_supply` (own) | <= 150 uV rms | 97.5 uV rms | ff_hot at 1.62 V | extracted | X9 |
-| `topplate_leak_low_supply` (own) | <= 1.5 pA | 0.0056 pA | ff_hot at 1.62 V | schematic | X9 |
-| `kickback_low_supply` (own) | <= 61 uV | 28.2 uV | ff_hot at 1.62 V | extracted | X9 |
-| `sndr_wide_low_supply` (own) | >= 56 dB | 60.35 dB | ff_hot at 1.62 V | model, extracted comparator parameters | M6 |
-| `sndr_narrow_low_supply` (own) | >= 50 dB | 55.84 dB | ff_hot at 1.62 V | model, extracted comparator parameters | M6 |
-| `agreement_exact_wide` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | A1, A2, A3 |
-| `agreement_exact_narrow` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | A1, A2, A3 |
-| `sndr_wide_mismatch` (own) | >= 60.5 dB, mean minus three sigma of 30 samples | 60.886 dB (samples 60.894 to 60.932) | tt | model, capacitor arrays under mismatch with kT/C, no comparator term | M5 |
-| `sndr_narrow_mismatch` (own) | >= 60 dB, mean minus three sigma of 30 samples | 60.554 dB (samples 60.573 to 60.630) | tt | model, capacitor arrays under mismatch with kT/C, no comparator term | M5 |
+| `sndr_wide` | >= 56 dB | 60.50, 60.62, 60.27 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C3 |
+| `sndr_narrow` | >= 50 dB | 56.90, 57.45, 55.68 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C3 |
+| `dnl_wide` | <= 0.6 LSB, mean plus three sigma of 30 samples | 0.091 LSB | tt | model | C3 |
+| `comparator_noise` | <= 150 uV rms, estimate from .noise | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C3 |
+| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -2.66 to +3.25 mV | tt | schematic and extracted comparator, both with mismatch | C3 |
+| `droop` | <= 100 uV | 8.4 uV | ff_hot | schematic, extracted comparator | C3 |
+| `power` | <= 350 nW | 119.2 nW | tt | schematic, extracted comparator, and the logic deck on the flow's netlist of kit cells | C3 |
+| `agreement_wide` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | C3 |
+| `agreement_narrow` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | C3 |
+| `function_typical` | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator | C3 |
+| `function_corners` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator | C3 |
+| `logic_bench` | 0 failures | 0 | none | RTL and gate netlist in Icarus | C3 |
+| `logic_reset` | 0 unknown outputs | 0 | none | RTL and gate netlist in Icarus | C3 |
+| `flow_setup` | >= 0 ns | 8255.709 ns | flow's slow and fast, 5% derate | flow's extracted layout | C3 |
+| `flow_hold` | >= 0 ns | 0.206 ns | flow's slow and fast, 5% derate | flow's extracted layout | C3 |
+| `flow_route` | 0 violations | 0 | | flow's routed layout | C3 |
+| `sndr_narrow_stretch` | >= 54 dB (stretch) | 56.90, 57.45, 55.68 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C3 |
+| `power_stretch` | <= 200 nW (stretch) | 119.2 nW | tt | schematic, extracted comparator, and the logic deck on the flow's netlist of kit cells | C3 |
+| `switch_ron` (own) | <= 20 kOhm from 0.6 to 1.2 V | 11.25 kOhm | ss_cold | schematic | C3 |
+| `topplate_leak` (own) | <= 1.5 pA | 0.0056 pA | ff_hot | schematic | C3 |
+| `kickback` (own) | <= 61 uV | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted | C3 |
+| `function_low_supply` (own) | <= 1 LSB | 0 LSB | ff_hot at 1.62 V | schematic, extracted comparator | C3 |
+| `droop_low_supply` (own) | <= 100 uV | 5.7 uV | ff_hot at 1.62 V | schematic, extracted comparator | C3 |
+| `comparator_noise_low_supply` (own) | <= 150 uV rms | 97.5 uV rms | ff_hot at 1.62 V | extracted | C3 |
+| `topplate_leak_low_supply` (own) | <= 1.5 pA | 0.0056 pA | ff_hot at 1.62 V | schematic | C3 |
+| `kickback_low_supply` (own) | <= 61 uV | 28.3 uV | ff_hot at 1.62 V | extracted | C3 |
+| `kickback_inputs_0v8` (own) | <= 61 uV | 37.1 uV | ff_hot, comparator inputs at 0.8 V | extracted | C3 |
+| `kickback_inputs_1v0` (own) | <= 61 uV | 54.2 uV | ff_hot, comparator inputs at 1.0 V | extracted | C3 |
+| `sndr_wide_low_supply` (own) | >= 56 dB | 60.33 dB | ff_hot at 1.62 V | model, extracted comparator parameters | C3 |
+| `sndr_narrow_low_supply` (own) | >= 50 dB | 55.79 dB | ff_hot at 1.62 V | model, extracted comparator parameters | C3 |
+| `agreement_exact_wide` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | C3 |
+| `agreement_exact_narrow` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | C3 |
+| `sndr_wide_mismatch` (own) | >= 60.5 dB, mean minus three sigma of 30 samples | 60.886 dB | tt | model, capacitor arrays under mismatch with kT/C, no comparator term | C3 |
+| `sndr_narrow_mismatch` (own) | >= 60 dB, mean minus three sigma of 30 samples | 60.554 dB | tt | model, capacitor arrays under mismatch with kT/C, no comparator term | C3 |
 
-The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). The clean-clone sign-off run C2 (`.ci/run` of commit ef9c526, README) gave every figure of this table again, with the same value, and ended SIGNOFF PASS. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error, and is the one that the `kickback` bench prints.
+The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). Every figure of this table comes from the clean-clone sign-off run C3 (`.ci/run` of commit 00036db, README), which ended SIGNOFF PASS. It is the first run with the front-end repairs and the per-deck tolerances of the review of the whole specification built (design review), so droop, offset, kickback, power and SNDR differ a little from the earlier runs that the curves and tables below were drawn from. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error, and is the one that the `kickback` bench prints.
 
 The function rows come from seven co-simulated frames at each corner: wide +0.6 V (beyond full scale, 1023), wide codes 300, 1021 and 2, narrow code 1021, narrow -0.15 V (beyond full scale, 0) and narrow code 2, with each input in range at the centre of its code, the common mode at both edges of its window and a range change between the fourth and fifth frames.
 
@@ -199,6 +201,7 @@ Each `signoff sim` run is of `signoff/angle_range.toml` from the project's root 
 | D10 | `signoff sim signoff/angle_range.toml converter --corner ff_hot` | ff_hot |
 | D11 | `signoff sim signoff/angle_range.toml logic` | none |
 | A1, A2, A3 | `signoff sim signoff/angle_range.toml agreement --corner C` | tt, ss_cold, ff_hot |
+| C3 | `.ci/run` of commit 00036db in a clean clone with an empty HOME, the whole `signoff run` of both configurations (README, CPU time) | every corner and crossing of the rows, 30 samples |
 | M5 | `signoff sim signoff/angle_range.toml model --corner tt --samples 30 -j 1` (converter model note) | tt, 30 mismatch samples |
 | M6 | `signoff sim signoff/angle_range.toml model --corner ff_hot --at vdd=1.62 --samples 0` (converter model note) | ff_hot at 1.62 V |
 | L5 | `comparator_noise` in 30 mismatch samples through a scratch copy of the configuration with a samples row on `comparator_noise.offset_mv` (comparator note) | tt, 30 mismatch samples |
