@@ -132,7 +132,7 @@ ngspice's `bypass` option skips a device's evaluation while its terminal voltage
 | B3 | K6, converter at ff_hot, seven frames | chosen set, `bypass=1` | 310 | all exact | 14.33 against K5 |
 | B4 | G5, logic deck at tt | chosen set, `bypass=1` | 341 | frame check passes | 56.618 nW, 0.18 % from G4 |
 
-Bypass saved about a quarter of a frame's time. B0 and B1 ran side by side, and B0 shows that a frame of the chosen set takes 71 s with few other runs on the machine, against 116 s in W6 with six to eight. But bypass shifts every residual of a frame alike by 5 to 14 uV at ff_hot (B2, B3), a sampling error rather than a decision's, and B3 breaks the 10 uV rule at the narrow frame at code 1021, where the last residuals are 0.12 mV. No deck takes it. The logic deck kept its energy with it (B4), but it was not tried there further.
+Bypass saved about a quarter of a frame's time. B0 and B1 ran side by side, and B0 shows that a frame of the chosen set takes 71 s with few other runs on the machine, against 116 s in W6 with six to eight. But bypass shifts every residual of a frame alike by 5 to 14 uV at ff_hot (B2, B3), a sampling error rather than a decision's, and B3 breaks the 10 uV rule at the narrow frame at code 1021, where the last residuals are 0.12 mV. No deck of the front end takes it. The logic deck kept its energy and its frame with it (B4), and has no residual to shift. Run side by side with G5, one thread each and no other run on the machine, it took 410 s against 529 s (B5 with bypass, B6 as G5, 56.618 and 56.598 nW, 0.18 % and 0.21 % from G4), so the logic deck takes bypass. B6 also shows that the logic deck at G5's options takes 8.8 minutes alone, not the 5.3 that the scaling below estimated.
 
 ### Offset deck
 
@@ -155,11 +155,11 @@ The agreement levels sit 0.3 LSB from a code edge, so we tried the agreement dec
 |---|---|---|
 | `converter.sp`, `agreement.sp`, `conversion.sp` | `method=gear reltol=5e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu` | 5 us |
 | `offset.sp` | `method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu` | 5 us |
-| `logic_power.sp` | `method=gear reltol=2e-3 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15 klu` | 5 us |
+| `logic_power.sp` | `method=gear reltol=2e-3 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15 klu bypass=1` | 5 us |
 
 The converter, agreement and conversion decks take reltol 5e-4, the largest tried that kept every code of the converter deck at ff_hot (K6), and the offset deck 1e-3 (Offset deck). Reltol 1e-3 costs about a third less but turned the fifth frame's code there (K3). Against the ten times tighter reference W8 (`reltol=5e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, 1 us) the conversion frame at tt keeps its code and every residual within 1.33 uV, and against F5 the frame near full scale at ff_hot within 1.90 uV (F4). One frame now takes 1.6 to 1.9 CPU minutes while six to eight runs share the machine (W6, F4, and the offset deck by `signoff sim` at tt, run O1, 97 s with `offset_mv` 0.1221 as before), against about 2.8 with set B (W0). That misses the aim of 1.5 minutes. Reltol 1e-3 would meet it (W5, F2) but moves a code, and the rule comes first.
 
-The logic deck takes reltol 2e-3 with trtol 1. Its frame check passes and its energy is within 0.2 % of G0 and 0.21 % of the reference G4, at 40 % of G0's CPU time under the same load. Abstol, vntol and chgtol stay, because ten times looser they stuck the counter (G1, G2).
+The logic deck takes reltol 2e-3 with trtol 1, and device bypass (B5). Its frame check passes and its energy is within 0.2 % of G0 and 0.21 % of the reference G4, at 40 % of G0's CPU time under the same load. Abstol, vntol and chgtol stay, because ten times looser they stuck the counter (G1, G2).
 
 Both keep the bench clock with its four breakpoints a cycle, the pre-roll of reset and 4.5 cycles, the input steps and the saved vectors as they were. The clock's edges are where the points are (Profile), and the kit cells need them listed (failure note on the logic in transient). The pre-roll holds about 5 % of a frame's points. The saved vectors are those that the measurements read.
 
