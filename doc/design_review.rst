@@ -377,7 +377,8 @@ Review of the whole specification built
        steps with a 200 ns step cap.
      - Tolerance study, and the README's CPU table from the clean-clone run
        C3: 20.3 minutes of wall time and 134.1 CPU minutes on 8 cores, with
-       SIGNOFF PASS on both configurations.
+       SIGNOFF PASS on both configurations, and C4 with bypass in the logic
+       deck: 20.9 and 135.8.
    * - R24
      - minor
      - The README did not say why no stability or start-up row applies.

@@ -167,7 +167,7 @@ The configuration's `minutes` are about twice the time that a run should now tak
 
 ### Not run
 
-The seven-frame converter deck was not run at ten times tighter tolerances. With the chosen set it ran at tt, ss_cold, ff_hot and ff_hot at 1.62 V (K7, K8, K6, K9), and the agreement deck at tt only (A1). The code check rests on those runs, on K5 at set B and on the single frames. The offset samples were run in six of the 30 samples (O2, O3). No run was made alone, so the CPU times alone (the aims of 1.1 minutes a frame and 8 minutes for the logic deck) were not measured. Scaled by G5 against G0 from the 13 minutes that the logic deck took alone before, it should take about 5.3 minutes alone, and about 13 while CI runs. The clean-clone CI run C3 (README, CPU time), with about eight runs on the 8 cores, then gave 11.7 minutes of analysis for the converter deck at tt and 11.1 for the logic deck beside it, 10.0 to 12.0 for the converter deck at the other corners, 7.1 to 7.4 for the agreement deck and 0.9 to 1.5 for an offset sample at reltol 1e-3, every row met. The logic deck misses the 8-minute aim for one run while CI runs, and its time alone was not measured.
+The seven-frame converter deck was not run at ten times tighter tolerances. With the chosen set it ran at tt, ss_cold, ff_hot and ff_hot at 1.62 V (K7, K8, K6, K9), and the agreement deck at tt only (A1). The code check rests on those runs, on K5 at set B and on the single frames. The offset samples were run in six of the 30 samples (O2, O3). No run was made alone, so the CPU times alone (the aims of 1.1 minutes a frame and 8 minutes for the logic deck) were not measured. Scaled by G5 against G0 from the 13 minutes that the logic deck took alone before, it should take about 5.3 minutes alone, and about 13 while CI runs. The clean-clone CI run C3 (README, CPU time), with about eight runs on the 8 cores, then gave 11.7 minutes of analysis for the converter deck at tt and 11.1 for the logic deck beside it, 10.0 to 12.0 for the converter deck at the other corners, 7.1 to 7.4 for the agreement deck and 0.9 to 1.5 for an offset sample at reltol 1e-3, every row met. The logic deck missed the 8-minute aim for one run there. With device bypass it took 8.2 minutes in the next clean-clone run, C4, and 6.8 alone (B5).
 
 ## Block decks
 
