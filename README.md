@@ -100,7 +100,7 @@ Runs named above other than C3:
 
 Run C3 is `.ci/run` in a clean clone of commit 00036db with an empty HOME, timed by the shell's `time`. It took 20.3 minutes of wall time and 134.1 CPU minutes of user time (1.3 of system time) on 8 cores, within the aims of 30 minutes and 160 CPU minutes. On a machine of 2 cores that should come to about 70 minutes, which was not measured. `signoff run` on `signoff/angle_range.toml` took 18.3 minutes for its 32 row items and 12 s for its three faults, and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` took about 25 s and ended SIGNOFF PASS. The tests and `make flow` came ahead of them. The converter at tt, whose converter and logic decks run side by side, took 11.7 minutes.
 
-A second clean-clone run, C4, of commit 1ba52d7, which added device bypass to the logic deck only (tolerance study, Device bypass), took 20.9 minutes of wall time and 135.8 CPU minutes of user time and ended SIGNOFF PASS on both configurations. Every figure was the same as in C3 except the logic's power, 56.62 nW (119.18 nW in all), and its logic deck took 8.2 minutes against 11.1 in C3. The other runs took up to a tenth longer or shorter than in C3 with the same decks, which is how far the time of a run moves with the load on the machine.
+A second clean-clone run, C4, of commit 1ba52d7, which added device bypass to the logic deck only (tolerance study, Device bypass), took 20.9 minutes of wall time and 135.8 CPU minutes of user time and ended SIGNOFF PASS on both configurations. Every figure was the same as in C3 except the logic's power, 56.62 nW (119.18 nW in all), and its logic deck took 8.2 minutes against 11.1 in C3. The other runs took up to a fifth longer or shorter than in C3 with the same decks, which is how far the time of a run moves with the load on the machine.
 
 Each deck now sets its own tolerances, chosen by what its figure needs and held to the rule of the tolerance study at ten times tighter (tolerance study, Whole-frame decks and the logic deck, and Block decks). Against run C2 of commit ef9c526, which took 45.3 minutes and 272.7 CPU minutes, a co-simulated frame costs less than half, the logic deck a third, and the droop and kickback decks less than half.
 
