@@ -21,10 +21,10 @@ Vrst rst_src 0 PWL(0 0 {2*T} 0 {2*T+5n} {vdd})
 Vnarrow narrow_src 0 0
 
 .control
-* Whole-frame tolerances (tolerance study, whole-frame decks). At reltol 1e-3
-* the converter deck's narrow 1021 frame, whose last residual is 0.12 mV, gave
-* 1022 at ff_hot. KLU takes less CPU than SPARSE on this deck.
-option method=gear reltol=5e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu
+* Reltol 5e-4 over the configuration's options. At 1e-3 the converter deck's
+* narrow 1021 frame gave 1022 at ff_hot (tolerance study, whole-frame decks).
+* KLU takes less CPU than SPARSE on this deck.
+option klu reltol=5e-4
 save v(xdut.xfront.top_p) v(xdut.xfront.top_n) v(xdut.clkc) v(xdut.cmp) v(xdut.smp_top) v(eoc)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 * 36.5 cycles: start-up and one frame, steps of up to 5 us between edges

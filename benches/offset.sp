@@ -16,11 +16,11 @@ Vrst rst_src 0 PWL(0 0 {2*T} 0 {2*T+5n} {vdd})
 Vnarrow narrow_src 0 {vdd}
 
 .control
-* Reltol 1e-3, twice that of the other whole-frame decks. The samples run at
-* tt only, where the frame kept its code and its residuals at ten times tighter
-* tolerances (tolerance study, offset deck). KLU takes less CPU than SPARSE on
-* this deck.
-option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu
+* Reltol 1e-3 over the configuration's options, twice that of the other
+* whole-frame decks. The samples run at tt only, where the frame kept its code
+* and its residuals at ten times tighter tolerances (tolerance study, offset
+* deck). KLU takes less CPU than SPARSE on this deck.
+option klu reltol=1e-3
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
 * 36.5 cycles: start-up and one frame, steps of up to 5 us between edges

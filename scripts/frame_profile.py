@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
 
-CYCLE = 1 / 32768
 # Cycle 0 of the first frame starts at 4.5 cycles, its decisions fill cycles 21 to 30
 FIRST = 4.5
 DECISIONS = range(21, 31)
@@ -24,7 +23,7 @@ def main(argv=None):
     except measure.MeasureError as error:
         print(f"frame_profile: {error}", file=sys.stderr)
         return 2
-    cycle = np.floor(time / CYCLE - FIRST).astype(int)
+    cycle = np.floor(time / measure.CYCLE - FIRST).astype(int)
     counts = {c: int(np.count_nonzero(cycle == c)) for c in range(-5, 33)}
     startup = sum(n for c, n in counts.items() if c < 0)
     sampling = [counts[c] for c in range(0, 21)]

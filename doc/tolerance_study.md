@@ -153,9 +153,11 @@ The agreement levels sit 0.3 LSB from a code edge, so we tried the agreement dec
 
 | deck | options in its `.control` block | maximum step |
 |---|---|---|
-| `converter.sp`, `agreement.sp`, `conversion.sp` | `method=gear reltol=5e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu` | 5 us |
-| `offset.sp` | `method=gear reltol=1e-3 abstol=1e-13 vntol=1e-7 chgtol=1e-15 xtrtol=7 klu` | 5 us |
+| `converter.sp`, `agreement.sp`, `conversion.sp` | `klu reltol=5e-4` over set B, so gear, abstol 1e-13, vntol 1e-7, chgtol 1e-15 and xtrtol 7 | 5 us |
+| `offset.sp` | `klu reltol=1e-3` over set B | 5 us |
 | `logic_power.sp` | `method=gear reltol=2e-3 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15 klu bypass=1` | 5 us |
+
+The whole-frame decks set only KLU and reltol over set B of `[spice]`, which the header of every run holds. Runs of the conversion deck at tt and the offset deck at tt with this line and with the whole set written out in the deck as at commit 52dc442 (`signoff sim`, run side by side) wrote byte-identical waveforms, code 682 and `offset_mv` 0.1221.
 
 The converter, agreement and conversion decks take reltol 5e-4, the largest tried that kept every code of the converter deck at ff_hot (K6), and the offset deck 1e-3 (Offset deck). Reltol 1e-3 costs about a third less but turned the fifth frame's code there (K3). Against the ten times tighter reference W8 (`reltol=5e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, 1 us) the conversion frame at tt keeps its code and every residual within 1.33 uV, and against F5 the frame near full scale at ff_hot within 1.90 uV (F4). One frame now takes 1.6 to 1.9 CPU minutes while six to eight runs share the machine (W6, F4, and the offset deck by `signoff sim` at tt, run O1, 97 s with `offset_mv` 0.1221 as before), against about 2.8 with set B (W0). That misses the aim of 1.5 minutes. Reltol 1e-3 would meet it (W5, F2) but moves a code, and the rule comes first.
 
