@@ -5,7 +5,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth flow clocks cdac tables decks layout layout-plot converter offset frame-cells crossings datasheet-runs datasheet-plots rtl-test rtl-test-raw test signoff signoff-comparator check clean
+.PHONY: all synth flow clocks cdac tables decks layout layout-plot converter offset frame-cells crossings datasheet-runs datasheet-plots rtl-test rtl-test-raw test signoff signoff-comparator signoff-cdac check clean
 
 # Every target that runs signoff takes its prerequisites from this one list,
 # because the configuration simulates the extracted comparator and the
@@ -70,10 +70,12 @@ decks:
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/comparator.py build/gds/comparator.gds
+	$(PYTHON) layout/cdac.py build/gds/cdac.gds > build/gds/cdac_placement.txt
 
-# The klayout module draws the plot, so this runs where PYTHON_EXE has it.
+# The klayout module draws the plots, so this runs where PYTHON_EXE has it.
 layout-plot: layout
 	$(PLOT_PYTHON) layout/plot.py build/gds/comparator.gds doc/comparator_layout.png
+	$(PLOT_PYTHON) layout/plot.py build/gds/cdac.gds doc/cdac_layout.png
 
 # BENCH CLOCKS
 build/clock_%.inc: benches/clock.py
@@ -151,7 +153,10 @@ signoff: $(SIGNOFF_PREREQS)
 signoff-comparator: $(SIGNOFF_PREREQS)
 	signoff run signoff/comparator.toml
 
-check: test signoff signoff-comparator
+signoff-cdac: $(SIGNOFF_PREREQS)
+	signoff run signoff/cdac.toml
+
+check: test signoff signoff-comparator signoff-cdac
 
 clean:
 	rm -rf build

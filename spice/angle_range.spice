@@ -85,6 +85,9 @@ xtopn top_n vcm smp_top vdd vss topplate_switch
 xcmp top_n top_p clkc cmp cmpb vdd vss comparator
 
 * ESTIMATED WIRE LOADS
+* trunk from each drawn array to its top-plate switch and the comparator
+Cw_top_p top_p vss 60f
+Cw_top_n top_n vss 60f
 * reference and input trunks run past 11 switches a side
 Cw_refp refp vss 80f
 Cw_refn refn vss 80f

@@ -4,9 +4,7 @@ from pathlib import Path
 
 BITS = 10
 UNIT_UM = 3.0          # w = l, 19.8 fF at the typical corner
-BOTTOM_FF = 1.0        # metal3 plate, its perimeter and strap, a unit
-TOP_WIRE_FF = 0.2      # metal4 top-plate strap a unit
-TOP_TRUNK_FF = 60.0    # run from the array to the comparator
+EDGE_DUMMIES = 4 * 33  # ring around the 32 x 32 grid of the layout
 
 
 def unit(name, top, bottom):
@@ -28,12 +26,9 @@ def main():
             lines.append(unit(f"c{bit}_{index}", "top", f"b{bit}"))
     lines.append(unit("cd", "top", "bd"))
 
-    lines += ["", "* ESTIMATED WIRE LOADS"]
-    for bit in reversed(range(BITS)):
-        lines.append(f"Cbot{bit} b{bit} vss {2 ** bit * BOTTOM_FF:g}f")
-    lines.append(f"Cbotd bd vss {BOTTOM_FF:g}f")
-    total_top = 2 ** BITS * TOP_WIRE_FF + TOP_TRUNK_FF
-    lines.append(f"Ctop top vss {total_top:g}f")
+    lines += ["", "* EDGE DUMMIES", "* Both plates on vss, as drawn. The wiring is extracted from the layout."]
+    for index in range(EDGE_DUMMIES):
+        lines.append(unit(f"e{index}", "vss", "vss"))
     lines += [".ends cdac", ""]
 
     Path(__file__).with_name("cdac.spice").write_text("\n".join(lines))
