@@ -112,11 +112,11 @@ crossings: $(SIGNOFF_PREREQS)
 	$(PYTHON) scripts/crossings.py
 
 # DATASHEET
-# The plots read back these runs and are not made in CI. Sample 29 has the
+# The plots read back these runs and are not made in CI. Sample 19 has the
 # largest DNL of the 30 fixed-seed samples at tt.
 DATASHEET := build/datasheet
 DATASHEET_MODEL ?= $(DATASHEET)/model_ff_hot/spec/model/ff_hot
-DATASHEET_SAMPLE ?= $(DATASHEET)/model_tt/spec/model/tt_sample_29
+DATASHEET_SAMPLE ?= $(DATASHEET)/model_tt/spec/model/tt_sample_19
 DATASHEET_CONVERSION ?= $(DATASHEET)/conversion/spec/conversion/tt
 DATASHEET_NOISE ?= $(DATASHEET)/comparator_noise/spec/values.csv
 

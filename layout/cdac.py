@@ -2,17 +2,7 @@ import sys
 
 import gdstk
 
-# LAYERS
-M1 = (68, 20)
-VIA1 = (68, 44)
-M2 = (69, 20)
-VIA2 = (69, 44)
-M3 = (70, 20)
-VIA3 = (70, 44)
-M4 = (71, 20)
-CAPM = (89, 44)
-LABEL = {M2: (69, 5), M4: (71, 5)}
-PIN = {M2: (69, 16), M4: (71, 16)}
+from shapes import CAPM, LIB, M1, M2, M3, M4, VIA1, VIA2, VIA3, box, label, new_cell, snap, square
 
 # GRID
 # 32 x 32 units in a ring of edge dummies. The x pitch is the closest that
@@ -59,28 +49,7 @@ TRUNK_PITCH = 0.7
 NETS = ["9", "8", "7", "6", "5", "4", "3", "2", "1", "0", "d"]
 UNITS = {net: 1 if net == "d" else 2 ** int(net) for net in NETS}
 
-lib = gdstk.Library("angle_range", unit=1e-6, precision=1e-9)
-top = lib.new_cell("cdac")
-
-
-# SHAPES
-def snap(v):
-    return round(v / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                            (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, x, y, text):
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-    square(PIN[layer], x, y, 0.2)
+top = new_cell("cdac")
 
 
 # PLACEMENT
@@ -239,15 +208,15 @@ def main():
         box(M4, strap_l, y + STRAP[0], spine, y + STRAP[1])
     y_first = origin(0, 0)[1] + STRAP[0]
     box(M4, spine - SPINE_W / 2, y_first, spine + SPINE_W / 2, y_top + 1.0)
-    label(M4, spine, y_top + 0.7, "top")
+    label(M4, spine, y_top + 0.7, "top", port=True)
 
     # VSS RAILS AND TRUNKS
     for x0, x1 in (rail_l, rail_r):
         box(M2, x0, y_bottom, x1, y_top)
-    label(M2, (rail_l[0] + rail_l[1]) / 2, y_bottom + 0.5, "vss")
+    label(M2, (rail_l[0] + rail_l[1]) / 2, y_bottom + 0.5, "vss", port=True)
     for net, x in trunk_x.items():
         box(M2, x - TRUNK_W / 2, y_bottom, x + TRUNK_W / 2, y_top)
-        label(M2, x, y_bottom + 0.3, "bd" if net == "d" else f"b{net}")
+        label(M2, x, y_bottom + 0.3, "bd" if net == "d" else f"b{net}", port=True)
 
     # MAP
     print("placement, row 31 at the top, edge dummies x")
@@ -259,7 +228,7 @@ def main():
     print("bit  centroid offset (rows, columns)")
     for net, dr, dc in centroids:
         print(f"{net:>3}  {dr:+.2f} {dc:+.2f}")
-    lib.write_gds(sys.argv[1])
+    LIB.write_gds(sys.argv[1])
 
 
 if __name__ == "__main__":

@@ -1,48 +1,12 @@
 import sys
 
-import gdstk
+from shapes import (CAPM, DIFF, LI, LICON, LIB, M1, M2, M3, M4, MCON, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1,
+                    VIA2, VIA3, box, label, new_cell, square)
 
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-M1 = (68, 20)
-VIA1 = (68, 44)
-M2 = (69, 20)
-VIA2 = (69, 44)
-M3 = (70, 20)
-VIA3 = (70, 44)
-M4 = (71, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LABEL = {M1: (68, 5), M4: (71, 5)}
-PIN = {M1: (68, 16)}
-
-lib = gdstk.Library("angle_range", unit=1e-6, precision=1e-9)
-top = lib.new_cell("comparator")
+new_cell("comparator")
 
 
 # SHAPES
-def snap(v):
-    return round(v / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                            (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 def wire(layer, points, width):
     half = width / 2
     for (xa, ya), (xb, yb) in zip(points, points[1:]):
@@ -54,12 +18,6 @@ WIDTH = {LI: 0.17, M1: 0.23, M2: 0.23, M3: 0.5, M4: 0.5}
 
 def route(layer, *points):
     wire(layer, points, WIDTH[layer])
-
-
-def label(layer, x, y, text, port=False):
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-    if port:
-        square(PIN[layer], x, y, 0.2)
 
 
 # CONTACT STACK
@@ -477,4 +435,4 @@ label(M1, -10.0, 1.9, "clkc", port=True)
 label(M1, 0, 30.55, "vdd", port=True)
 label(M1, 0, 0.205, "vss", port=True)
 
-lib.write_gds(sys.argv[1])
+LIB.write_gds(sys.argv[1])

@@ -1,6 +1,7 @@
 import importlib.util
 import re
 import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build/extracted/cdac.spice"
 
+sys.path.insert(0, str(ROOT / "layout"))
 spec = importlib.util.spec_from_file_location("cdac_layout", ROOT / "layout/cdac.py")
 cdac = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cdac)

@@ -8,8 +8,8 @@ Two commands on a fresh clone, with the tools below installed. Each was run on a
 
 | command | what it does | time in Q1 |
 |---|---|---|
-| `make converter` | draws the comparator, synthesises the logic, runs the flow and then the converter bench at tt: each frame's level, common mode, range, code and ideal code, the largest code error and the power with its parts | 10.6 minutes of wall time, 19.7 CPU minutes (the converter deck and the logic deck run side by side) |
-| `make test` | the tests of the model, the measurement code, the flow report reader and the netlist writer, and the RTL bench on the RTL and the gate netlist | 5.5 s |
+| `make converter` | draws the comparator and the capacitor array, synthesises the logic, runs the flow and then the converter bench at tt: each frame's level, common mode, range, code and ideal code, the largest code error and the power with its parts | 10.6 minutes of wall time, 19.7 CPU minutes (the converter deck and the logic deck run side by side) |
+| `make test` | the tests of the model, the measurement code, the flow report reader, the netlist writer and the array's layout, and the RTL bench on the RTL and the gate netlist | 5.5 s (Q1, before the array's test, which draws and extracts the array in about 3 s more) |
 
 `make check` is the whole sign-off, which `.ci/run` calls.
 
@@ -29,49 +29,69 @@ The converter has no feedback amplifier and no self-biased block. The comparator
 
 ## Simulation
 
-The whole-frame benches (`converter`, `agreement`, `offset`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the logic on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That netlist is the final netlist of the stock OpenROAD flow, with its clock tree and port buffers (logic flow note). That deck checks its own frame and fails on a wrong one, and it runs beside the co-simulated deck. Every bench simulates the comparator as extracted from its layout and the other blocks from their schematics, so figures from these benches are stated as schematic with the extracted comparator, control co-simulated from its gate netlist.
+The whole-frame benches (`converter`, `agreement`, `offset`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the logic on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That netlist is the final netlist of the stock OpenROAD flow, with its clock tree and port buffers (logic flow note). That deck checks its own frame and fails on a wrong one, and it runs beside the co-simulated deck. Every bench simulates the comparator and both capacitor arrays as extracted from their layouts and the other blocks from their schematics, so figures from these benches are stated as schematic with the extracted comparator and arrays, control co-simulated from its gate netlist. The top level is a schematic, which carries the trunk from each array to the comparator as an estimated load (capacitor array note).
 
 ## Sign-off
 
-`signoff` is the machine's sign-off command, and this project needs it. `make check` runs `signoff run` on `signoff/angle_range.toml` (kind models, every row of the specification and the project's own rows) and on `signoff/comparator.toml` (kind analog, the drawn comparator). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. `signoff/cdac.limits.toml` is an equal copy of the locked limits of the capacitor array, which is not drawn yet, so no configuration includes it and `signoff/pending` lists it. `signoff lock` compares it with the lock.
+`signoff` is the machine's sign-off command, and this project needs it. `make check` runs `signoff run` on `signoff/angle_range.toml` (kind models, every row of the specification and the project's own rows), on `signoff/comparator.toml` (kind analog, the drawn comparator) and on `signoff/cdac.toml` (kind analog, the drawn capacitor array with the `dnl_wide` row on the two extracted arrays alone). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. `signoff lock` compares the three copies of locked limits in `signoff/` with the lock.
 
 The converter model (`model/converter.py`) gives the SNDR and DNL rows. The `model` bench simulates the model's blocks at the run's corner (both capacitor arrays, the front end's top-plate swing, the extracted comparator's noise, offset and kickback, and one droop frame of the front end) and builds the model from them, and in each mismatch sample it simulates the two capacitor arrays alone (converter model note). The `agreement` bench holds the model against four co-simulated frames at every corner. The logic goes through the kit's stock OpenROAD flow at its slow and fast corners (logic flow note).
 
 ## Results
 
-Rows marked C3 come from the clean-clone `.ci/run` of commit 00036db (run C3, described under CPU time). Every bench there simulated the comparator as extracted from its layout and the other blocks from their schematics. Converter, agreement and offset figures are schematic with the extracted comparator, control co-simulated from its gate netlist. Model figures take their parameters from block simulations at the same corner. Other rows name their run, and the runs are listed below the table.
+Rows marked C5 come from the clean-clone `.ci/run` of commit 4f376f7 (run C5, described under CPU time). Every bench there simulated the comparator and both capacitor arrays as extracted from their layouts and the other blocks from their schematics. Converter, agreement and offset figures are schematic with the extracted comparator and arrays, control co-simulated from its gate netlist. Model figures take their parameters from block simulations at the same corner. Other rows name their run, and the runs are listed below the table.
 
 | figure | specification | result | corner | source | run |
 |---|---|---|---|---|---|
-| SNDR, wide range, -1 dBFS at 249.25 Hz, 4096 samples | >= 56 dB | 60.50, 60.62, 60.27 dB | tt, ss_cold, ff_hot | model | C3 |
-| SNDR, narrow range | >= 50 dB (stretch 54) | 56.90, 57.45, 55.68 dB | tt, ss_cold, ff_hot | model | C3 |
-| wide DNL, mean plus three sigma of 30 mismatch samples | <= 0.6 LSB | 0.091 LSB | tt | model, capacitor arrays under mismatch | C3 |
-| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C3 |
-| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -2.66 to +3.25 mV | tt | schematic and extracted comparator, both with mismatch | C3 |
-| differential top-plate droop | <= 100 uV | 8.4 uV | ff_hot | schematic, extracted comparator | C3 |
-| power of the whole converter, co-simulated front end plus logic deck | <= 350 nW (stretch 200) | 119.2 nW | tt | schematic, extracted comparator, logic deck on the flow's netlist | C3 |
-| model against transistors, four DC levels, wide and narrow | <= 1 LSB | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C3 |
-| the same, no code may differ | 0 LSB (own rows `agreement_exact_wide`, `agreement_exact_narrow`) | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C3 |
-| code error of the whole converter, seven frames | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator | C3 |
-| logic bench failures, RTL and gate netlist | 0 | 0 | none | Icarus | C3 |
-| outputs unknown after reset | 0 | 0 | none | Icarus | C3 |
-| worst setup slack of the logic, 5% derate | >= 0 | 8255.709 ns | flow's slow and fast | flow's extracted layout | C3 |
-| worst hold slack of the logic, 5% derate | >= 0 | 0.206 ns | flow's slow and fast | flow's extracted layout | C3 |
-| violations after detailed routing | 0 | 0 | none | flow's routed layout | C3 |
-| clock-gating check of `clkc`, setup and hold slack | | 15256.546 and 0.656 ns | flow's slow and fast | flow's extracted layout | C3 |
-| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (own row) | 11.3 kOhm | ss_cold | schematic | C3 |
-| top-plate switch leakage difference | <= 1.5 pA (own row) | 0.006 pA | ff_hot | schematic | C3 |
-| smallest input beyond the comparator's own offset that it decides rightly in both signs, 4 and 8 kOhm returns | <= 61 uV (own row) | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted | C3 |
-| the same with the comparator's inputs at 0.8 and 1.0 V | <= 61 uV (own rows `kickback_inputs_0v8`, `kickback_inputs_1v0`) | 37.1 and 54.2 uV | ff_hot | extracted | C3 |
-| SNDR with each sample's arrays and kT/C, no comparator term, mean minus three sigma of 30 samples, wide and narrow | >= 60.5 and >= 60 dB (own rows `sndr_wide_mismatch`, `sndr_narrow_mismatch`) | 60.886 and 60.554 dB | tt | model, capacitor arrays under mismatch | C3 |
-| the rows ending in `_low_supply`: code error, droop, comparator noise, top-plate leakage, kickback, wide and narrow SNDR | as their rows | 0 LSB, 5.7 uV, 97.5 uV rms, 0.006 pA, 28.3 uV, 60.33 and 55.79 dB | ff_hot at 1.62 V | as their rows | C3 |
-| comparator DRC and LVS | clean, matched | clean, 40 devices and 7 ports matched | | extracted | C3, `signoff/comparator.toml` |
+| SNDR, wide range, -1 dBFS at 249.25 Hz, 4096 samples | >= 56 dB | 60.51, 60.63, 60.28 dB | tt, ss_cold, ff_hot | model | C5 |
+| SNDR, narrow range | >= 50 dB (stretch 54) | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model | C5 |
+| wide DNL, mean plus three sigma of 30 mismatch samples | <= 0.6 LSB | 0.081 LSB | tt | model, extracted capacitor arrays under mismatch, in both configurations | C5 |
+| wide DNL of the drawn arrays without mismatch | <= 0.1 LSB (architecture's budget) | 0.013, 0.012, 0.015 LSB | tt, ss_cold, ff_hot | model, extracted arrays | C5 |
+| capacitor array DRC and LVS | clean, matched | clean, 1156 devices and 13 ports matched | | extracted | C5, `signoff/cdac.toml` |
+| top-plate parasitic of an array and its trunk | <= 2 % of the array (architecture's budget) | 1.64, 1.40, 1.95 % | tt, ss_cold, ff_hot | extracted array, estimated 60 fF trunk | C5 |
+| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C5 |
+| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -2.36 to +2.87 mV | tt | schematic, extracted comparator and arrays, all with mismatch | C5 |
+| differential top-plate droop | <= 100 uV | 5.8 uV | ff_hot | schematic, extracted comparator and arrays | C5 |
+| power of the whole converter, co-simulated front end plus logic deck | <= 350 nW (stretch 200) | 126.6 nW | tt | schematic, extracted comparator and arrays, logic deck on the flow's netlist | C5 |
+| model against transistors, four DC levels, wide and narrow | <= 1 LSB | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic, extracted comparator and arrays | C5 |
+| the same, no code may differ | 0 LSB (own rows `agreement_exact_wide`, `agreement_exact_narrow`) | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C5 |
+| code error of the whole converter, seven frames | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator and arrays | C5 |
+| logic bench failures, RTL and gate netlist | 0 | 0 | none | Icarus | C5 |
+| outputs unknown after reset | 0 | 0 | none | Icarus | C5 |
+| worst setup slack of the logic, 5% derate | >= 0 | 8255.709 ns | flow's slow and fast | flow's extracted layout | C5 |
+| worst hold slack of the logic, 5% derate | >= 0 | 0.206 ns | flow's slow and fast | flow's extracted layout | C5 |
+| violations after detailed routing | 0 | 0 | none | flow's routed layout | C5 |
+| clock-gating check of `clkc`, setup and hold slack | | 15256.546 and 0.656 ns | flow's slow and fast | flow's extracted layout | C5 |
+| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (own row) | 11.3 kOhm | ss_cold | schematic | C5 |
+| top-plate switch leakage difference | <= 1.5 pA (own row) | 0.006 pA | ff_hot | schematic | C5 |
+| smallest input beyond the comparator's own offset that it decides rightly in both signs, 4 and 8 kOhm returns | <= 61 uV (own row) | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted | C5 |
+| the same with the comparator's inputs at 0.8 and 1.0 V | <= 61 uV (own rows `kickback_inputs_0v8`, `kickback_inputs_1v0`) | 37.1 and 54.2 uV | ff_hot | extracted | C5 |
+| SNDR with each sample's arrays and kT/C, no comparator term, mean minus three sigma of 30 samples, wide and narrow | >= 60.5 and >= 60 dB (own rows `sndr_wide_mismatch`, `sndr_narrow_mismatch`) | 60.903 and 60.579 dB | tt | model, extracted capacitor arrays under mismatch | C5 |
+| the rows ending in `_low_supply`: code error, droop, comparator noise, top-plate leakage, kickback, wide and narrow SNDR | as their rows | 0 LSB, 6.7 uV, 97.5 uV rms, 0.006 pA, 28.3 uV, 60.33 and 55.78 dB | ff_hot at 1.62 V | as their rows | C5 |
+| comparator DRC and LVS | clean, matched | clean, 40 devices and 7 ports matched | | extracted | C5, `signoff/comparator.toml` |
 | comparator offset without mismatch, decision time, energy a decision | | -0.005 mV, 0.54 us, 3.42 pJ | tt | extracted | comparator note, run L1 |
 | comparator offset over 30 mismatch samples, mean and sigma | | -0.085 and 1.12 mV | tt | extracted | comparator note, run L5 |
-| power parts: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 43.2, 19.4 and 56.6 nW | tt | as the power row | C3 |
-| front-end power parts: `vdd`, `refp_wide` | | 33.2 and 22.8 nW, 66.8 and 16.3 nW, 37.1 and 16.5 nW | ss_cold, ff_hot, ff_hot at 1.62 V | schematic, extracted comparator | C3 |
+| power parts: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 43.1, 26.8 and 56.6 nW | tt | as the power row | C5 |
+| front-end power parts: `vdd`, `refp_wide` | | 33.2 and 30.3 nW, 72.4 and 23.7 nW, 37.1 and 23.9 nW | ss_cold, ff_hot, ff_hot at 1.62 V | schematic, extracted comparator and arrays | C5 |
 | largest current between the range selector's wide and narrow pairs at a range change | | 0.053 and 0.110 uA | tt, ff_hot | schematic | failure note on the range selector pairs |
 | front-end supply leakage in conversion | | 0.649 nA | ff_hot | schematic, extracted comparator | failure note on the range selector pairs |
+
+On the drawn arrays the figures moved little from the schematic arrays of run C3. The arrays' wiring adds 0.739 fF between the top plate and each unit (3.7 % of the unit), which scales every bit alike, and their bottom plates carry 3.4 pF to `vss` and the substrate and 1.5 pF between bits, against the schematic's estimate of 1 fF a unit (capacitor array note). That charge is drawn from `refp_wide`, whose power rose by 7.4 nW at tt. The `vdd` part rose by 5.6 nW at ff_hot alone, which we have not traced.
+
+| figure | schematic arrays, C3 | extracted arrays, C5 |
+|---|---|---|
+| SNDR wide at tt, ss_cold, ff_hot (dB) | 60.50, 60.62, 60.27 | 60.51, 60.63, 60.28 |
+| SNDR narrow at tt, ss_cold, ff_hot (dB) | 56.90, 57.45, 55.68 | 56.91, 57.43, 55.75 |
+| wide DNL, mean plus three sigma (LSB) | 0.091 | 0.081 |
+| SNDR with mismatch, wide and narrow (dB) | 60.886, 60.554 | 60.903, 60.579 |
+| agreement and code error, every corner (LSB) | 0 | 0 |
+| offset, mean minus and plus three sigma (mV) | -2.66 to +3.25 | -2.36 to +2.87 |
+| droop at ff_hot, and at 1.62 V (uV) | 8.4, 5.7 | 5.8, 6.7 |
+| power at tt: whole, `vdd`, `refp_wide`, logic (nW) | 119.2, 43.2, 19.4, 56.6 | 126.6, 43.1, 26.8, 56.6 |
+| `refp_wide` at ss_cold, ff_hot, ff_hot at 1.62 V (nW) | 22.8, 16.3, 16.5 | 30.3, 23.7, 23.9 |
+| `vdd` at ss_cold, ff_hot, ff_hot at 1.62 V (nW) | 33.2, 66.8, 37.1 | 33.2, 72.4, 37.1 |
+
+The extracted netlist orders its units differently and adds the 132 edge dummies, so each mismatch sample of C5 is a new draw, not the draw of C3 on new wiring.
 
 The seven frames of the converter bench are, in order: wide +0.6 V (beyond full scale, must give 1023), wide code 300, wide 1021, wide 2, narrow 1021, narrow -0.15 V (beyond full scale, must give 0) and narrow 2. Each input in range sits at the centre of its code. The common mode is at `vcm` beyond full scale and at `vcm` - 0.1 V and `vcm` + 0.1 V elsewhere in each range, and the range changes between the fourth and fifth frames. Codes 1021 and 2 put one DAC side mostly on `refp` and the other on `refn`, where the comparator's kickback returns through unequal resistance (failure note on comparator kickback). The power is taken over the second frame. The front end leaks little (0.62 nA at ff_hot), so its `vdd` power is switching energy at every corner, mostly the comparator's (3.4 pJ a decision at tt), the switch drivers' and that of the control's boundary cells.
 
@@ -79,60 +99,65 @@ The agreement bench converts four DC levels, each 0.3 LSB from a code edge, so a
 
 The extracted comparator keeps each finger as its own instance, so it draws mismatch in the offset samples too. On its own, over 30 samples at tt, it gave a sigma of 1.12 mV (comparator note, run L5), most of the converter's spread.
 
-Four faults are planted in C3, each a patch to a copy of the project:
+Five faults are planted in C5, each a patch to a copy of the project:
 
-| fault | patch | caught by | figure in C3 |
+| fault | patch | caught by | figure in C5 |
 |---|---|---|---|
 | regular-threshold input PMOS in the bit switch | `tests/faults/input_pmos_regular.patch` | `switch_ron` row | 617.7 kOhm at ss_cold |
-| dummy unit wired to the LSB's bottom plate in the array generator | `tests/faults/dummy_on_lsb.patch` | `dnl_wide` row of the model | 1.003 LSB |
+| dummy unit drawn on the LSB bus and listed on the LSB in the schematic, so LVS still matches | `tests/faults/dummy_on_lsb.patch` | `dnl_wide` row of the model | 1.004 LSB |
 | decision window of the RTL ending a cycle early | `tests/faults/decision_window_short.patch` | `logic_bench` row | 656 failures |
 | via that drops `dan` onto the `dap` bar in the comparator's layout | `tests/faults/dan_bar_short.patch` | LVS in `signoff/comparator.toml` | LVS mismatch |
+| one unit of bit 5 landed on the bit 6 bus in the array's layout | `tests/faults/unit_on_wrong_bus.patch` | LVS in `signoff/cdac.toml` | MIM area of bit 5 279 against 288 um^2, bit 6 585 against 576 |
 
-Runs named above other than C3:
+Runs named above other than C5:
 
 | run | what it is |
 |---|---|
+| C3 | the clean-clone `.ci/run` of commit 00036db, with the arrays from their schematics, described under CPU time |
 | L1 | `signoff run signoff/comparator.toml`, recorded in the comparator note |
 | L5 | `comparator_noise` in 30 mismatch samples at tt through a scratch copy of the configuration, recorded in the comparator note |
 | Q1 | the quick start's two commands on fresh clones of commit 2724409 with an empty HOME |
 
 ## CPU time
 
-Run C3 is `.ci/run` in a clean clone of commit 00036db with an empty HOME, timed by the shell's `time`. It took 20.3 minutes of wall time and 134.1 CPU minutes of user time (1.3 of system time) on 8 cores, within the aims of 30 minutes and 160 CPU minutes. On a machine of 2 cores that should come to about 70 minutes, which was not measured. `signoff run` on `signoff/angle_range.toml` took 18.3 minutes for its 32 row items and 12 s for its three faults, and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` took about 25 s and ended SIGNOFF PASS. The tests and `make flow` came ahead of them. The converter at tt, whose converter and logic decks run side by side, took 11.7 minutes.
+Run C5 is `.ci/run` in a clean clone of commit 4f376f7 with an empty HOME, timed by the shell's `time`, with every bench on the extracted arrays. It took 22.2 minutes of wall time and 146.5 CPU minutes of user time (1.5 of system time) on 8 cores, within the aims of 30 minutes and 160 CPU minutes. On a machine of 2 cores that should come to about 75 minutes, which was not measured. `signoff run` on `signoff/angle_range.toml` took 20.0 minutes for its 32 row items and 14 s for its three faults, and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` took about 25 s and on `signoff/cdac.toml` about 13 s, and both ended SIGNOFF PASS. The tests and `make flow` came ahead of them. The converter at tt, whose converter and logic decks run side by side, took 12.7 minutes.
 
-A second clean-clone run, C4, of commit 1ba52d7, which added device bypass to the logic deck only (tolerance study, Device bypass), took 20.9 minutes of wall time and 135.8 CPU minutes of user time and ended SIGNOFF PASS on both configurations. Every figure was the same as in C3 except the logic's power, 56.62 nW (119.18 nW in all), and its logic deck took 8.2 minutes against 11.1 in C3. The other runs took up to a fifth longer or shorter than in C3 with the same decks, which is how far the time of a run moves with the load on the machine.
+The commits after 4f376f7 change documents and plots, move the layers and shape functions of the two layout scripts into `layout/shapes.py`, and carry the fault patch of the array over to the moved lines. Both GDS files then held the same shapes and labels as before, compared shape by shape, pytest passed, and `signoff run` on `signoff/comparator.toml` and `signoff/cdac.toml` ended SIGNOFF PASS. The whole `.ci/run` was not rerun after them.
+
+The earlier clean-clone runs, with the arrays from their schematics, took 20.3 minutes and 134.1 CPU minutes (C3, commit 00036db) and 20.9 minutes and 135.8 CPU minutes (C4, commit 1ba52d7, device bypass added to the logic deck). Each run of C5 took up to a tenth longer than in C3 with the same deck. A run's time moves by up to a fifth with the load on the machine (C3 against C4), and the converter deck at tt on the extracted arrays took 10.1 minutes beside three other runs (run M2 of the capacitor array note), so we do not put the difference down to the arrays.
 
 Each deck now sets its own tolerances, chosen by what its figure needs and held to the rule of the tolerance study at ten times tighter (tolerance study, Whole-frame decks and the logic deck, and Block decks). Against run C2 of commit ef9c526, which took 45.3 minutes and 272.7 CPU minutes, a co-simulated frame costs less than half, the logic deck a third, and the droop and kickback decks less than half.
 
-Minutes a run, the analysis time that each deck's log prints (summed over the decks of a command bench), from the run folders of C3, where about eight runs shared the 8 cores at a time. One ngspice thread a run, except the converter at tt, which runs its logic deck in a second thread.
+Minutes a run, the analysis time that each deck's log prints (summed over the decks of a command bench), from the run folders of C5, where about eight runs shared the 8 cores at a time. One ngspice thread a run, except the converter at tt, which runs its logic deck in a second thread.
 
-| run | runs in C3 | minutes a run | minutes in all |
+| run | runs in C5 | minutes a run | minutes in all |
 |---|---|---|---|
-| `converter` bench at tt, seven co-simulated frames, with the logic deck on the flow's netlist beside it | 1 | 11.7 and 11.1 | 22.7 |
-| `converter` bench at ss_cold, ff_hot and ff_hot at 1.62 V, seven co-simulated frames | 3 | 12.0, 11.4 and 10.0 | 33.4 |
-| `agreement` bench, four co-simulated frames and the model's block decks | 3 | 8.9 to 9.1 (the deck 7.1 to 7.4) | 27.0 |
-| `offset` deck, one co-simulated frame a sample | 30 | 0.9 to 1.5 | 35.8 |
-| `model` bench at a corner: capacitor, attenuation, comparator, kickback and droop-frame decks | 4 | 1.3 to 1.6 (1.7 to 1.9 wall) | 7.3 wall |
+| `converter` bench at tt, seven co-simulated frames, with the logic deck on the flow's netlist beside it | 1 | 12.7 and 9.1 | 21.8 |
+| `converter` bench at ss_cold, ff_hot and ff_hot at 1.62 V, seven co-simulated frames | 3 | 13.2, 12.5 and 10.9 | 36.6 |
+| `agreement` bench, four co-simulated frames and the model's block decks | 3 | 9.2 to 10.2 (the deck 7.2 to 8.7) | 28.9 |
+| `offset` deck, one co-simulated frame a sample | 30 | 1.1 to 1.6 | 40.4 |
+| `model` bench at a corner: capacitor, attenuation, comparator, kickback and droop-frame decks | 4 | 1.4 to 2.0 | 7.1 |
 | `model` bench in a mismatch sample, the capacitor deck alone | 30 | about 1 s | 0.3 wall |
-| `droop` deck, front end for four frames, at ff_hot and at ff_hot at 1.62 V | 2 | 3.0 and 2.5 | 5.5 |
-| `kickback` deck, six comparators, 12 bisection steps | 6 | 0.8 to 0.9 | 5.3 |
+| `droop` deck, front end for four frames, at ff_hot and at ff_hot at 1.62 V | 2 | 3.1 and 3.4 | 6.5 |
+| `kickback` deck, six comparators, 12 bisection steps | 6 | 0.8 to 1.1 | 5.6 |
 | `comparator_noise` deck | 4 | 0.3 wall | 1.1 wall |
 | `switch_ron`, `topplate_leak`, `logic` and `flow` benches | 5 | a few seconds | |
-| the three faults of `signoff/angle_range.toml`, each its row alone | 3 | 12 s in all | 0.2 |
+| the three faults of `signoff/angle_range.toml`, each its row alone | 3 | 14 s in all | 0.2 |
 | `signoff run signoff/comparator.toml`: lock, DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault | 1 | about 0.4 wall | 0.4 |
+| `signoff run signoff/cdac.toml`: lock, DRC, LVS, extraction, the model on the extracted arrays in 30 mismatch samples and the planted layout fault | 1 | about 0.2 wall | 0.4 (25 s of CPU in run A1 of the capacitor array note) |
 | `make flow`, the stock OpenROAD flow of the logic, two threads, and the logic's kit-cell netlist from its final netlist | 1, ahead of `signoff run` | 1.6 CPU, 1.4 wall (logic flow note, run F2) | 1.6 |
 | `leakage`, `switch_drive` and `conversion` decks | 0, no row uses them | a few seconds, and about 2 for `conversion` (tolerance study, W6) | |
 | `make frame-cells`, the offset frame with the logic on kit cells | 0 | 29.8 CPU (`signoff sim` on the Yosys netlist, not rerun on the flow's) | |
 | `make crossings`, five crossings of five benches | 0 | 39 CPU, about 20 wall (crossings note, run X9, before the block decks' tolerances) | |
 
-The runs add up to about 141 minutes of the logs' analysis and wall times, against 134.1 CPU minutes of user time that `time` measured for the whole run. The two measures differ, so the table gives each run's share, and the total is the measured one.
+The runs add up to about 151 minutes of the logs' analysis and wall times, against 146.5 CPU minutes of user time that `time` measured for the whole run. The two measures differ, so the table gives each run's share, and the total is the measured one.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one block a file (hand-written), `cdac.spice` typed out by `cdac.py`, and the top level `angle_range.spice` |
-| `layout/` | the comparator's layout script (gdstk) and its plot script (klayout) |
+| `layout/` | the layout scripts of the comparator and of the capacitor array (gdstk), their shared layers and shape functions (`shapes.py`), and the plot script (klayout) |
 | `rtl/`, `tb/` | SAR logic, its synthesis script and its Icarus bench |
 | `flow/` | the OpenROAD flow's configuration of the logic, its constraints, the finder of the `clkc` gate, the corner report and `run.sh` |
 | `scripts/` | the writer of the logic's SPICE netlist of kit cells, of its co-simulation wrapper and of the wrapper's output cells alone (the logic deck's load), `flow_figures.py`, which reads the flow's reports for the `flow` bench, `crossings.py`, which runs the block benches at the crossings through `signoff sim`, `residuals.py` and `frame_profile.py`, which compare two runs' top-plate residuals and count a frame's time points by phase for the tolerance study, and `datasheet_plots.py`, which draws the datasheet's plots from earlier runs |
@@ -141,7 +166,7 @@ The runs add up to about 141 minutes of the logs' analysis and wall times, again
 | `design/` | gm/ID tables and their generator |
 | `signoff/` | sign-off configuration, the copies of the locked limits and `pending` |
 | `doc/` | the datasheet and its plots, block notes, design review, design failure notes |
-| `tests/` | tests of the model, the measurement code, the flow's report reader and the netlist writer, their cases, and the planted faults |
+| `tests/` | tests of the model, the measurement code, the flow's report reader, the netlist writer and the array's layout, their cases, and the planted faults |
 
 ## Tools
 
@@ -155,12 +180,13 @@ The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with
 | `make converter` | synthesises the logic, runs the flow and runs the converter bench at tt: seven co-simulated frames, their codes, `error_lsb` and the power with its parts |
 | `make frame-cells` | runs the offset deck's frame once at tt with the logic on kit cells (the flow's netlist) in place of the co-simulated control, about 30 CPU minutes on the Yosys netlist |
 | `make offset` | runs the offset deck with its 30 mismatch samples at tt |
-| `make layout` | draws the comparator into `build/gds/comparator.gds` |
-| `make layout-plot` | draws `doc/comparator_layout.png` from that GDS, with the klayout module of `PYTHON_EXE` |
+| `make layout` | draws the comparator into `build/gds/comparator.gds` and one side's capacitor array into `build/gds/cdac.gds`, with the array's placement map in `build/gds/cdac_placement.txt` |
+| `make layout-plot` | draws `doc/comparator_layout.png` and `doc/cdac_layout.png` from those GDS files, with the klayout module of `PYTHON_EXE` |
 | `make signoff-comparator` | draws the layout and runs `signoff run` on `signoff/comparator.toml` |
+| `make signoff-cdac` | draws the layout and runs `signoff run` on `signoff/cdac.toml`, in about 7 s |
 | `make datasheet-runs` | runs the model at ff_hot, the model at tt with its 30 mismatch samples, the `conversion` deck at tt and the `comparator_noise` deck at the three corners into `build/datasheet/` (about 12 CPU minutes) |
 | `make datasheet-plots` | draws the datasheet's plots into `doc/` from those runs, with matplotlib, and fails on a missing or wrong run |
 | `make crossings` | runs the droop, comparator_noise, switch_ron, topplate_leak and kickback benches once at each crossing of supply, temperature and passives that the sign-off corners leave out, and writes the table to `build/crossings/crossings.md` (39 CPU minutes, about 20 minutes of wall time at two runs at a time) |
-| `make check` | runs the tests (model, measurement code, flow report reader, netlist writer, RTL bench), the flow, and `signoff run` on `signoff/angle_range.toml` and on `signoff/comparator.toml` |
+| `make check` | runs the tests (model, measurement code, flow report reader, netlist writer, array layout, RTL bench), the flow, and `signoff run` on `signoff/angle_range.toml`, `signoff/comparator.toml` and `signoff/cdac.toml` |
 
 `make check` is the test command, and `.ci/run` calls it.

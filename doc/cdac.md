@@ -61,7 +61,7 @@ Row 31 is at the top, `d` is the dummy unit and `x` an edge dummy.
 
 Each row's units reach their bits' buses in the band below the row. A band holds six slots, and a row uses at most six nets. The buses are metal1, 0.26 um wide at a pitch of 0.4 um, and they run from each bit's last unit in the row to the left, out of the array to the trunks. A metal2 strip on `vss` covers the band, with a hole at each unit's via stack (via2 and via1 stacked on a metal2 island). The unit's own tongue covers its hole. So above a bus there is metal2 on `vss` or a tongue of the unit that lands there, and no shape of the top plate.
 
-A metal1 guard on `vss` runs above and below the buses of every band. Magic gives the fringe of a met4 edge to the nearest metal1 on that side, and without the guards the outer buses of each band took 35 to 110 aF a row from the straps (failure note "Strap fringe on the outer buses"). A metal1 bar between column 31 and the right dummy column joins the guards on the right.
+A metal1 guard on `vss` runs above and below the buses of every band. Magic's extraction gives the fringe of a met4 edge to the nearest metal1 on that side, and without the guards the outer buses of each band took 35 to 110 aF a row from the straps (failure note "Strap fringe on the outer buses"). A metal1 bar between column 31 and the right dummy column joins the guards on the right.
 
 Outside the array the buses pass under a `vss` rail in metal2 and land on eleven metal2 trunks, one for each bit and the dummy, which carry the ports at their lower ends. The rails on both sides join the strips and the guards.
 
@@ -106,18 +106,18 @@ Magic extracts 6974 fF of wiring capacitance (A1). Between the top plate and the
 | 0 | 1 | 0.751 | 0.7514 | 19 |
 | dummy | 1 | 0.739 | 0.7391 | 27 |
 
-The units of row 0 take 9 aF less than the rest, because no strap lies below their tongues, and those of row 31 3 aF less. Bits 3 to 0 take 2 to 12 aF a unit more than bit 9, from the bus ends and the centre of the array.
+In the first drawing the units of row 0 took 9 aF less than the rest, because no strap lies below their tongues, and those of row 31 3 aF less (D2). Bits 3 to 0 take 2 to 12 aF a unit more than bit 9. We did not trace where, since the whole systematic DNL is 0.013 LSB.
 
 | figure | tt | ss_cold | ff_hot | budget | run |
 |---|---|---|---|---|---|
 | systematic DNL, drawn wiring, no mismatch (LSB) | 0.0132 | 0.0118 | 0.0155 | 0.1 | A2 |
 | array's own top-plate parasitic (% of the array) | 1.357 | 1.153 | 1.609 | | A2 |
-| array and trunk (% of the array) | 1.64 | | | 2 | A2, and the trunk's 60 fF |
+| array and trunk (% of the array) | 1.64 | 1.40 | 1.95 | 2 | A2, and the trunk's 60 fF |
 | difference between the two sides' bit capacitances (%) | 0 | 0 | 0 | 0.05 | A2 |
 | DNL with mismatch, mean plus three sigma, 30 samples (LSB) | 0.0813 | | | 0.6 | A1 |
-| attenuation of the front end | 0.9812 | | | | M1 |
+| attenuation of the front end | 0.9812 | 0.9839 | 0.9777 | | M1 at tt, C5 |
 
-The two sides are the same extracted cell, so their bit capacitances differ only by mismatch. The parasitic moves with the corner because the wiring is the same at every corner and only the MIM model follows `cap`. The attenuation holds the top-plate switch, the comparator's input and the trunk as well.
+At ff_hot the array and its trunk come within 0.05 % of the budget, because the wiring stays while the MIM units are 16 % smaller than at tt. The clean-clone run C5 (README) gave the same figures in the converter's configuration and the same `dnl_wide` in the array's. The two sides are the same extracted cell, so their bit capacitances differ only by mismatch. The parasitic moves with the corner because the wiring is the same at every corner and only the MIM model follows `cap`. The attenuation holds the top-plate switch, the comparator's input and the trunk as well.
 
 ## What the extraction holds
 
@@ -133,9 +133,12 @@ The top level is not drawn, so the trunks, the switches' wiring and the distance
 - A1: `make signoff-cdac`, which runs `signoff run signoff/cdac.toml`, in the working tree, SIGNOFF PASS: DRC, LVS, the extraction, the `dnl_wide` row on 30 samples at tt and the planted fault, in 7 s of wall time and 25 s of CPU.
 - A2: `signoff sim signoff/cdac.toml model --corner tt,ss_cold,ff_hot --samples 0`, the model on the two extracted arrays without mismatch.
 - M1: `signoff sim signoff/angle_range.toml model --corner tt --samples 0 --at vdd=1.8`, the converter model at tt with every block as in sign-off.
-- D1 and D2: the first drawing and its variants, in the failure notes.
+- M2: `signoff sim signoff/angle_range.toml converter --corner tt --at vdd=1.8`, the converter bench at tt on the extracted arrays: every code exact, 126.56 nW.
+- D1 and D2: the first drawing and its variants, in the failure notes. D2 also holds the drawing without its buses.
+- D3: Magic run in a scratch folder with the extraction commands of signoff's script, on a copy with the buses in local interconnect.
 
 ## Open items
 
-- The bottom plates carry 3.4 pF to `vss` and the substrate and 1.5 pF between bits (A1). The buses under the strips add 1.8 and 1.1 pF of that (D2, the drawing without its buses). That charge comes from the references and the input every frame, so it is the first place to look in the power step.
+- The bottom plates carry 3.4 pF to `vss` and the substrate and 1.5 pF between bits (A1). The buses under the strips add 1.8 and 1.1 pF of that (D2, the drawing without its buses). That charge comes from the references and the input every frame, and `refp_wide` now takes 26.8 nW at tt against 19.4 nW on the schematic arrays (converter at tt, run M2). Buses in local interconnect under the same strips, with guards of their own, took 0.7 pF off the capacitance to `vss` and 0.47 pF off that between bits, with the same wiring to `top` (D3, an extraction of a scratch copy, not checked for DRC). It is the first place to look in the power step.
+- In run C5 (README) the converter's `vdd` power at ff_hot rose from 66.8 to 72.4 nW against run C3 on the schematic arrays, while it held within 0.1 nW at the other corners. We have not traced it.
 - The top level, with the trunks and the two arrays mirrored about the comparator, is not drawn.

@@ -21,7 +21,7 @@ Every figure below names its run, listed under Runs at the end, and says whether
 | `dout_narrow` | out | range in which `dout` was converted, loaded with `dout` | 0 to `vdd` |
 | `eoc` | out | high for cycle 31, when `dout` and `dout_narrow` are loaded | 0 to `vdd` |
 
-The code is offset binary. With `Vdiff = vinp - vinn` and `LSB = 2 (refp - refn) / 1024` of the range in use, the code D satisfies `(D - 512) LSB <= Vdiff < (D - 511) LSB` and is clipped to 0 and 1023. Each input samples onto one array through its bit switches, 20.3 pF at tt, 24.0 pF at ss_cold and 17.0 pF at ff_hot (model, capacitor deck of runs D2, D3 and D1).
+The code is offset binary. With `Vdiff = vinp - vinn` and `LSB = 2 (refp - refn) / 1024` of the range in use, the code D satisfies `(D - 512) LSB <= Vdiff < (D - 511) LSB` and is clipped to 0 and 1023. Each input samples onto one array through its bit switches: 21.1 pF to the top plate at tt, 24.8 pF at ss_cold and 17.8 pF at ff_hot (model, capacitor deck on the extracted arrays in run C5), and about 3.4 pF of bottom-plate wiring to `vss` and the substrate (capacitor array note).
 
 ## Operating conditions
 
@@ -68,42 +68,42 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 
 | row | specification | result | corner | source | run |
 |---|---|---|---|---|---|
-| `sndr_wide` | >= 56 dB | 60.50, 60.62, 60.27 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C3 |
-| `sndr_narrow` | >= 50 dB | 56.90, 57.45, 55.68 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C3 |
-| `dnl_wide` | <= 0.6 LSB, mean plus three sigma of 30 samples | 0.091 LSB | tt | model | C3 |
-| `comparator_noise` | <= 150 uV rms, estimate from .noise | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C3 |
-| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -2.66 to +3.25 mV | tt | schematic and extracted comparator, both with mismatch | C3 |
-| `droop` | <= 100 uV | 8.4 uV | ff_hot | schematic, extracted comparator | C3 |
-| `power` | <= 350 nW | 119.2 nW | tt | schematic, extracted comparator, and the logic deck on the flow's netlist of kit cells | C3 |
-| `agreement_wide` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | C3 |
-| `agreement_narrow` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | C3 |
-| `function_typical` | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator | C3 |
-| `function_corners` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator | C3 |
-| `logic_bench` | 0 failures | 0 | none | RTL and gate netlist in Icarus | C3 |
-| `logic_reset` | 0 unknown outputs | 0 | none | RTL and gate netlist in Icarus | C3 |
-| `flow_setup` | >= 0 ns | 8255.709 ns | flow's slow and fast, 5% derate | flow's extracted layout | C3 |
-| `flow_hold` | >= 0 ns | 0.206 ns | flow's slow and fast, 5% derate | flow's extracted layout | C3 |
-| `flow_route` | 0 violations | 0 | | flow's routed layout | C3 |
-| `sndr_narrow_stretch` | >= 54 dB (stretch) | 56.90, 57.45, 55.68 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C3 |
-| `power_stretch` | <= 200 nW (stretch) | 119.2 nW | tt | schematic, extracted comparator, and the logic deck on the flow's netlist of kit cells | C3 |
-| `switch_ron` (own) | <= 20 kOhm from 0.6 to 1.2 V | 11.25 kOhm | ss_cold | schematic | C3 |
-| `topplate_leak` (own) | <= 1.5 pA | 0.0056 pA | ff_hot | schematic | C3 |
-| `kickback` (own) | <= 61 uV | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted | C3 |
-| `function_low_supply` (own) | <= 1 LSB | 0 LSB | ff_hot at 1.62 V | schematic, extracted comparator | C3 |
-| `droop_low_supply` (own) | <= 100 uV | 5.7 uV | ff_hot at 1.62 V | schematic, extracted comparator | C3 |
-| `comparator_noise_low_supply` (own) | <= 150 uV rms | 97.5 uV rms | ff_hot at 1.62 V | extracted | C3 |
-| `topplate_leak_low_supply` (own) | <= 1.5 pA | 0.0056 pA | ff_hot at 1.62 V | schematic | C3 |
-| `kickback_low_supply` (own) | <= 61 uV | 28.3 uV | ff_hot at 1.62 V | extracted | C3 |
-| `kickback_inputs_0v8` (own) | <= 61 uV | 37.1 uV | ff_hot, comparator inputs at 0.8 V | extracted | C3 |
-| `kickback_inputs_1v0` (own) | <= 61 uV | 54.2 uV | ff_hot, comparator inputs at 1.0 V | extracted | C3 |
-| `sndr_wide_low_supply` (own) | >= 56 dB | 60.33 dB | ff_hot at 1.62 V | model, extracted comparator parameters | C3 |
-| `sndr_narrow_low_supply` (own) | >= 50 dB | 55.79 dB | ff_hot at 1.62 V | model, extracted comparator parameters | C3 |
-| `agreement_exact_wide` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | C3 |
-| `agreement_exact_narrow` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator | C3 |
-| `sndr_wide_mismatch` (own) | >= 60.5 dB, mean minus three sigma of 30 samples | 60.886 dB | tt | model, capacitor arrays under mismatch with kT/C, no comparator term | C3 |
-| `sndr_narrow_mismatch` (own) | >= 60 dB, mean minus three sigma of 30 samples | 60.554 dB | tt | model, capacitor arrays under mismatch with kT/C, no comparator term | C3 |
+| `sndr_wide` | >= 56 dB | 60.51, 60.63, 60.28 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C5 |
+| `sndr_narrow` | >= 50 dB | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C5 |
+| `dnl_wide` | <= 0.6 LSB, mean plus three sigma of 30 samples | 0.081 LSB | tt | model, extracted arrays, in both configurations | C5 |
+| `comparator_noise` | <= 150 uV rms, estimate from .noise | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C5 |
+| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -2.36 to +2.87 mV | tt | schematic, extracted comparator and arrays, all with mismatch | C5 |
+| `droop` | <= 100 uV | 5.8 uV | ff_hot | schematic, extracted comparator and arrays | C5 |
+| `power` | <= 350 nW | 126.6 nW | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist of kit cells | C5 |
+| `agreement_wide` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C5 |
+| `agreement_narrow` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C5 |
+| `function_typical` | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator and arrays | C5 |
+| `function_corners` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator and arrays | C5 |
+| `logic_bench` | 0 failures | 0 | none | RTL and gate netlist in Icarus | C5 |
+| `logic_reset` | 0 unknown outputs | 0 | none | RTL and gate netlist in Icarus | C5 |
+| `flow_setup` | >= 0 ns | 8255.709 ns | flow's slow and fast, 5% derate | flow's extracted layout | C5 |
+| `flow_hold` | >= 0 ns | 0.206 ns | flow's slow and fast, 5% derate | flow's extracted layout | C5 |
+| `flow_route` | 0 violations | 0 | | flow's routed layout | C5 |
+| `sndr_narrow_stretch` | >= 54 dB (stretch) | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C5 |
+| `power_stretch` | <= 200 nW (stretch) | 126.6 nW | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist of kit cells | C5 |
+| `switch_ron` (own) | <= 20 kOhm from 0.6 to 1.2 V | 11.25 kOhm | ss_cold | schematic | C5 |
+| `topplate_leak` (own) | <= 1.5 pA | 0.0056 pA | ff_hot | schematic | C5 |
+| `kickback` (own) | <= 61 uV | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted | C5 |
+| `function_low_supply` (own) | <= 1 LSB | 0 LSB | ff_hot at 1.62 V | schematic, extracted comparator and arrays | C5 |
+| `droop_low_supply` (own) | <= 100 uV | 6.7 uV | ff_hot at 1.62 V | schematic, extracted comparator and arrays | C5 |
+| `comparator_noise_low_supply` (own) | <= 150 uV rms | 97.5 uV rms | ff_hot at 1.62 V | extracted | C5 |
+| `topplate_leak_low_supply` (own) | <= 1.5 pA | 0.0056 pA | ff_hot at 1.62 V | schematic | C5 |
+| `kickback_low_supply` (own) | <= 61 uV | 28.3 uV | ff_hot at 1.62 V | extracted | C5 |
+| `kickback_inputs_0v8` (own) | <= 61 uV | 37.1 uV | ff_hot, comparator inputs at 0.8 V | extracted | C5 |
+| `kickback_inputs_1v0` (own) | <= 61 uV | 54.2 uV | ff_hot, comparator inputs at 1.0 V | extracted | C5 |
+| `sndr_wide_low_supply` (own) | >= 56 dB | 60.33 dB | ff_hot at 1.62 V | model, extracted comparator parameters | C5 |
+| `sndr_narrow_low_supply` (own) | >= 50 dB | 55.78 dB | ff_hot at 1.62 V | model, extracted comparator parameters | C5 |
+| `agreement_exact_wide` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C5 |
+| `agreement_exact_narrow` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C5 |
+| `sndr_wide_mismatch` (own) | >= 60.5 dB, mean minus three sigma of 30 samples | 60.903 dB | tt | model, extracted arrays under mismatch with kT/C, no comparator term | C5 |
+| `sndr_narrow_mismatch` (own) | >= 60 dB, mean minus three sigma of 30 samples | 60.579 dB | tt | model, extracted arrays under mismatch with kT/C, no comparator term | C5 |
 
-The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). Every figure of this table comes from the clean-clone sign-off run C3 (`.ci/run` of commit 00036db, README), which ended SIGNOFF PASS. It is the first run with the front-end repairs and the per-deck tolerances of the review of the whole specification built (design review), so droop, offset, kickback, power and SNDR differ a little from the earlier runs that the curves and tables below were drawn from. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error, and is the one that the `kickback` bench prints.
+The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). Every figure of this table comes from the clean-clone sign-off run C5 (`.ci/run` of commit 4f376f7, README), which ended SIGNOFF PASS on all three configurations with every bench on the extracted capacitor arrays. The README compares it with run C3 on the schematic arrays. The leakage rows of the power table below and the figures under Other figures that name D runs come from earlier runs on the schematic arrays. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error, and is the one that the `kickback` bench prints.
 
 The function rows come from seven co-simulated frames at each corner: wide +0.6 V (beyond full scale, 1023), wide codes 300, 1021 and 2, narrow code 1021, narrow -0.15 V (beyond full scale, 0) and narrow code 2, with each input in range at the centre of its code, the common mode at both edges of its window and a range change between the fourth and fifth frames.
 
@@ -113,25 +113,25 @@ The function rows come from seven co-simulated frames at each corner: wide +0.6 
 
 ![Output spectrum in both ranges](datasheet_spectrum.png)
 
-The model at ff_hot, the corner with the lowest SNDR, converts 4096 samples of a coherent 249.25 Hz tone (997 cycles) at -1 dBFS in each range (run D1). Comparator noise, kT/C and the capacitor values are those of the block decks of that run. The floor is flat and shows no harmonic, because a corner run carries no capacitor mismatch. Quantisation, kT/C and the comparator's noise set it. The narrow range loses 4.6 dB against the wide one, almost all of it to the comparator's 88 uV, which is 0.36 of a narrow LSB.
+The model at ff_hot, the corner with the lowest SNDR, converts 4096 samples of a coherent 249.25 Hz tone (997 cycles) at -1 dBFS in each range (run E1). Comparator noise, kT/C and the capacitor values of the extracted arrays are those of the block decks of that run. The floor is flat and shows no harmonic, because a corner run carries no capacitor mismatch. Quantisation, kT/C and the comparator's noise set it. The narrow range loses 4.5 dB against the wide one (55.75 against 60.28 dB), almost all of it to the comparator's 88 uV, which is 0.36 of a narrow LSB.
 
 ### Static linearity
 
 ![DNL and INL of the wide range](datasheet_linearity.png)
 
-Wide-range DNL and INL of mismatch sample 29 at tt, the sample with the largest DNL of the 30 in run D2, taken by the model from the code edges against the end-point line. The largest DNL is -0.092 LSB at code 511, the last code below the MSB transition, and the INL stays within 0.056 LSB.
+Wide-range DNL and INL of mismatch sample 19 at tt, the sample with the largest DNL of the 30 in run E2, taken by the model from the code edges of the extracted arrays under that sample's mismatch against the end-point line. The largest DNL is -0.069 LSB at code 511, the last code below the MSB transition, and the INL stays within 0.048 LSB.
 
 ### One conversion
 
 ![Top plates over one conversion](datasheet_conversion.png)
 
-One wide frame at tt with the input at the centre of code 682 (+166.5 mV), which makes every decision change its sign (run D4). The front end is on transistors and the control is co-simulated. The plot starts one cycle before `smp_top` falls. While the bottom plates float in cycle 20, the input gates' injection moves the top plates by a few mV, which leaves the held charge unchanged. When `conv` rises, the differential steps to -163.9 mV, the input times the top-plate attenuation of 0.984, and each decision then moves it toward zero by half the step before. The spikes at each new trial code are the bottom plates settling through the switches. The frame gave code 682, and the residual after the last trial was +0.48 mV.
+One wide frame at tt with the input at the centre of code 682 (+166.5 mV), which makes every decision change its sign (run E3). The front end is on transistors with the extracted arrays, and the control is co-simulated. The plot starts one cycle before `smp_top` falls. While the bottom plates float in cycle 20, the input gates' injection moves the top plates by a few mV, which leaves the held charge unchanged. When `conv` rises, the differential steps to -163.3 mV, the input times the top-plate attenuation of 0.981, and each decision then moves it toward zero by half the step before. The spikes at each new trial code are the bottom plates settling through the switches. The frame gave code 682, and the residual after the last trial was +0.47 mV.
 
 ### Comparator noise
 
 ![Comparator noise over corners](datasheet_comparator_noise.png)
 
-The input-referred noise of the extracted comparator, an estimate from .noise of the preamp held at its integration operating point, at each corner (run D5), against the specification's 150 uV rms. ngspice has no periodic noise analysis, so the noise of the clocked comparator is not simulated directly (comparator note, Noise estimate).
+The input-referred noise of the extracted comparator, an estimate from .noise of the preamp held at its integration operating point, at each corner (run E4, the same figures as run D5), against the specification's 150 uV rms. ngspice has no periodic noise analysis, so the noise of the clocked comparator is not simulated directly (comparator note, Noise estimate).
 
 ### Comparator layout
 
@@ -139,38 +139,46 @@ The input-referred noise of the extracted comparator, an estimate from .noise of
 
 The comparator with its SR latch, 25.75 um by 40.47 um, drawn from the GDS that run L1 of the comparator note checked: no DRC error, and LVS matched with 40 devices and 7 ports (comparator note, Layout).
 
+### Capacitor array layout
+
+![Capacitor array layout](cdac_layout.png)
+
+One side's array, 161.97 um by 253.13 um: 1024 units of 3 x 3 um in a common-centroid grid of 32 x 32 inside a ring of 132 edge dummies, with the bit nets' trunks on the left and the top plate's spine on the right. It is drawn from the GDS that run A1 of the capacitor array note checked: no DRC error, and LVS matched with 1156 devices and 13 ports. The converter uses it twice (capacitor array note).
+
 ## Power
 
 The converter bench takes each bench source's energy over the second frame, a whole wide-range frame (code 300), at 1.024 kS/s. `vdd` is the front end with the control's boundary cells. A source that takes energy back, as `refn_wide` and `vcm` do, counts zero, because a reference buffer does not return the energy that it sinks. The logic's energy is simulated at tt alone, by one frame of the flow's final netlist on kit cells, with its clock tree and port buffers. Leakage is the front end's `vdd` current in conversion from the `leakage` deck (run D6) times the supply, and its share is taken of the `vdd` part.
 
 | part (nW) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `vdd`, front end and the control's boundary cells | 42.04 | 32.29 | 65.35 |
-| `refp_wide` | 19.68 | 23.15 | 16.58 |
+| `vdd`, front end and the control's boundary cells | 43.11 | 33.17 | 72.38 |
+| `refp_wide` | 26.83 | 30.33 | 23.68 |
 | `refn_wide`, which takes energy back | 0 | 0 | 0 |
 | `refp_narrow` and `refn_narrow` | 0 | 0 | 0 |
 | `vcm`, which takes energy back | 0 | 0 | 0 |
-| logic on kit cells, the flow's netlist | 56.71 | not simulated | not simulated |
-| whole converter | 118.43 | 55.44 without the logic | 81.93 without the logic |
+| logic on kit cells, the flow's netlist | 56.62 | not simulated | not simulated |
+| whole converter | 126.56 | 63.50 without the logic | 96.06 without the logic |
 | front-end leakage current in conversion (nA) | 0.056 | 0.019 | 0.622 |
 | front-end leakage power | 0.101 | 0.031 | 1.232 |
-| leakage share of the `vdd` part | 0.24% | 0.10% | 1.9% |
-| runs | D8, F3, D6 | D9, D6 | D10, D6 |
+| leakage share of the `vdd` part | 0.23% | 0.09% | 1.7% |
+| runs | C5, D6 | C5, D6 | C5, D6 |
 
-The `vdd` part is switching energy at every corner, most of it the comparator's. Ten decisions a frame at the comparator's energy under Other figures give 35.1, 27.4 and 47.4 nW at tt, ss_cold and ff_hot. The rest is the switch drivers and the control's boundary cells. The leakage deck gives each block a supply of its own and holds the front end in its conversion state, with the comparator in reset. The boundary cells' leakage is in the `vdd` part but not in the leakage figure. The power of a narrow-range frame was not measured.
+On the extracted arrays the `refp_wide` part rose by 7 to 8 nW at every corner against run C3 on the schematic arrays, since the arrays' bottom plates carry about 4.9 pF of wiring (capacitor array note). The `vdd` part held within 0.1 nW at tt and ss_cold, and rose from 66.8 to 72.4 nW at ff_hot, which we have not traced. The `vdd` part is switching energy at every corner, most of it the comparator's. Ten decisions a frame at the comparator's energy under Other figures give 35.1, 27.4 and 47.4 nW at tt, ss_cold and ff_hot. The rest is the switch drivers and the control's boundary cells. The leakage deck gives each block a supply of its own and holds the front end in its conversion state, with the comparator in reset. The boundary cells' leakage is in the `vdd` part but not in the leakage figure. The power of a narrow-range frame was not measured.
 
 ## Other figures
 
 | figure | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|
-| MIM unit (fF) | 19.85 | 23.48 | 16.61 | model, capacitor deck | D2, D3, D1 |
-| top-plate attenuation, p and n | 0.9843, 0.9843 | 0.9867, 0.9867 | 0.9813, 0.9813 | model, attenuation deck | D2, D3, D1 |
+| unit with its wiring to the top plate (fF) | 20.60 | 24.23 | 17.36 | model, capacitor deck on the extracted arrays | C5 |
+| wide DNL of the drawn arrays without mismatch (LSB) | 0.013 | 0.012 | 0.015 | model, extracted arrays | C5 |
+| top-plate parasitic of one array alone (% of the array) | 1.36 | 1.15 | 1.61 | model, capacitor deck on the extracted arrays | C5 |
+| top-plate attenuation, p and n | 0.9812, 0.9811 | 0.9839, 0.9839 | 0.9777, 0.9777 | model, attenuation deck on the extracted arrays | C5 |
 | comparator offset without mismatch (uV) | -4.7 | -1.6 | -7.2 | extracted | D5 |
 | comparator offset over 30 mismatch samples, mean and sigma (mV) | -0.085, 1.12 | | | extracted | L5 |
 | comparator decision time, 0.1 mV, worse sign (us) | 0.54 | 0.72 | 0.47 | extracted | D5 |
 | comparator energy a decision, clock input included (pJ) | 3.42 | 2.67 | 4.63 | extracted | D5 |
-| comparator decision error from kickback, 4 and 8 kOhm returns (uV) | 24.5 | 9.9 | 44.3 | extracted | D2, D3, D1 |
-| top-plate droop of the model's frame (uV) | -1.6 | -0.8 | -2.4 | schematic, extracted comparator | D2, D3, D1 |
+| comparator decision error from kickback, 4 and 8 kOhm returns (uV) | 24.9 | 9.8 | 44.4 | extracted | C5 |
+| top-plate droop of the model's frame (uV) | -1.4 | -1.8 | -4.6 | schematic, extracted comparator and arrays | C5 |
 | bit-switch on-resistance, worst from 0.6 to 1.2 V (kOhm) | 4.32 | 11.25 | 2.27 | schematic | D6 |
 | range-selector on-resistance, worst from 0.6 to 1.2 V (kOhm) | 2.05 | 5.11 | 1.10 | schematic | D6 |
 | top-plate switch injection on 20 pF (uV) | -71.6 | -44.0 | -108.9 | schematic | D6 |
@@ -189,6 +197,10 @@ Each `signoff sim` run is of `signoff/angle_range.toml` from the project's root 
 
 | run | command | corner |
 |---|---|---|
+| E1 | `signoff sim signoff/angle_range.toml model --corner ff_hot --samples 0`, by `make datasheet-runs` at commit 4f376f7, extracted arrays | ff_hot |
+| E2 | `signoff sim signoff/angle_range.toml model --corner tt --samples 30 -j 2`, the same | tt, 30 mismatch samples |
+| E3 | `signoff sim signoff/angle_range.toml conversion --corner tt`, the same | tt |
+| E4 | `signoff sim signoff/angle_range.toml comparator_noise --corner tt,ss_cold,ff_hot`, the same | all three |
 | D1 | `signoff sim signoff/angle_range.toml model --corner ff_hot --samples 0` | ff_hot |
 | D2 | `signoff sim signoff/angle_range.toml model --corner tt --samples 30 -j 2` | tt, 30 mismatch samples |
 | D3 | `signoff sim signoff/angle_range.toml model --corner ss_cold --samples 0` | ss_cold |
@@ -202,6 +214,7 @@ Each `signoff sim` run is of `signoff/angle_range.toml` from the project's root 
 | D11 | `signoff sim signoff/angle_range.toml logic` | none |
 | A1, A2, A3 | `signoff sim signoff/angle_range.toml agreement --corner C` | tt, ss_cold, ff_hot |
 | C3 | `.ci/run` of commit 00036db in a clean clone with an empty HOME, the whole `signoff run` of both configurations (README, CPU time) | every corner and crossing of the rows, 30 samples |
+| C5 | `.ci/run` of commit 4f376f7 in a clean clone with an empty HOME, the whole `signoff run` of all three configurations on the extracted arrays (README, CPU time) | every corner and crossing of the rows, 30 samples |
 | M5 | `signoff sim signoff/angle_range.toml model --corner tt --samples 30 -j 1` (converter model note) | tt, 30 mismatch samples |
 | M6 | `signoff sim signoff/angle_range.toml model --corner ff_hot --at vdd=1.62 --samples 0` (converter model note) | ff_hot at 1.62 V |
 | L5 | `comparator_noise` in 30 mismatch samples through a scratch copy of the configuration with a samples row on `comparator_noise.offset_mv` (comparator note) | tt, 30 mismatch samples |
@@ -212,4 +225,4 @@ Each `signoff sim` run is of `signoff/angle_range.toml` from the project's root 
 | S1 | `.ci/run` in a clean clone of commit 2445dee, whose `signoff run` gave the offset row (README, Results) | tt, 30 mismatch samples |
 | C2 | `.ci/run` in a clean clone of commit ef9c526, whose `signoff run` gave every row (README, Results) | every corner, 30 mismatch samples |
 
-The plots are drawn by `make datasheet-plots` from the folders of runs D1, D2 (sample 29), D4 and D5, which `make datasheet-runs` makes under `build/datasheet/`. Neither target runs in CI.
+The plots are drawn by `make datasheet-plots` from the folders of runs E1, E2 (sample 19), E3 and E4, which `make datasheet-runs` makes under `build/datasheet/`. Neither target runs in CI.
