@@ -8,8 +8,8 @@ export TMPDIR := /tmp
 .PHONY: all synth flow clocks cdac tables decks layout layout-plot converter offset frame-cells crossings datasheet-runs datasheet-plots rtl-test rtl-test-raw test signoff signoff-comparator signoff-cdac check clean
 
 # Every target that runs signoff takes its prerequisites from this one list,
-# because the configuration simulates the extracted comparator and the
-# co-simulated control.
+# because the configuration simulates the extracted comparator and arrays and
+# the co-simulated control.
 SIGNOFF_PREREQS := synth flow clocks layout
 
 all: $(SIGNOFF_PREREQS)

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, converter  # noqa: E402
 
-def arrays(params):
+def array_figures(params):
     """The drawn arrays' own figures: DNL without the comparator, parasitic and side difference."""
     dnl = converter.dnl(params, narrow=False)
     print(f"dnl_wide_systematic_lsb = {np.max(np.abs(dnl)):.5f}")
@@ -21,7 +21,7 @@ def arrays(params):
 
 def corner(folder):
     params = blocks.corner_parameters(folder)
-    arrays(blocks.sample_parameters(folder, run=blocks.read))
+    array_figures(blocks.sample_parameters(folder, run=blocks.read))
     atten_p, atten_n = params.attenuation()
     print(f"unit_ff = {params.cap_p[0] * 1e15:.4f}")
     print(f"attenuation_p = {atten_p:.5f}")
@@ -56,7 +56,7 @@ def main():
         if os.environ.get("SIGNOFF_SEED"):
             sample(folder, alone)
         elif alone:
-            arrays(blocks.sample_parameters(folder))
+            array_figures(blocks.sample_parameters(folder))
         else:
             corner(folder)
     except converter.ModelError as error:

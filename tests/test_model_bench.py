@@ -38,3 +38,22 @@ def test_a_sample_with_a_wrong_msb_loses_sndr(monkeypatch, capsys, tmp_path):
     assert wrong["dnl_wide_lsb"] > 1.9
     for name in ("sndr_wide_mismatch_db", "sndr_narrow_mismatch_db"):
         assert wrong[name] < clean[name] - 3
+
+
+# ARRAYS ALONE
+def test_the_array_configuration_prints_dnl_alone(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(bench.blocks, "sample_parameters", lambda folder: bench.converter.ideal())
+    bench.sample(tmp_path, alone=True)
+    printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert printed == ["dnl_wide_lsb", "dnl_code_wide"]
+
+
+def test_array_figures_of_a_wrong_msb_on_one_side(capsys):
+    params = planted_msb(bench.converter.ideal(), 516)
+    bench.array_figures(dataclasses.replace(params, top_p=params.cap_p.sum() * 1.02))
+    found = {name: float(value) for name, value in
+             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert found["dnl_wide_systematic_lsb"] > 1.9
+    assert found["array_parasitic_p_pct"] == pytest.approx(2.0)
+    assert found["array_parasitic_n_pct"] == pytest.approx(0.0)
+    assert found["side_difference_pct"] == pytest.approx(100 * 4 / 512)

@@ -122,7 +122,7 @@ Runs named above other than C5:
 
 Run C5 is `.ci/run` in a clean clone of commit 4f376f7 with an empty HOME, timed by the shell's `time`, with every bench on the extracted arrays. It took 22.2 minutes of wall time and 146.5 CPU minutes of user time (1.5 of system time) on 8 cores, within the aims of 30 minutes and 160 CPU minutes. On a machine of 2 cores that should come to about 75 minutes, which was not measured. `signoff run` on `signoff/angle_range.toml` took 20.0 minutes for its 32 row items and 14 s for its three faults, and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` took about 25 s and on `signoff/cdac.toml` about 13 s, and both ended SIGNOFF PASS. The tests and `make flow` came ahead of them. The converter at tt, whose converter and logic decks run side by side, took 12.7 minutes.
 
-The commits after 4f376f7 change documents and plots, move the layers and shape functions of the two layout scripts into `layout/shapes.py`, and carry the fault patch of the array over to the moved lines. Both GDS files then held the same shapes and labels as before, compared shape by shape, pytest passed, and `signoff run` on `signoff/comparator.toml` and `signoff/cdac.toml` ended SIGNOFF PASS. The whole `.ci/run` was not rerun after them.
+The commits after 4f376f7 change documents and plots, move the layers and shape functions of the two layout scripts into `layout/shapes.py`, carry the fault patch of the array over to the moved lines, rename the model bench's function for the arrays' figures and add two tests of it. Both GDS files then held the same shapes and labels as before, compared shape by shape, pytest passed (105 cases), `signoff run` on `signoff/comparator.toml` and `signoff/cdac.toml` ended SIGNOFF PASS, and the model at tt printed the same figures as in C5. The whole `.ci/run` was not rerun after them.
 
 The earlier clean-clone runs, with the arrays from their schematics, took 20.3 minutes and 134.1 CPU minutes (C3, commit 00036db) and 20.9 minutes and 135.8 CPU minutes (C4, commit 1ba52d7, device bypass added to the logic deck). Each run of C5 took up to a tenth longer than in C3 with the same deck. A run's time moves by up to a fifth with the load on the machine (C3 against C4), and the converter deck at tt on the extracted arrays took 10.1 minutes beside three other runs (run M2 of the capacitor array note), so we do not put the difference down to the arrays.
 
