@@ -41,6 +41,9 @@ Vinn vinn_src 0 PWL(0 {cm0-vd0/2} {tchg1} {cm0-vd0/2} {tchg1+tedge} {cm1-vd1/2}
 * RESET AND RANGE
 Vrst rst_src 0 PWL(0 0 {2*T} 0 {2*T+5n} {vdd})
 Vnarrow narrow_src 0 PWL(0 0 {tchg2} 0 {tchg2+5n} {vdd})
+Vauto auto_src 0 0
+Vrelease_sel1 release_sel1_src 0 0
+Vrelease_sel0 release_sel0_src 0 0
 
 .control
 * Reltol 5e-4 over the configuration's options. At 1e-3 the converter deck's

@@ -19,6 +19,9 @@ Vbound vbound 0 {vdd}
 * INPUTS
 Vrst rst_src 0 PWL(0 0 {2*T} 0 {2*T+5n} {vdd})
 Vnarrow narrow_src 0 0
+Vauto auto_src 0 0
+Vrelease_sel1 release_sel1_src 0 0
+Vrelease_sel0 release_sel0_src 0 0
 Vcmp cmp_src 0 PWL(0 0
 + {26*T+td} 0 {26*T+td+te} {vdd}
 + {27*T+td} {vdd} {27*T+td+te} 0
@@ -31,13 +34,16 @@ Vcmp cmp_src 0 PWL(0 0
 Rclk clk_src clk 1k
 Rrst rst_src rst_n 1k
 Rnarrow narrow_src narrow 1k
+Rauto auto_src auto_range 1k
+Rrelease_sel1 release_sel1_src release_sel1 1k
+Rrelease_sel0 release_sel0_src release_sel0 1k
 Rcmp cmp_src cmp 1k
 
 * CLOCK BUFFER
 xclkbuf clk 0 0 vlogic vlogic clk_buf sky130_fd_sc_hd__clkbuf_2
 
 * LOGIC
-xlogic clk_buf rst_n narrow cmp smp smp_top conv
+xlogic clk_buf rst_n narrow auto_range release_sel1 release_sel0 cmp smp smp_top conv
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + clkc narrow_q dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc dout_narrow
 + vlogic 0 sar_logic_cells

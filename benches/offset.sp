@@ -14,6 +14,9 @@ Vinp vinp_src 0 {vcm}
 Vinn vinn_src 0 {vcm}
 Vrst rst_src 0 PWL(0 0 {2*T} 0 {2*T+5n} {vdd})
 Vnarrow narrow_src 0 {vdd}
+Vauto auto_src 0 0
+Vrelease_sel1 release_sel1_src 0 0
+Vrelease_sel0 release_sel0_src 0 0
 
 .control
 * Reltol 1e-3 over the configuration's options, twice that of the other

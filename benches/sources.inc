@@ -22,9 +22,13 @@ Rinn vinn_src vinn 1k
 Rclk clk_src clk 1k
 Rrst rst_src rst_n 1k
 Rnarrow narrow_src narrow 1k
+Rauto auto_src auto_range 1k
+Rrelease_sel1 release_sel1_src release_sel1 1k
+Rrelease_sel0 release_sel0_src release_sel0 1k
 
 * CONVERTER
 xdut vdd 0 vinp vinn vcm refp_wide refn_wide refp_narrow refn_narrow clk rst_n narrow
++ auto_range release_sel1 release_sel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_narrow eoc angle_range
 
 * OUTPUT LOADS

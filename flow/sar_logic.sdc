@@ -9,7 +9,7 @@ set_timing_derate -late 1.05
 # BOUNDARY
 set data_outputs [get_ports {smp smp_top conv dp[*] dn[*] narrow_q dout[*] eoc dout_narrow}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {rst_n narrow cmp}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {rst_n narrow auto_range release_sel[*] cmp}]
 set_load 0.0118 [all_outputs] ;# 10 fF and a kit buf_2 input
 
 # INPUTS
@@ -17,12 +17,14 @@ set_load 0.0118 [all_outputs] ;# 10 fF and a kit buf_2 input
 set_input_delay 600 -clock clk -clock_fall -max [get_ports cmp]
 set_input_delay 100 -clock clk -clock_fall -min [get_ports cmp]
 
-# rst_n and narrow can change at any point of the cycle and each enters a
-# two-stage synchroniser. Half a period bounds the pin path to the first stage.
-# A hold check has no meaning for such a pin, so it is false.
-set_input_delay [expr {$period / 2}] -clock clk -max [get_ports {rst_n narrow}]
-set_input_delay 0 -clock clk -min [get_ports {rst_n narrow}]
-set_false_path -hold -from [get_ports {rst_n narrow}]
+# rst_n, narrow, auto_range and release_sel can change at any point of the
+# cycle and each enters a two-stage synchroniser. Half a period bounds the pin
+# path to the first stage. A hold check has no meaning for such a pin, so it
+# is false.
+set async_inputs [get_ports {rst_n narrow auto_range release_sel[*]}]
+set_input_delay [expr {$period / 2}] -clock clk -max $async_inputs
+set_input_delay 0 -clock clk -min $async_inputs
+set_false_path -hold -from $async_inputs
 
 # OUTPUTS
 # Every output except clkc reaches the switch drivers or the chip's controller.

@@ -1,8 +1,10 @@
-// Frame timing and successive-approximation control of the converter.
+// Frame timing, successive-approximation control and range selection of the converter.
 module sar_logic (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       narrow,
+  input  logic       auto_range,
+  input  logic [1:0] release_sel,
   input  logic       cmp,
   output logic       smp,
   output logic       smp_top,
@@ -34,10 +36,24 @@ module sar_logic (
   always_ff @(posedge clk)
     narrow_sync <= {narrow_sync[0], narrow};
 
+  // MODE SYNCHRONISERS
+  // As the range synchroniser. A change of auto_range or release_sel takes
+  // effect at the same cycle 0 as a change of narrow made with it.
+  logic [1:0] auto_sync;
+  logic [1:0] release_meta;
+  logic [1:0] release_q;
+
+  always_ff @(posedge clk) begin
+    auto_sync    <= {auto_sync[0], auto_range};
+    release_meta <= release_sel;
+    release_q    <= release_meta;
+  end
+
   // FRAME COUNTER
   // Reset puts the counter in cycle 31 with every output idle. The first
   // rising edge after release enters cycle 0 and loads the synchronised
-  // range, so the first frame converts in the range on the pin.
+  // range, so the first frame converts in the range on the pin, or in the
+  // wide range with auto_range high.
   logic [4:0] cycle;
   logic [4:0] cycle_next;
 
@@ -109,7 +125,43 @@ module sar_logic (
   assign dp = code;
   assign dn = ~code & {10{conv}};  // low outside conversion
 
+  // AUTOMATIC RANGE RULE
+  // Taken at cycle 0 from the code of the frame just ended. Attack: a narrow
+  // code within 128 codes of either end, clipped included, sends the next
+  // frame to the wide range. Release: the last of a run of consecutive wide
+  // codes within 64 codes of mid-scale sends it to the narrow range.
+  logic       near_end;     // code 0 to 127 or 896 to 1023
+  logic       near_mid;     // code 448 to 575
+  logic       release_due;
+  logic       auto_narrow;
+  logic       quiet_wide;
+  logic [9:0] quiet_count;  // consecutive quiet wide frames before this one
+
+  assign near_end   = (dout[9:7] == 3'b000) || (dout[9:7] == 3'b111);
+  assign near_mid   = (dout[9:6] == 4'b0111) || (dout[9:6] == 4'b1000);
+  assign quiet_wide = ~dout_narrow & near_mid;
+
+  // Release after 2, 16, 128 or 1024 quiet frames. The compare is not an
+  // equality, so a shorter setting chosen during a long count releases at the
+  // next quiet frame.
+  always_comb
+    case (release_q)
+      2'd0:    release_due = quiet_count >= 10'd1;
+      2'd1:    release_due = quiet_count >= 10'd15;
+      2'd2:    release_due = quiet_count >= 10'd127;
+      default: release_due = quiet_count >= 10'd1023;
+    endcase
+
+  assign auto_narrow = dout_narrow ? ~near_end : (near_mid & release_due);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      quiet_count <= '0;
+    else if (cycle_next == 5'd0)
+      quiet_count <= (auto_sync[1] && quiet_wide && !release_due) ? quiet_count + 10'd1 : '0;
+
   // RANGE AND OUTPUT REGISTERS
+  // Reset leaves the wide range, so the automatic mode starts there.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       narrow_q    <= 1'b0;
@@ -117,7 +169,7 @@ module sar_logic (
       dout_narrow <= 1'b0;
     end else begin
       if (cycle_next == 5'd0)
-        narrow_q <= narrow_sync[1];
+        narrow_q <= auto_sync[1] ? auto_narrow : narrow_sync[1];
       if (cycle_next == 5'd31) begin
         dout        <= code_next;
         dout_narrow <= narrow_q;

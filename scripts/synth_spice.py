@@ -6,15 +6,15 @@ import re
 import sys
 
 PORT_ORDER = (
-    ["clk", "rst_n", "narrow", "cmp", "smp", "smp_top", "conv"]
+    ["clk", "rst_n", "narrow", "auto_range", "release_sel1", "release_sel0", "cmp", "smp", "smp_top", "conv"]
     + [f"dp{k}" for k in range(9, -1, -1)]
     + [f"dn{k}" for k in range(9, -1, -1)]
     + ["clkc", "narrow_q"]
     + [f"dout{k}" for k in range(9, -1, -1)]
     + ["eoc", "dout_narrow", "vdd", "vss"]
 )
-INPUTS = PORT_ORDER[:4]
-OUTPUTS = PORT_ORDER[4:-2]
+INPUTS = PORT_ORDER[:7]
+OUTPUTS = PORT_ORDER[7:-2]
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 # Kit cells on transistors at the boundary of the co-simulated control
 INPUT_CELL = {"clk": "sky130_fd_sc_hd__clkbuf_2"}

@@ -1,8 +1,9 @@
 .subckt angle_range vdd vss vinp vinn vcm refp_wide refn_wide refp_narrow refn_narrow clk rst_n narrow
++ auto_range release_sel1 release_sel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_narrow eoc
 
 * SAR CONTROL
-xlogic clk rst_n narrow cmp smp smp_top conv
+xlogic clk rst_n narrow auto_range release_sel1 release_sel0 cmp smp smp_top conv
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + clkc narrow_q dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc dout_narrow
 + vdd vss sar_logic

@@ -12,12 +12,14 @@ module sar_logic_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       narrow = 1'b1;
+  logic       auto_range = 1'b0;
+  logic [1:0] release_sel = 2'd0;
   logic       cmp = 1'b0;
   logic       smp, smp_top, conv, clkc, narrow_q, eoc, dout_narrow;
   logic [9:0] dp, dn, dout;
 
   sar_logic dut (
-    .clk, .rst_n, .narrow, .cmp,
+    .clk, .rst_n, .narrow, .auto_range, .release_sel, .cmp,
     .smp, .smp_top, .conv, .dp, .dn, .clkc,
     .narrow_q, .dout, .eoc, .dout_narrow
   );
@@ -337,6 +339,8 @@ module sar_logic_reset_test;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       narrow = 1'b1;
+  logic       auto_range = 1'b0;
+  logic [1:0] release_sel = 2'd0;
   logic       cmp = 1'b1;
   logic       smp, smp_top, conv, clkc, narrow_q, eoc, dout_narrow;
   logic [9:0] dp, dn, dout;
@@ -344,7 +348,7 @@ module sar_logic_reset_test;
   bit         done = 1'b0;
 
   sar_logic dut (
-    .clk, .rst_n, .narrow, .cmp,
+    .clk, .rst_n, .narrow, .auto_range, .release_sel, .cmp,
     .smp, .smp_top, .conv, .dp, .dn, .clkc,
     .narrow_q, .dout, .eoc, .dout_narrow
   );
