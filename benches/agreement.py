@@ -24,7 +24,7 @@ def model_codes(folder, found):
     params = blocks.corner_parameters(folder)
     codes = [None] * len(found)
     for narrow in (0, 1):
-        index = [k for k, frame in enumerate(found) if frame["pin_narrow"] == narrow]
+        index = [k for k, frame in enumerate(found) if frame["rule_narrow"] == narrow]
         vinp = np.array([found[k]["vinp"] for k in index])
         vinn = np.array([found[k]["vinn"] for k in index])
         result = np.asarray(converter.convert(params, vinp, vinn, bool(narrow)))
@@ -43,9 +43,9 @@ def main():
         for index, frame in enumerate(found):
             print(f"frame {index}: vinp {frame['vinp']:.6f} V, vinn {frame['vinn']:.6f} V, "
                   f"narrow {frame['narrow']}, code {frame['code']}")
-        ranges = [frame["pin_narrow"] for frame in found]
+        ranges = [frame["rule_narrow"] for frame in found]
         if ranges != RANGES:
-            raise measure.MeasureError(f"ranges on the pin were {ranges}, {RANGES} expected")
+            raise measure.MeasureError(f"ranges that the pins set were {ranges}, {RANGES} expected")
 
         codes = model_codes(folder, found)
         wide, narrow = measure.agreement_errors(found, codes)

@@ -52,12 +52,14 @@ Vrelease_sel0 release_sel0_src 0 0
 option klu reltol=5e-4
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
++ v(auto_src) v(release_sel1_src) v(release_sel0_src)
 * 133 cycles: start-up and four frames, steps of up to 5 us between edges
 tran 0.1u 4.0588e-3 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata agreement.dat v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
++ v(auto_src) v(release_sel1_src) v(release_sel0_src)
 rusage time
 .endc
 .end

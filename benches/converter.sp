@@ -66,6 +66,7 @@ Vrelease_sel0 release_sel0_src 0 0
 option klu reltol=5e-4
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
++ v(auto_src) v(release_sel1_src) v(release_sel0_src)
 + v(vdd) i(vvdd) v(refp_wide_src) i(vrefp_wide) v(refn_wide_src) i(vrefn_wide)
 + v(refp_narrow_src) i(vrefp_narrow) v(refn_narrow_src) i(vrefn_narrow) v(vcm_src) i(vvcm)
 * 229 cycles: start-up and seven frames, steps of up to 5 us between edges
@@ -74,6 +75,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata converter.dat v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
++ v(auto_src) v(release_sel1_src) v(release_sel0_src)
 + v(vdd) i(vvdd) v(refp_wide_src) i(vrefp_wide) v(refn_wide_src) i(vrefn_wide)
 + v(refp_narrow_src) i(vrefp_narrow) v(refn_narrow_src) i(vrefn_narrow) v(vcm_src) i(vvcm)
 rusage time

@@ -26,12 +26,14 @@ Vrelease_sel0 release_sel0_src 0 0
 option klu reltol=1e-3
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
++ v(auto_src) v(release_sel1_src) v(release_sel0_src)
 * 36.5 cycles: start-up and one frame, steps of up to 5 us between edges
 tran 0.1u 1.1139e-3 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
++ v(auto_src) v(release_sel1_src) v(release_sel0_src)
 rusage time
 .endc
 .end

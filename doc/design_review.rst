@@ -4,8 +4,7 @@ Design review
 The plan was reviewed twice before and during design, by reading and
 calculation, and the whole specification was reviewed once more when it was
 built. Each table keeps the failing cases that held, the fix that was built,
-and the test or run that covers it. No limit was eased. R25 belongs to the
-automatic range selection and is not built yet.
+and the test or run that covers it. No limit was eased.
 
 First review
 ------------
@@ -385,6 +384,23 @@ Review of the whole specification built
      - It says that the converter has no feedback amplifier and no
        self-biased block.
      - README.
+   * - R25
+     - minor
+     - The converter measurement took each frame's expected range from the
+       ``narrow`` pin at the frame's sampling instant. A pin moved after the
+       rising edge of cycle 30 of the frame before applies a frame later, as
+       the datasheet says, and such a run would have read as a 1024 LSB
+       error. In the automatic mode the pin does not set the range at all.
+     - The measurement reads the range of each code from ``dout_narrow`` and
+       checks it against the range that the rule gives: the pins at the
+       rising edge of cycle 30 of the frame before, or with ``auto_range``
+       high the automatic rule from the frame before. A frame in another
+       range counts as a 1024 LSB error in the converter and agreement
+       benches and as a wrong frame in the automatic range bench.
+     - Tests of the measurement with a pin change in cycle 31 and in cycle
+       29, with the automatic deck's frames right and with one frame in the
+       wrong range, and the own rows ``auto_range_function`` and
+       ``auto_range_frames``.
    * - R26
      - serious
      - ``make converter`` failed on a fresh clone because it did not draw

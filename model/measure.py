@@ -7,6 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+# The offset bench runs this file as a script.
+if __package__:
+    from . import range_rule
+else:
+    import range_rule
+
 BITS = 10
 CODES = 2 ** BITS
 RANGE_MISMATCH_LSB = CODES
@@ -15,6 +21,16 @@ SAMPLE_NODE = "v(xdut.smp_top)"
 CYCLE = 1 / 32768
 FRAME_CYCLES = 32
 TIMING_TOLERANCE = 0.05 * CYCLE
+# The range pins count at the rising edge that starts cycle 30 of the frame
+# before, 33 cycles ahead of the edge that raises eoc. They are read a twentieth
+# of a cycle ahead of that edge.
+PIN_NODES = {
+    "narrow": "v(narrow_src)",
+    "auto_range": "v(auto_src)",
+    "release_sel1": "v(release_sel1_src)",
+    "release_sel0": "v(release_sel0_src)",
+}
+PIN_CYCLES = 33 + TIMING_TOLERANCE / CYCLE
 # The bench's sources. refn and vcm take charge back during conversion, and a
 # source that takes back energy counts zero, because a reference buffer does
 # not return the energy that it sinks.
@@ -120,7 +136,8 @@ def ideal_code(vdiff, vref):
 
 
 def frames(data, vdd):
-    """Each converted frame: its code, its range and the inputs held at its sampling instant."""
+    """Each converted frame: its code, its range, the inputs held at its sampling
+    instant, the range pins that set it and the range that the rule gives."""
     time = column(data, "time")
     eoc = column(data, "v(eoc)")
     sample_edges = crossings(time, column(data, SAMPLE_NODE), vdd / 2, rising=False)
@@ -136,18 +153,38 @@ def frames(data, vdd):
         if len(earlier) == 0:
             raise MeasureError(f"no sampling edge before the end of conversion at {rise * 1e6:.2f} us")
         sampled = earlier[-1]
+        pins_at = rise - PIN_CYCLES * CYCLE
+        if pins_at < time[0]:
+            raise MeasureError(f"the range pins of the frame ending at {rise * 1e6:.2f} us count before the run")
         vinp = float(np.interp(sampled, time, column(data, "v(vinp_src)")))
         vinn = float(np.interp(sampled, time, column(data, "v(vinn_src)")))
         result.append({
             "end": rise,
             "code": code,
             "narrow": logic_level(time, column(data, "v(dout_narrow)"), read_at, vdd),
-            "pin_narrow": logic_level(time, column(data, "v(narrow_src)"), sampled, vdd),
+            "pins": {name: logic_level(time, column(data, node), pins_at, vdd)
+                     for name, node in PIN_NODES.items()},
             "vinp": vinp,
             "vinn": vinn,
             "vdiff": vinp - vinn,
         })
+    rule_ranges(result)
     return result
+
+
+def rule_ranges(found):
+    """Sets each frame's rule_narrow: the range that the pins of the frame before
+    give, or with auto_range high the automatic rule from the frame before. The
+    first frame follows reset."""
+    code, narrow, count = range_rule.RESET_STATE
+    for frame in found:
+        pins = frame["pins"]
+        release_sel = 2 * pins["release_sel1"] + pins["release_sel0"]
+        rule, count = range_rule.next_range(code, narrow, count, pins["auto_range"], release_sel, pins["narrow"])
+        frame["rule_narrow"] = int(rule)
+        # The logic goes on from the range it took, right or wrong.
+        code, narrow = frame["code"], bool(frame["narrow"])
+    return found
 
 
 def check_frame_timing(data, vdd, found):
@@ -168,10 +205,15 @@ def check_frame_timing(data, vdd, found):
 
 
 def code_error(frame, vref_wide, vref_narrow):
-    """Code error against the ideal quantiser of the range on the pin. A frame
-    converted in the other range counts as a whole-scale error."""
-    if frame["narrow"] != frame["pin_narrow"]:
+    """Code error against the ideal quantiser of the range that the rule gives.
+    A frame converted in the other range counts as a whole-scale error."""
+    if frame["narrow"] != frame["rule_narrow"]:
         return RANGE_MISMATCH_LSB
+    return range_error(frame, vref_wide, vref_narrow)
+
+
+def range_error(frame, vref_wide, vref_narrow):
+    """Code error against the ideal quantiser of the range that dout_narrow gives."""
     vref = vref_narrow if frame["narrow"] else vref_wide
     return abs(frame["code"] - ideal_code(frame["vdiff"], vref))
 
@@ -223,22 +265,43 @@ def checked_frames(data, log, expected_frames):
     return found
 
 
+def print_frame(index, frame, vref_wide, vref_narrow):
+    vref = vref_narrow if frame["rule_narrow"] else vref_wide
+    common = (frame["vinp"] + frame["vinn"]) / 2
+    print(f"frame {index}: vdiff {frame['vdiff'] * 1e3:+.4f} mV, common mode {common:.4f} V, "
+          f"range {RANGE_NAMES[frame['narrow']]}, code {frame['code']}, "
+          f"ideal {ideal_code(frame['vdiff'], vref)} in the {RANGE_NAMES[frame['rule_narrow']]} range")
+
+
 def converter(data, log, expected_frames):
     """Code error of every frame, and the power of each source over the first whole wide frame."""
     vref_wide = parameter("vrefp_wide") - parameter("vrefn_wide")
     vref_narrow = parameter("vrefp_narrow") - parameter("vrefn_narrow")
     found = checked_frames(data, log, expected_frames)
     for index, frame in enumerate(found):
-        vref = vref_narrow if frame["pin_narrow"] else vref_wide
-        common = (frame["vinp"] + frame["vinn"]) / 2
-        print(f"frame {index}: vdiff {frame['vdiff'] * 1e3:+.4f} mV, common mode {common:.4f} V, "
-              f"range {RANGE_NAMES[frame['narrow']]}, code {frame['code']}, "
-              f"ideal {ideal_code(frame['vdiff'], vref)} in the {RANGE_NAMES[frame['pin_narrow']]} range")
+        print_frame(index, frame, vref_wide, vref_narrow)
     error = max(code_error(f, vref_wide, vref_narrow) for f in found)
     wide = [k for k in range(1, len(found)) if not found[k]["narrow"]]
     if not wide:
         raise MeasureError("no whole wide-range frame for power")
     return error, source_powers(data, found[wide[0] - 1]["end"], found[wide[0]]["end"])
+
+
+def auto_range(data, log, expected_frames, planned=None):
+    """Code error of every frame in the range that dout_narrow gives, and the number
+    of frames converted in another range than the rule's. planned is the string of
+    the rule's ranges (w or n a frame) that the deck was laid out to give."""
+    vref_wide = parameter("vrefp_wide") - parameter("vrefn_wide")
+    vref_narrow = parameter("vrefp_narrow") - parameter("vrefn_narrow")
+    found = checked_frames(data, log, expected_frames)
+    for index, frame in enumerate(found):
+        print_frame(index, frame, vref_wide, vref_narrow)
+    ruled = "".join("n" if frame["rule_narrow"] else "w" for frame in found)
+    if planned is not None and ruled != planned:
+        raise MeasureError(f"the rule gave the ranges {ruled}, the deck was laid out for {planned}")
+    error = max(range_error(frame, vref_wide, vref_narrow) for frame in found)
+    wrong = sum(frame["narrow"] != frame["rule_narrow"] for frame in found)
+    return error, wrong
 
 
 def agreement_errors(found, model_codes):
@@ -255,12 +318,12 @@ def agreement_errors(found, model_codes):
             number = math.nan
         if not (math.isfinite(number) and number.is_integer() and 0 <= number < CODES):
             raise MeasureError(f"frame {index}: the model gave {model!r}, not a code")
-        if frame["narrow"] != frame["pin_narrow"]:
+        if frame["narrow"] != frame["rule_narrow"]:
             error = RANGE_MISMATCH_LSB
         else:
             error = abs(frame["code"] - int(number))
-        previous = worst[frame["pin_narrow"]]
-        worst[frame["pin_narrow"]] = error if previous is None else max(previous, error)
+        previous = worst[frame["rule_narrow"]]
+        worst[frame["rule_narrow"]] = error if previous is None else max(previous, error)
     for narrow, name in ((0, "wide"), (1, "narrow")):
         if worst[narrow] is None:
             raise MeasureError(f"no frame in the {name} range")
@@ -326,10 +389,11 @@ def offset(data, log):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["converter", "offset", "logic"])
+    parser.add_argument("what", choices=["converter", "offset", "logic", "auto_range"])
     parser.add_argument("--data", default=None, help="wrdata file, default $SIGNOFF_DIR/WHAT.dat")
     parser.add_argument("--log", default=None, help="ngspice log, default $SIGNOFF_DIR/run.log")
     parser.add_argument("--frames", type=int, default=4)
+    parser.add_argument("--ranges", default=None, help="the rule's ranges that the deck is laid out for, w or n a frame")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     data_name = {"logic": "logic_power.dat"}.get(args.what, f"{args.what}.dat")
@@ -338,6 +402,10 @@ def main(argv=None):
         log = args.log or folder / "run.log"
         if args.what == "converter":
             print_converter(*converter(data, log, args.frames))
+        elif args.what == "auto_range":
+            error, wrong = auto_range(data, log, args.frames, args.ranges)
+            print(f"error_lsb = {error}")
+            print(f"wrong_frames = {wrong}")
         elif args.what == "logic":
             power, code = logic_power(data, parameter("vdd"))
             print(f"logic_code = {code}")

@@ -11,9 +11,9 @@ spec = importlib.util.spec_from_file_location("agreement_bench", ROOT / "benches
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-FOUND = [{"code": 858, "narrow": 0, "pin_narrow": 0, "vinp": 1.0691, "vinn": 0.7309},
-         {"code": 900, "narrow": 1, "pin_narrow": 1, "vinp": 1.0474, "vinn": 0.9526},
-         {"code": 141, "narrow": 0, "pin_narrow": 0, "vinp": 0.6192, "vinn": 0.9808}]
+FOUND = [{"code": 858, "narrow": 0, "rule_narrow": 0, "vinp": 1.0691, "vinn": 0.7309},
+         {"code": 900, "narrow": 1, "rule_narrow": 1, "vinp": 1.0474, "vinn": 0.9526},
+         {"code": 141, "narrow": 0, "rule_narrow": 0, "vinp": 0.6192, "vinn": 0.9808}]
 
 
 def ideal_model(calls):
@@ -64,7 +64,7 @@ def deck_frames():
     for level, narrow, cm in LEVELS:
         lsb = 2 * (0.125 if narrow else 0.5) / 1024
         vdiff = (level - 512) * lsb
-        found.append({"code": int(level), "narrow": narrow, "pin_narrow": narrow,
+        found.append({"code": int(level), "narrow": narrow, "rule_narrow": narrow,
                       "vinp": cm + vdiff / 2, "vinn": cm - vdiff / 2})
     return found
 

@@ -23,17 +23,28 @@ def corner(monkeypatch):
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
 
 
-def write_run(path, frames, vdd_current=-100e-9, ref_current=-10e-9):
-    """A run of frames, each (vdiff, narrow_pin, code, narrow_out), at 64 points a cycle."""
+PRE = 32  # cycles of start-up ahead of frame 0
+
+
+def default_pins(frames):
+    """Each frame's range pin set at cycle 25 of the frame before, automatic mode off."""
+    return [(-PRE, frames[0][1], 0, 0)] + [(32 * k - 7, frames[k][1], 0, 0) for k in range(1, len(frames))]
+
+
+def write_run(path, frames, vdd_current=-100e-9, ref_current=-10e-9, pins=None):
+    """A run of frames, each (vdiff, narrow_pin, code, narrow_out), at 64 points a
+    cycle after a start-up of PRE cycles. pins lists steps of (cycle, narrow,
+    auto_range, release_sel), in cycles from frame 0's cycle 0."""
     steps = 64
-    time = np.arange(len(frames) * 32 * steps + steps) * CYCLE / steps
-    cycle = (time / CYCLE).astype(int)
+    time = np.arange((len(frames) + 1) * 32 * steps + steps) * CYCLE / steps
+    cycle = (time / CYCLE).astype(int) - PRE
     columns = {"time": time}
     phase = cycle % 32
     half = (time / CYCLE * 2).astype(int) % 64
-    columns[measure.SAMPLE_NODE] = np.where((half >= 2) & (half < 39), VDD, 0.0)
-    columns["v(eoc)"] = np.where((phase == 31) & (cycle < len(frames) * 32), VDD, 0.0)
-    frame_of = np.minimum(cycle // 32, len(frames) - 1)
+    running = (cycle >= 0) & (cycle < len(frames) * 32)
+    columns[measure.SAMPLE_NODE] = np.where((half >= 2) & (half < 39) & running, VDD, 0.0)
+    columns["v(eoc)"] = np.where((phase == 31) & running, VDD, 0.0)
+    frame_of = np.clip(cycle // 32, 0, len(frames) - 1)
     shown = np.maximum((cycle - 31) // 32, -1)
     for bit in range(10):
         columns[f"v(dout{bit})"] = np.array(
@@ -41,7 +52,14 @@ def write_run(path, frames, vdd_current=-100e-9, ref_current=-10e-9):
     columns["v(dout_narrow)"] = np.array([VDD * frames[k][3] if k >= 0 else 0.0 for k in shown])
     columns["v(vinp_src)"] = np.array([0.9 + frames[k][0] / 2 for k in frame_of])
     columns["v(vinn_src)"] = np.array([0.9 - frames[k][0] / 2 for k in frame_of])
-    columns["v(narrow_src)"] = np.array([VDD * frames[k][1] for k in frame_of])
+    steps_in = sorted(default_pins(frames) if pins is None else pins)
+    now = time / CYCLE - PRE
+    for name, level in (("v(narrow_src)", lambda p: p[1]), ("v(auto_src)", lambda p: p[2]),
+                        ("v(release_sel1_src)", lambda p: p[3] >> 1), ("v(release_sel0_src)", lambda p: p[3] & 1)):
+        values = np.full_like(time, VDD * level(steps_in[0]))
+        for step in steps_in[1:]:
+            values[now >= step[0]] = VDD * level(step)
+        columns[name] = values
     for name, (volts, amps) in measure.SOURCES.items():
         level = {"vdd": VDD, "vcm": 0.9}.get(name, 1.0)
         columns[volts] = np.full_like(time, level)
@@ -103,6 +121,79 @@ def test_wrong_range_is_a_whole_scale_error(tmp_path):
     assert measure.code_error(frame, WIDE, NARROW) == 1024
 
 
+# RANGE RULE
+# Frames of the automatic deck: quiet wide codes, a clipped narrow code, the
+# step in the wide range, quiet wide codes again and a narrow code.
+AUTO_PLAN = [(centre(540, WIDE), 0, 540, 0), (centre(470, WIDE), 0, 470, 0), (0.2, 0, 1023, 1),
+             (centre(716, WIDE), 0, 716, 0), (centre(500, WIDE), 0, 500, 0), (centre(560, WIDE), 0, 560, 0),
+             (centre(300, NARROW), 0, 300, 1)]
+AUTO_PINS = [(-PRE, 0, 1, 0)]
+
+
+def test_late_pin_change_applies_a_frame_later(tmp_path, capsys):
+    # The pin rises in cycle 31 of frame 1, after the edge that starts cycle 30,
+    # so the logic converts frame 2 in the wide range and frame 3 in the narrow.
+    plan = [(centre(300, WIDE), 0, 300, 0), (centre(301, WIDE), 0, 301, 0),
+            (centre(302, WIDE), 1, 302, 0), (centre(303, NARROW), 1, 303, 1)]
+    late = [(-PRE, 0, 0, 0), (32 + 31, 1, 0, 0)]
+    path = write_run(tmp_path / "run.dat", plan, pins=late)
+    found = measure.frames(measure.read_wrdata(path), VDD)
+    assert [f["rule_narrow"] for f in found] == [0, 0, 0, 1]
+    assert max(measure.code_error(f, WIDE, NARROW) for f in found) == 0
+    assert measure.main(["converter", "--data", str(path), "--log", str(CLEAN_LOG), "--frames", "4"]) == 0
+    assert "error_lsb = 0" in capsys.readouterr().out
+    # The same pins with frame 2 converted in the narrow range
+    wrong = plan[:2] + [(centre(302, NARROW), 1, 302, 1)] + plan[3:]
+    found = measure.frames(measure.read_wrdata(write_run(tmp_path / "wrong.dat", wrong, pins=late)), VDD)
+    assert measure.code_error(found[2], WIDE, NARROW) == 1024
+
+
+def test_pin_change_before_cycle_30_applies_to_the_next_frame(tmp_path):
+    plan = [(centre(300, WIDE), 0, 300, 0), (centre(301, WIDE), 0, 301, 0), (centre(303, NARROW), 1, 303, 1)]
+    early = [(-PRE, 0, 0, 0), (32 + 29, 1, 0, 0)]
+    found = measure.frames(measure.read_wrdata(write_run(tmp_path / "run.dat", plan, pins=early)), VDD)
+    assert [f["rule_narrow"] for f in found] == [0, 0, 1]
+
+
+def test_automatic_rule_gives_each_range(tmp_path, capsys):
+    path = write_run(tmp_path / "auto.dat", AUTO_PLAN, pins=AUTO_PINS)
+    found = measure.frames(measure.read_wrdata(path), VDD)
+    assert "".join("n" if f["rule_narrow"] else "w" for f in found) == "wwnwwwn"
+    assert measure.main(["auto_range", "--data", str(path), "--log", str(CLEAN_LOG), "--frames", "7",
+                         "--ranges", "wwnwwwn"]) == 0
+    out = capsys.readouterr().out
+    assert "error_lsb = 0" in out and "wrong_frames = 0" in out
+
+
+def test_automatic_rule_counts_frames_in_the_wrong_range(tmp_path, capsys):
+    # The logic missed the first release and converted frame 2 in the wide range.
+    plan = AUTO_PLAN[:2] + [(0.2, 0, 716, 0)] + AUTO_PLAN[3:]
+    path = write_run(tmp_path / "auto.dat", plan, pins=AUTO_PINS)
+    assert measure.main(["auto_range", "--data", str(path), "--log", str(CLEAN_LOG), "--frames", "7"]) == 0
+    out = capsys.readouterr().out
+    assert "error_lsb = 0" in out and "wrong_frames = 1" in out
+
+
+def test_automatic_code_judged_in_its_own_range(tmp_path):
+    plan = list(AUTO_PLAN)
+    plan[6] = (centre(300, NARROW), 0, 303, 1)
+    data = measure.read_wrdata(write_run(tmp_path / "auto.dat", plan, pins=AUTO_PINS))
+    assert measure.auto_range(data, CLEAN_LOG, 7) == (3, 0)
+
+
+def test_automatic_deck_laid_out_otherwise_fails(tmp_path):
+    data = measure.read_wrdata(write_run(tmp_path / "auto.dat", AUTO_PLAN, pins=[(-PRE, 0, 1, 1)]))
+    with pytest.raises(measure.MeasureError, match="laid out for wwnwwwn"):
+        measure.auto_range(data, CLEAN_LOG, 7, "wwnwwwn")
+
+
+def test_missing_pin_column_fails(tmp_path):
+    data = measure.read_wrdata(write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)]))
+    del data["v(auto_src)"]
+    with pytest.raises(measure.MeasureError, match="auto_src"):
+        measure.frames(data, VDD)
+
+
 def test_missing_frame_fails(tmp_path):
     path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)])
     assert measure.main(["converter", "--data", str(path), "--log", str(CLEAN_LOG), "--frames", "4"]) == 1
@@ -156,7 +247,8 @@ def test_late_end_of_conversion_fails(tmp_path):
     path = write_run(tmp_path / "run.dat", [(0.1, 0, 716, 0)])
     data = measure.read_wrdata(path)
     phase = (data["time"] / CYCLE * 2).astype(int) % 64
-    data[measure.SAMPLE_NODE][:] = np.where((phase >= 2) & (phase < 37), VDD, 0.0)
+    started = data["time"] >= PRE * CYCLE
+    data[measure.SAMPLE_NODE][:] = np.where((phase >= 2) & (phase < 37) & started, VDD, 0.0)
     with pytest.raises(measure.MeasureError, match="11.5 expected"):
         measure.converter(data, CLEAN_LOG, 1)
 
@@ -174,33 +266,33 @@ def test_agreement_frames_hold_codes_ranges_and_inputs(tmp_path):
     found = measure.checked_frames(agreement_run(tmp_path), CLEAN_LOG, 4)
     assert [f["code"] for f in found] == [858, 141, 900, 173]
     assert [f["narrow"] for f in found] == [0, 0, 1, 1]
-    assert [f["pin_narrow"] for f in found] == [0, 0, 1, 1]
+    assert [f["rule_narrow"] for f in found] == [0, 0, 1, 1]
     assert found[1]["vinp"] == pytest.approx(0.9 - 0.3616 / 2, abs=1e-9)
     assert found[1]["vinn"] == pytest.approx(0.9 + 0.3616 / 2, abs=1e-9)
     assert found[2]["vinp"] == pytest.approx(0.9 + 0.0949 / 2, abs=1e-9)
 
 
 def test_agreement_errors_known_values():
-    found = [{"code": c, "narrow": n, "pin_narrow": n} for c, n in ((858, 0), (141, 0), (900, 1), (173, 1))]
+    found = [{"code": c, "narrow": n, "rule_narrow": n} for c, n in ((858, 0), (141, 0), (900, 1), (173, 1))]
     assert measure.agreement_errors(found, [858, 142, 898, 173]) == (1, 2)
     assert measure.agreement_errors(found, [861, 140, 900, 173]) == (3, 0)
     assert measure.agreement_errors(found, [859, 144, 900, 170]) == (3, 3)
 
 
 def test_agreement_wrong_range_is_a_whole_scale_error():
-    found = [{"code": 858, "narrow": 0, "pin_narrow": 0}, {"code": 900, "narrow": 0, "pin_narrow": 1}]
+    found = [{"code": 858, "narrow": 0, "rule_narrow": 0}, {"code": 900, "narrow": 0, "rule_narrow": 1}]
     assert measure.agreement_errors(found, [858, 900]) == (0, 1024)
 
 
 def test_agreement_errors_refuse_bad_model_codes():
-    found = [{"code": 858, "narrow": 0, "pin_narrow": 0}, {"code": 900, "narrow": 1, "pin_narrow": 1}]
+    found = [{"code": 858, "narrow": 0, "rule_narrow": 0}, {"code": 900, "narrow": 1, "rule_narrow": 1}]
     for codes in ([858], [858, math.nan], [858, 1024], [-1, 900], [858.5, 900], [None, 900]):
         with pytest.raises(measure.MeasureError):
             measure.agreement_errors(found, codes)
 
 
 def test_agreement_needs_both_ranges():
-    found = [{"code": 858, "narrow": 0, "pin_narrow": 0}, {"code": 141, "narrow": 0, "pin_narrow": 0}]
+    found = [{"code": 858, "narrow": 0, "rule_narrow": 0}, {"code": 141, "narrow": 0, "rule_narrow": 0}]
     with pytest.raises(measure.MeasureError, match="narrow range"):
         measure.agreement_errors(found, [858, 141])
 
@@ -220,7 +312,8 @@ def test_agreement_missing_frame_or_late_eoc_fails(tmp_path):
         measure.checked_frames(agreement_run(tmp_path, AGREEMENT_PLAN[:3]), CLEAN_LOG, 4)
     data = agreement_run(tmp_path)
     phase = (data["time"] / CYCLE * 2).astype(int) % 64
-    data[measure.SAMPLE_NODE][:] = np.where((phase >= 2) & (phase < 37), VDD, 0.0)
+    started = data["time"] >= PRE * CYCLE
+    data[measure.SAMPLE_NODE][:] = np.where((phase >= 2) & (phase < 37) & started, VDD, 0.0)
     with pytest.raises(measure.MeasureError, match="11.5 expected"):
         measure.checked_frames(data, CLEAN_LOG, 4)
 
