@@ -99,13 +99,14 @@ The agreement bench converts four DC levels, each 0.3 LSB from a code edge, so a
 
 The extracted comparator keeps each finger as its own instance, so it draws mismatch in the offset samples too. On its own, over 30 samples at tt, it gave a sigma of 1.12 mV (comparator note, run L5), most of the converter's spread.
 
-Five faults are planted in C5, each a patch to a copy of the project:
+Five faults are planted in C5, each a patch to a copy of the project. The sixth, on the automatic range selection, came after C5 and has been run by hand on both netlists of the logic bench (logic flow note, Logic bench), not yet under `signoff run`.
 
 | fault | patch | caught by | figure in C5 |
 |---|---|---|---|
 | regular-threshold input PMOS in the bit switch | `tests/faults/input_pmos_regular.patch` | `switch_ron` row | 617.7 kOhm at ss_cold |
 | dummy unit drawn on the LSB bus and listed on the LSB in the schematic, so LVS still matches | `tests/faults/dummy_on_lsb.patch` | `dnl_wide` row of the model | 1.004 LSB |
 | decision window of the RTL ending a cycle early | `tests/faults/decision_window_short.patch` | `logic_bench` row | 656 failures |
+| attack window of the RTL on the code's top two bits, 256 codes from either end | `tests/faults/attack_window_wide.patch` | `logic_bench` row | not in C5, 4 failures by hand (run T3 of the logic flow note) |
 | via that drops `dan` onto the `dap` bar in the comparator's layout | `tests/faults/dan_bar_short.patch` | LVS in `signoff/comparator.toml` | LVS mismatch |
 | one unit of bit 5 landed on the bit 6 bus in the array's layout | `tests/faults/unit_on_wrong_bus.patch` | LVS in `signoff/cdac.toml` | MIM area of bit 5 279 against 288 um^2, bit 6 585 against 576 |
 
