@@ -1,7 +1,10 @@
+import copy
 import dataclasses
 import math
 
 import numpy as np
+
+from . import range_rule
 
 BITS = 10
 CODES = 2 ** BITS
@@ -143,6 +146,43 @@ def convert(params, vinp, vinn, narrow=False, rng=None):
     return kept
 
 
+# AUTOMATIC RANGE
+def auto_ranges(wide_codes, narrow_codes, release_sel, state=range_rule.RESET_STATE):
+    """Range of each frame in the automatic mode (True for narrow), and the rule's state after the last frame.
+
+    The codes hold each frame's code in either range. A frame converts in the
+    range that the rule gave from the code and range of the frame before. The
+    state is that frame's code, its range and the count of quiet wide frames.
+    """
+    code, narrow, quiet = state
+    ranges = np.zeros(len(wide_codes), dtype=bool)
+    for frame in range(len(wide_codes)):
+        narrow, quiet = range_rule.next_range(code, narrow, quiet, True, release_sel, False)
+        code = int(narrow_codes[frame] if narrow else wide_codes[frame])
+        ranges[frame] = narrow
+    return ranges, (code, narrow, quiet)
+
+
+def convert_auto(params, vinp, vinn, release_sel, rng=None, state=range_rule.RESET_STATE):
+    """Codes of a sequence of frames in the automatic mode, and the range of each code.
+
+    A frame's kT/C and comparator noise do not depend on its range, so each
+    frame is converted in both ranges with the same draws and the rule takes
+    the code of the range that it chose.
+    """
+    twin = copy.deepcopy(rng)
+    wide_codes = convert(params, vinp, vinn, False, rng)
+    narrow_codes = convert(params, vinp, vinn, True, twin)
+    ranges, _ = auto_ranges(wide_codes, narrow_codes, release_sel, state)
+    return np.where(ranges, narrow_codes, wide_codes), ranges
+
+
+def code_value(params, codes, narrow):
+    """Differential input that each code reads as, (D - 511.5) LSB of its range."""
+    lsb = np.where(narrow, params.lsb(True), params.lsb(False))
+    return (np.asarray(codes) - (CODES - 1) / 2) * lsb
+
+
 # STATIC LINEARITY
 def code_edges(params, narrow=False):
     """Input of each code edge, D - 1 to D for D = 1 to 1023, common mode at vcm.
@@ -192,8 +232,52 @@ def sine_codes(params, narrow=False, seed=TONE_SEED, **tone_args):
     return convert(params, params.vcm + vdiff / 2, params.vcm - vdiff / 2, narrow, rng)
 
 
+def level_records(params, dbfs, release_sel, state=range_rule.RESET_STATE, seed=TONE_SEED):
+    """Input-referred records of the tone at dbfs of the wide range in the wide,
+    narrow and automatic modes, and the range of each automatic frame.
+
+    Every mode converts with the same draws. The tone repeats with the record,
+    so the rule runs once over the record from state and the automatic record
+    is its second pass, from the state that the first pass left.
+    """
+    vdiff = tone(params, False, dbfs)
+    vinp, vinn = params.vcm + vdiff / 2, params.vcm - vdiff / 2
+    wide_codes = convert(params, vinp, vinn, False, np.random.default_rng(seed))
+    narrow_codes = convert(params, vinp, vinn, True, np.random.default_rng(seed))
+    _, settled = auto_ranges(wide_codes, narrow_codes, release_sel, state)
+    ranges, _ = auto_ranges(wide_codes, narrow_codes, release_sel, settled)
+    auto_codes = np.where(ranges, narrow_codes, wide_codes)
+    records = {"wide": code_value(params, wide_codes, False), "narrow": code_value(params, narrow_codes, True),
+               "auto": code_value(params, auto_codes, ranges)}
+    return records, ranges
+
+
+def floor_dbfs(levels, sndr, band=(20.0, 40.0)):
+    """Level at which SNDR reaches 0 dB on the line of slope one through the
+    points whose SNDR lies in band, where the noise floor sets it."""
+    levels = np.asarray(levels, dtype=float)
+    sndr = np.asarray(sndr, dtype=float)
+    used = (sndr >= band[0]) & (sndr <= band[1])
+    if used.sum() < 3:
+        raise ModelError(f"fewer than three levels with SNDR from {band[0]} to {band[1]} dB")
+    return float(np.mean(levels[used] - sndr[used]))
+
+
+def zero_sndr_dbfs(levels, sndr):
+    """Level at which SNDR first falls through 0 dB from full scale down, between sweep points."""
+    order = np.argsort(levels)[::-1]
+    levels = np.asarray(levels, dtype=float)[order]
+    sndr = np.asarray(sndr, dtype=float)[order]
+    below = np.flatnonzero(sndr <= 0)
+    if len(below) == 0 or below[0] == 0:
+        raise ModelError("the sweep does not cross 0 dB of SNDR from above")
+    upper, lower = below[0] - 1, below[0]
+    share = sndr[upper] / (sndr[upper] - sndr[lower])
+    return float(levels[upper] + share * (levels[lower] - levels[upper]))
+
+
 def sndr_db(codes, cycles=TONE_CYCLES):
-    """SNDR of a coherent record, every bin but DC and the tone counted as noise."""
+    """SNDR of a coherent record of codes or of their values, every bin but DC and the tone counted as noise."""
     codes = np.asarray(codes, dtype=float)
     if codes.ndim != 1 or len(codes) < 16 or not np.all(np.isfinite(codes)):
         raise ModelError("a record of codes is needed")

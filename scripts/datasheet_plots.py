@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -13,7 +14,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import blocks, converter, measure  # noqa: E402
+from model import blocks, converter, measure, range_rule  # noqa: E402
 
 CYCLE = 1 / 32768
 SIZE = (6.4, 4.0)
@@ -21,6 +22,14 @@ DPI = 100
 NOISE_LIMIT_UV = 150
 NOISE_CORNERS = ("tt", "ss_cold", "ff_hot")
 CONVERSION_CODE = 682
+
+# SNDR against level in dBFS of the wide range: 2 dB steps, 0.25 dB where the
+# automatic mode changes range, and the tone of the SNDR rows in each range.
+# The automatic curve releases after 1024 quiet frames (release_sel 3).
+LEVELS = np.union1d(np.arange(0.0, -90.5, -2.0), np.arange(-12.0, -20.1, -0.25))
+RELEASE_SEL = 3
+NARROW_START = (512, True, 0)
+MODES = ("wide", "narrow", "auto")
 
 
 class PlotError(Exception):
@@ -45,6 +54,47 @@ def read_spectrum(model_folder):
         codes = converter.sine_codes(params, narrow)
         records[name] = (converter.spectrum_dbfs(codes), converter.sndr_db(codes))
     return {"corner": folder.name, "records": records}
+
+
+def read_dynamic_range(model_folder):
+    folder = folder_of(model_folder, "model run")
+    params = blocks.corner_parameters(folder, run=blocks.read, values=blocks.header_values(folder))
+    narrow_dbfs = 20 * math.log10(params.vref(True) / params.vref(False))
+    levels = np.union1d(LEVELS, [converter.TONE_DBFS, converter.TONE_DBFS + narrow_dbfs])[::-1]
+    sndr = {mode: [] for mode in MODES + ("auto_rising",)}
+    shares = {"auto": [], "auto_rising": []}
+    for level in levels:
+        records, ranges = converter.level_records(params, level, RELEASE_SEL)
+        rising, rising_ranges = converter.level_records(params, level, RELEASE_SEL, NARROW_START)
+        for mode in MODES:
+            sndr[mode].append(converter.sndr_db(records[mode]))
+        sndr["auto_rising"].append(converter.sndr_db(rising["auto"]))
+        shares["auto"].append(ranges.mean())
+        shares["auto_rising"].append(rising_ranges.mean())
+    sndr = {mode: np.array(values) for mode, values in sndr.items()}
+    shares = {mode: np.array(values) for mode, values in shares.items()}
+
+    # Each mode up to the full scale of its largest range
+    full_scale = {"wide": 0.0, "narrow": narrow_dbfs, "auto": 0.0}
+    figures = {}
+    for mode in MODES:
+        kept = levels <= full_scale[mode] + 1e-9
+        floor = converter.floor_dbfs(levels[kept], sndr[mode][kept])
+        peak = int(np.argmax(np.where(kept, sndr[mode], -np.inf)))
+        figures[mode] = {"peak_db": sndr[mode][peak], "peak_dbfs": levels[peak], "floor_dbfs": floor,
+                         "range_db": full_scale[mode] - floor,
+                         "zero_dbfs": converter.zero_sndr_dbfs(levels[kept], sndr[mode][kept])}
+    ends = (shares["auto"][0], shares["auto_rising"][0], shares["auto"][-1], shares["auto_rising"][-1])
+    if ends != (0, 0, 1, 1):
+        raise PlotError(f"{folder}: the automatic mode is not narrow at the lowest level and wide at full scale")
+    # The highest level that a falling tone converts wholly narrow, and the
+    # lowest that a rising tone converts wholly wide
+    changes = {"falling_dbfs": levels[shares["auto"] == 1].max(),
+               "rising_dbfs": levels[shares["auto_rising"] == 0].min()}
+    thresholds = {"release_dbfs": 20 * math.log10(range_rule.RELEASE_CODES / (converter.CODES / 2)),
+                  "attack_dbfs": 20 * math.log10(1 - range_rule.ATTACK_CODES / (converter.CODES / 2)) + narrow_dbfs}
+    return {"corner": folder.name, "levels": levels, "sndr": sndr, "shares": shares, "full_scale": full_scale,
+            "figures": figures, "changes": changes, "thresholds": thresholds}
 
 
 def read_linearity(sample_folder):
@@ -126,6 +176,45 @@ def draw_spectrum(spectrum, out):
     axes[0].set_title(f"Model, {spectrum['corner']}: {converter.TONE_SAMPLES} samples, "
                       f"{converter.TONE_CYCLES} cycles at {tone_hz:.2f} Hz, {converter.TONE_DBFS:.0f} dBFS")
     save(fig, out / "datasheet_spectrum.png")
+
+
+def draw_dynamic_range(dynamic, out):
+    levels, sndr, figures = dynamic["levels"], dynamic["sndr"], dynamic["figures"]
+    fig, axis = figure()
+    # The automatic mode underlies the range that it holds
+    axis.plot(levels, sndr["auto"], color="0.65", linewidth=4.0, solid_capstyle="butt",
+              label=f"automatic, from reset, dynamic range {figures['auto']['range_db']:.1f} dB")
+    differs = np.flatnonzero(dynamic["shares"]["auto"] != dynamic["shares"]["auto_rising"])
+    if len(differs):
+        span = slice(max(differs[0] - 1, 0), differs[-1] + 2)
+        axis.plot(levels[span], sndr["auto_rising"][span], color="0.65", linewidth=2.5, linestyle="--",
+                  label="automatic, from the narrow range")
+    for mode, colour in (("wide", "tab:blue"), ("narrow", "tab:red")):
+        kept = levels <= dynamic["full_scale"][mode] + 1e-9
+        axis.plot(levels[kept], sndr[mode][kept], color=colour, linewidth=0.9,
+                  label=f"{mode} range, dynamic range {figures[mode]['range_db']:.1f} dB")
+    for name, level in (("release", dynamic["thresholds"]["release_dbfs"]),
+                        ("attack", dynamic["thresholds"]["attack_dbfs"])):
+        axis.axvline(level, color="grey", linewidth=0.5, linestyle=":")
+        axis.text(level, -17, f"{name} {level:.1f} dBFS", rotation=90, ha="right", va="bottom", fontsize=7)
+    axis.axhline(0, color="grey", linewidth=0.4)
+    axis.set_xlim(levels.min(), 0)
+    axis.set_ylim(-20, 65)
+    axis.set_xlabel("input level (dBFS of the wide range)")
+    axis.set_ylabel("SNDR (dB)")
+    axis.set_title(f"Model, {dynamic['corner']}: {converter.TONE_SAMPLES} samples at "
+                   f"{converter.TONE_CYCLES * converter.SAMPLE_RATE / converter.TONE_SAMPLES:.2f} Hz, "
+                   f"release after {range_rule.RELEASE_FRAMES[RELEASE_SEL]} frames")
+    axis.legend(loc="upper left")
+    axis.grid(True, linewidth=0.3)
+    save(fig, out / "datasheet_dynamic_range.png")
+    for mode in MODES:
+        found = figures[mode]
+        print(f"{mode}: peak SNDR {found['peak_db']:.2f} dB at {found['peak_dbfs']:.2f} dBFS, floor "
+              f"{found['floor_dbfs']:.2f} dBFS, dynamic range {found['range_db']:.2f} dB, "
+              f"SNDR 0 dB at {found['zero_dbfs']:.2f} dBFS")
+    print(f"auto: wholly narrow at and below {dynamic['changes']['falling_dbfs']:.2f} dBFS from reset, "
+          f"wholly wide at and above {dynamic['changes']['rising_dbfs']:.2f} dBFS from the narrow range")
 
 
 def draw_linearity(linearity, out):
@@ -232,6 +321,7 @@ def main(argv=None):
         if not out.is_dir():
             raise PlotError(f"{out} is not a folder")
         spectrum = read_spectrum(args.model)
+        dynamic = read_dynamic_range(args.model)
         linearity = read_linearity(args.sample)
         conversion = read_conversion(args.conversion)
         noise = read_noise(args.noise)
@@ -240,6 +330,7 @@ def main(argv=None):
         return 1
 
     draw_spectrum(spectrum, out)
+    draw_dynamic_range(dynamic, out)
     draw_linearity(linearity, out)
     draw_conversion(conversion, out)
     draw_noise(noise, out)

@@ -7,12 +7,18 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import blocks, converter  # noqa: E402
+from model import blocks, converter, range_rule  # noqa: E402
 
 def with_msb(params, units):
     caps = params.cap_p.copy()
     caps[9] = caps[0] * units
     return dataclasses.replace(params, cap_p=caps, cap_n=caps.copy(), top_p=caps.sum(), top_n=caps.sum())
+
+
+def held(params, codes, narrow):
+    """Differential inputs at the centres of the given codes of one range."""
+    vdiff = (np.asarray(codes) - 511.5) * params.lsb(narrow)
+    return params.vcm + vdiff / 2, params.vcm - vdiff / 2
 
 
 def expected_sndr(lsb, noise):
@@ -86,6 +92,95 @@ def test_sndr_refuses_a_garbled_record():
         converter.sndr_db([512] * 4096)
     with pytest.raises(converter.ModelError):
         converter.sndr_db([512.0, float("nan")] * 2048)
+
+
+# AUTOMATIC RANGE
+def test_release_at_the_nth_quiet_wide_frame():
+    params = converter.ideal()
+    for release_sel, frames in enumerate(range_rule.RELEASE_FRAMES):
+        # codes 448 and 575 are the ends of the quiet window
+        codes = np.resize([448, 575, 512], frames + 2)
+        got, narrow = converter.convert_auto(params, *held(params, codes, False), release_sel)
+        assert np.array_equal(got[:frames], codes[:frames])
+        assert list(narrow) == [False] * frames + [True] * 2
+
+
+def test_a_loud_wide_code_restarts_the_count():
+    params = converter.ideal()
+    codes = [512] * 10 + [576] + [512] * 15 + [447] + [512] * 17
+    _, narrow = converter.convert_auto(params, *held(params, codes, False), release_sel=1)
+    assert list(np.flatnonzero(narrow)) == [43]
+
+
+def test_attack_on_a_clipped_or_near_end_narrow_code():
+    params = converter.ideal()
+    start = (512, True, 0)
+    lsb = params.lsb(True)
+    # +0.2 V clips the narrow range and reads 716 in the wide one
+    vdiff = np.array([0.5 * lsb, 0.2, 0.2, 0.5 * lsb])
+    got, narrow = converter.convert_auto(params, params.vcm + vdiff / 2, params.vcm - vdiff / 2, 0, state=start)
+    assert list(got) == [512, 1023, 716, 512] and list(narrow) == [True, True, False, False]
+    # narrow codes 895 and 128 hold the range, 896 and 127 leave it
+    for code, stays in ((895, True), (896, False), (128, True), (127, False)):
+        vdiff = np.array([(code - 511.5) * lsb, 0.5 * lsb])
+        _, narrow = converter.convert_auto(params, params.vcm + vdiff / 2, params.vcm - vdiff / 2, 3, state=start)
+        assert list(narrow) == [True, stays]
+
+
+def test_reset_starts_wide_and_a_clipped_wide_code_restarts_the_count():
+    params = converter.ideal()
+    got, narrow = converter.convert_auto(params, *held(params, [512, 1023, 512, 512, 512], False), 0)
+    assert list(got[:3]) == [512, 1023, 512]
+    assert list(narrow) == [False, False, False, False, True]
+
+
+def test_codes_read_back_in_their_range():
+    params = converter.ideal()
+    for narrow in (False, True):
+        lsb = params.lsb(narrow)
+        values = converter.code_value(params, [0, 511, 512, 1023], narrow)
+        assert np.allclose(values / lsb, [-511.5, -0.5, 0.5, 511.5])
+    # wide for two quiet frames, then narrow, then wide after the attack
+    vdiff = np.array([0.01, -0.02, 0.03, -0.04, 0.1, -0.05, 0.02])
+    codes, narrow = converter.convert_auto(params, params.vcm + vdiff / 2, params.vcm - vdiff / 2, 0)
+    assert list(narrow) == [False, False, True, True, True, False, False]
+    lsb = np.where(narrow, params.lsb(True), params.lsb(False))
+    assert np.all(np.abs(converter.code_value(params, codes, narrow) - vdiff) <= lsb / 2)
+
+
+def test_automatic_noise_draws_match_either_range():
+    params = dataclasses.replace(converter.ideal(), noise=0.5 * converter.ideal().lsb(True))
+    vdiff = 0.05 * np.sin(np.arange(64))
+    vinp, vinn = params.vcm + vdiff / 2, params.vcm - vdiff / 2
+    codes, narrow = converter.convert_auto(params, vinp, vinn, 0, np.random.default_rng(5))
+    wide_codes = converter.convert(params, vinp, vinn, False, np.random.default_rng(5))
+    narrow_codes = converter.convert(params, vinp, vinn, True, np.random.default_rng(5))
+    assert narrow.any() and not narrow.all()
+    assert np.array_equal(codes, np.where(narrow, narrow_codes, wide_codes))
+
+
+def test_automatic_record_keeps_the_range_that_the_level_gives():
+    params = dataclasses.replace(converter.ideal(), noise=30e-6)
+    loud, loud_ranges = converter.level_records(params, -1.0, 3)
+    assert not loud_ranges.any() and np.array_equal(loud["auto"], loud["wide"])
+    assert converter.sndr_db(loud["auto"]) == pytest.approx(converter.sndr_db(converter.sine_codes(params)), abs=1e-9)
+    quiet, quiet_ranges = converter.level_records(params, -30.0, 3)
+    assert quiet_ranges.all() and np.array_equal(quiet["auto"], quiet["narrow"])
+    # between the thresholds the range follows the path: wide from reset, narrow from narrow
+    _, from_reset = converter.level_records(params, -16.0, 3)
+    _, from_narrow = converter.level_records(params, -16.0, 3, state=(512, True, 0))
+    assert not from_reset.any() and from_narrow.all()
+
+
+def test_floor_and_zero_sndr_levels_of_a_plain_curve():
+    levels = np.arange(0.0, -90.0, -2.0)
+    sndr = levels + 68.5
+    assert converter.floor_dbfs(levels, sndr) == pytest.approx(-68.5)
+    assert converter.zero_sndr_dbfs(levels, sndr) == pytest.approx(-68.5)
+    with pytest.raises(converter.ModelError):
+        converter.floor_dbfs(levels[:5], sndr[:5])
+    with pytest.raises(converter.ModelError):
+        converter.zero_sndr_dbfs(levels[:5], sndr[:5])
 
 
 # DNL

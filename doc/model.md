@@ -1,6 +1,6 @@
 # Converter model
 
-The model in `model/converter.py` converts by the architecture's transfer function, with each term taken from a block simulation at the corner of the run. It gives the figures that a transistor run cannot reach in CI: the SNDR of a 4096-sample tone in each range and the wide-range DNL over capacitor mismatch. The `model` bench (`benches/model.py`) runs the block decks through the run's header and netlist, builds the parameters and prints the figures. It shares no result with another bench and keeps no cache.
+The model in `model/converter.py` converts by the architecture's transfer function, with each term taken from a block simulation at the corner of the run. It gives the figures that a transistor run cannot reach in CI: the SNDR of a 4096-sample tone in each range, SNDR against level in the wide, narrow and automatic modes, and the wide-range DNL over capacitor mismatch. The `model` bench (`benches/model.py`) runs the block decks through the run's header and netlist, builds the parameters and prints the figures. It shares no result with another bench and keeps no cache.
 
 ## Equations
 
@@ -79,9 +79,51 @@ The `agreement` bench converts four DC levels on transistors and in the model wi
 
 The agreement holds the model's static transfer: the array weights, the attenuation, the dummy connection and the offset, droop and decision error at those levels. It does not hold the noise terms, since the transistor frames are noiseless (devices are silent in transient) and the model converts them without noise. Comparator noise and kT/C rest on the block decks and on the tests of the parameter reader.
 
+## Automatic range selection
+
+In the automatic mode the logic chooses each frame's range from the code of the frame before (angle-range architecture, Automatic range selection). The model takes the rule from `model/range_rule.py`, which states the logic's rule once in Python, and applies it frame by frame. Reset leaves code 0 in the wide range with no quiet frame counted, so the first frame is wide. A narrow code below 128 or above 895, a clipped code included, sends the next frame to the wide range. After N consecutive wide codes from 448 to 575 the next frame is narrow, with N = 2, 16, 128 or 1024 by `release_sel`. Each code reads as `(D - 511.5)` LSB of the range that `dout_narrow` gives.
+
+| function | gives |
+|---|---|
+| `auto_ranges(wide_codes, narrow_codes, release_sel, state)` | the range of each frame from each frame's code in either range, and the rule's state (code, range, quiet count) after the last frame |
+| `convert_auto(params, vinp, vinn, release_sel, rng, state)` | the codes of a sequence of frames in the automatic mode and the range of each code |
+| `code_value(params, codes, narrow)` | the differential input that each code reads as in its range |
+| `level_records(params, dbfs, release_sel, state, seed)` | the test tone at a level of the wide range, converted in the wide, narrow and automatic modes and read as input |
+| `floor_dbfs(levels, sndr)`, `zero_sndr_dbfs(levels, sndr)` | the level where SNDR reaches 0 dB, on the fitted floor line and on the curve itself |
+
+A frame's kT/C and comparator noise do not depend on its range. The model therefore converts each frame in both ranges with the same draws and takes the code of the range that the rule chose, so an automatic record holds exactly the codes of the fixed range wherever it stays in that range.
+
+### SNDR against level
+
+Run R1 is `signoff sim signoff/angle_range.toml model --corner ff_hot --samples 0 --out build/datasheet/model_ff_hot` at commit dfa7d8f, the model run at ff_hot that `make datasheet-runs` makes. ff_hot has the lowest model SNDR in both ranges (Results), and R1 printed the same figures there as the sign-off run C5, 60.28 and 55.75 dB. Every figure of this section comes from the model with the block parameters of R1 (comparator noise 88.1 uV, decision error 44.4 uV, offset -7.2 uV, droop -4.6 uV, unit 17.36 fF), read back from its folder, unless it names the ideal converter. `make datasheet-plots` draws the plot from the same folder.
+
+The model converts the tone of the SNDR rows (4096 samples, 997 cycles at 249.25 Hz) at levels from -90 to 0 dBFS of the wide range in 2 dB steps, with 0.25 dB steps from -20 to -12 dBFS, where the automatic mode changes range, and at -1 and -13.04 dBFS, the tone of the SNDR rows in each range. Every mode converts with the same draws. The automatic record holds codes of both scales, so its SNDR is taken on the input-referred values of its codes. The tone repeats with the record, so the rule runs once over the record and the automatic record is its second pass, from the state that the first pass left. The start of the record then does not depend on the release setting.
+
+We draw the automatic curve with the release after 1024 frames (`release_sel` 3). The tone lies near a quarter of the sample rate, so its samples fall on four phases that drift by 9.5 degrees every four samples, and a short count can find a run of quiet frames while the tone's peaks still lie beyond the release window. With the release after 2 frames the mode goes narrow at and below -15.0 dBFS, and after 16 frames at and below -17.0 dBFS. After 128 and 1024 frames it goes narrow only below the release threshold of 64 wide LSB (-18.06 dBFS), the level below which a signal of any frequency is released, and the two settings give the same curve. A steady tone between the release and attack thresholds stays in the range that it came from. From reset it converts wide there, and from the narrow range it stays narrow up to the attack threshold of 384 narrow LSB (-14.54 dBFS). The plot shows both paths.
+
+We take the dynamic range of a mode as the full scale of its largest range (0 dBFS for the wide and automatic modes, -12.04 dBFS for the narrow one) less the level at which SNDR reaches 0 dB on the line of slope one through the sweep's levels with SNDR from 20 to 40 dB. At those levels the noise floor of the mode's smallest range sets SNDR, so the line's level is the power of that floor against a full-scale sine of the wide range. We do not take the level at which the curve itself crosses 0 dB. In the wide range a tone smaller than an LSB toggles codes 511 and 512, and the comparator's noise dithers that one decision, so the curve levels off near 5 dB from -62 to -54 dBFS and crosses 0 dB at -68.2 dBFS, a level that the comparator's noise sets and not the range's quantisation. The crossings are listed beside the dynamic range.
+
+![SNDR against level in the three modes](datasheet_dynamic_range.png)
+
+| figure | wide | narrow | automatic |
+|---|---|---|---|
+| peak SNDR | 61.25 dB at 0 dBFS | 56.53 dB at -12.25 dBFS | 61.25 dB at 0 dBFS |
+| SNDR at the tone of the SNDR rows | 60.28 dB at -1 dBFS | 55.75 dB at -13.04 dBFS | |
+| 0 dB on the floor line | -61.24 dBFS | -68.72 dBFS | -68.72 dBFS |
+| dynamic range | 61.2 dB | 56.7 dB | 68.7 dB |
+| 0 dB crossing of the curve | -68.16 dBFS | -68.50 dBFS | -68.50 dBFS |
+
+With the release after 1024 frames the automatic mode converts the whole record in the narrow range at and below -18.25 dBFS from reset, and in the wide range at and above -14.50 dBFS from the narrow range. These are the sweep levels nearest the thresholds of -18.06 and -14.54 dBFS, and no record at a level of the sweep changed range within the record.
+
+The architecture expects about 70 dB for the automatic mode and about 61 for either range alone. The model gives 68.7 dB at ff_hot, with 61.2 dB for the wide range and 56.7 for the narrow one. The automatic mode keeps the top of the wide range and the floor of the narrow range, which lies 7.5 dB below the wide floor rather than the 12.04 dB of the references, because the comparator's 88 uV is 0.36 of a narrow LSB. The same sweep on the ideal converter, with 20 fF units at 70 C and kT/C alone, gives 73.6 dB, and with 100 uV of comparator noise added 69.3 dB.
+
+The sweep takes about 5 s of CPU in the plot script and does not run in CI. R1 took 2.0 minutes of wall time and 3.7 CPU minutes, with the point at 1.62 V that `signoff sim` adds for the low-supply rows.
+
 ## Tests
 
 `tests/test_converter_model.py` holds the model to known answers: the codes of code centres and beyond full scale, an offset that moves every edge by its value, a decision error that turns a decision 0.1 LSB from its threshold, the ideal quantiser's SNDR within 0.1 dB of 60.96 dB, kT/C noise of 1 LSB against the SNDR of the same input noise within 0.3 dB, comparator noise between that and half of it, the DNL of a planted MSB unit in both signs (+0.998 and -1 LSB at code 511), and missing or garbled parameters and logs, which must fail.
+
+The tests of the automatic mode use the ideal converter and inputs at code centres. With each release setting the range changes at the frame after the N-th quiet wide code, with codes 448 and 575 counted as quiet. A wide code of 576 or 447 restarts the count, and so does a clipped one after reset. A narrow code of 896 or 127, or a clipped one, sends the next frame wide, and 895 and 128 keep it narrow. Each code reads back within half an LSB of its range. A noisy sequence holds the codes of either range converted with the same draws, and the tone's record holds the wide codes at -1 dBFS, the narrow codes at -30 dBFS, and at -16 dBFS the range that it came from. The floor line and the 0 dB crossing of a straight curve fall at its known level.
 
 `tests/test_model_parameters.py` gives the parameter reader stand-in block figures, printed in the decks' units, whose answers are known by hand, and checks every field of the corner's and of a sample's parameters in SI units (design review, R15). The two sides differ in every figure, so a side read for the other fails. Two more tests run the reader's parameters through the model:
 
