@@ -5,7 +5,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all synth flow clocks cdac tables decks layout layout-plot converter offset frame-cells crossings datasheet-runs datasheet-plots rtl-test rtl-test-raw test signoff signoff-comparator signoff-cdac check clean
+.PHONY: all synth flow clocks cdac tables decks layout layout-plot converter auto-range offset frame-cells crossings datasheet-runs datasheet-plots rtl-test rtl-test-raw test signoff signoff-comparator signoff-cdac check clean
 
 # Every target that runs signoff takes its prerequisites from this one list,
 # because the configuration simulates the extracted comparator and arrays and
@@ -92,6 +92,12 @@ CONVERTER_RUN := build/runs/converter
 converter: $(SIGNOFF_PREREQS)
 	signoff sim $(CONFIG) converter --corner tt --at vdd=1.8 --out $(CONVERTER_RUN)
 	@grep -h -E '^(frame [0-9]|error_lsb|power)' $(CONVERTER_RUN)/spec/converter/*/command.log
+
+AUTO_RANGE_RUN := build/runs/auto_range
+
+auto-range: $(SIGNOFF_PREREQS)
+	signoff sim $(CONFIG) auto_range --corner tt --out $(AUTO_RANGE_RUN)
+	@grep -h -E '^(frame [0-9]|error_lsb|wrong_frames)' $(AUTO_RANGE_RUN)/spec/auto_range/tt/post.log
 
 offset: $(SIGNOFF_PREREQS)
 	signoff sim $(CONFIG) offset --corner tt

@@ -54,9 +54,11 @@ Vrelease_sel1 release_sel1_src 0 0
 Vrelease_sel0 release_sel0_src 0 0
 
 .control
-* Reltol 2e-3 over the configuration's options, at tt only (tolerance study,
-* automatic range deck). KLU takes less CPU than SPARSE on this deck.
-option klu reltol=2e-3
+* Reltol 1e-3 over the configuration's options, as the offset deck, at tt
+* only. At 2e-3 the last decision of the narrow frame turned on a residual of
+* 0.12 mV (tolerance study, automatic range deck). KLU takes less CPU than
+* SPARSE on this deck.
+option klu reltol=1e-3
 save v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(dout_narrow) v(xdut.smp_top) v(vinp_src) v(vinn_src) v(narrow_src)
 + v(auto_src) v(release_sel1_src) v(release_sel0_src)

@@ -55,12 +55,14 @@ xloads smp smp_top conv dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 
 
 .control
 * The kit flip-flops need gear and trtol 1 (failure note on the logic in
-* transient), which this deck alone sets. Reltol 2e-3 keeps the frame right and
-* the energy within 0.2%. With abstol, vntol and chgtol ten times looser the
-* counter stuck (tolerance study, logic deck). Device bypass saves a fifth here
-* and keeps the energy. The front end's decks do without it, because there it
-* shifted the residuals (tolerance study, device bypass).
-option method=gear reltol=2e-3 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15 klu bypass=1
+* transient), which this deck alone sets. Reltol 1e-3 keeps the frame right and
+* the energy within 0.2%. At 2e-3 the frame counter of the logic with the
+* automatic range selection skipped states, and with abstol, vntol and chgtol
+* ten times looser the counter stuck (tolerance study, logic deck). Device
+* bypass saves a quarter here and keeps the energy. The front end's decks do
+* without it, because there it shifted the residuals (tolerance study, device
+* bypass).
+option method=gear reltol=1e-3 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15 klu bypass=1
 save v(vlogic) i(vlogic) v(clk) v(cmp_src) v(smp) v(smp_top) v(conv) v(clkc) v(eoc) v(dout_narrow)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 * 36.6 cycles: reset and one frame, steps of up to 5 us between edges

@@ -29,6 +29,9 @@ def corner(folder):
     print(f"comparator_noise_uv = {params.noise * 1e6:.2f}")
     print(f"comparator_offset_uv = {params.offset * 1e6:.2f}")
     print(f"decision_error_uv = {params.decision_error * 1e6:.2f}")
+    # The kickback rows read the smallest rightly decided input of the same deck.
+    kickback = blocks.read(blocks.KICKBACK, folder)
+    print(f"kickback_uv = {blocks.pick(kickback, 'smallest_uv', blocks.KICKBACK.name):.2f}")
     print(f"droop_signed_uv = {params.droop * 1e6:.2f}")
     for narrow, name in ((False, "wide"), (True, "narrow")):
         codes = converter.sine_codes(params, narrow)

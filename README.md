@@ -1,6 +1,6 @@
 # angle-range
 
-angle-range is a 10-bit, 1.024 kS/s fully differential SAR ADC for the biopotential channel of an ECG and EEG sensor chip on SKY130. Reference scaling gives two input ranges. The `narrow` pin switches both capacitor DACs from the wide bench reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. The converter runs from a 32.768 kHz clock, 32 cycles a sample, from 1.62 to 1.98 V and 0 to 70 C, with no trim.
+angle-range is a 10-bit, 1.024 kS/s fully differential SAR ADC for the biopotential channel of an ECG and EEG sensor chip on SKY130. Reference scaling gives two input ranges. The `narrow` pin switches both capacitor DACs from the wide bench reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. With `auto_range` high the logic chooses each frame's range itself, with a fast attack on a loud narrow code and a release after 2 to 1024 quiet wide frames set by `release_sel`. The converter runs from a 32.768 kHz clock, 32 cycles a sample, from 1.62 to 1.98 V and 0 to 70 C, with no trim.
 
 ## Quick start
 
@@ -19,7 +19,7 @@ Two commands on a fresh clone, with the tools below installed. Each was run on a
  refn_wide ─┼─► range_select ─┤                                                            ▼
  refp_narrow┤                 ▼ refp/refn      top_n ◄── topplate_switch ◄── vcm       sar_logic ──► dout[9:0], dout_narrow, eoc
  refn_narrow┘   vinn ──► bit_switch x11 ──► cdac (n) ──top_n──┘                            ▲
-                         ▲ smp conv dp/dn                                    clk rst_n narrow
+                         ▲ smp conv dp/dn            clk rst_n narrow auto_range release_sel
                          └──────────────────────────── sar_logic ──────────────────────────┘
 ```
 
@@ -29,7 +29,7 @@ The converter has no feedback amplifier and no self-biased block. The comparator
 
 ## Simulation
 
-The whole-frame benches (`converter`, `agreement`, `offset`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the logic on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That netlist is the final netlist of the stock OpenROAD flow, with its clock tree and port buffers (logic flow note). That deck checks its own frame and fails on a wrong one, and it runs beside the co-simulated deck. Every bench simulates the comparator and both capacitor arrays as extracted from their layouts and the other blocks from their schematics, so figures from these benches are stated as schematic with the extracted comparator and arrays, control co-simulated from its gate netlist. The top level is a schematic, which carries the trunk from each array to the comparator as an estimated load (capacitor array note).
+The whole-frame benches (`converter`, `agreement`, `offset`, `auto_range`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the logic on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That netlist is the final netlist of the stock OpenROAD flow, with its clock tree and port buffers (logic flow note). That deck checks its own frame and fails on a wrong one, and it runs beside the co-simulated deck. Every bench simulates the comparator and both capacitor arrays as extracted from their layouts and the other blocks from their schematics, so figures from these benches are stated as schematic with the extracted comparator and arrays, control co-simulated from its gate netlist. The top level is a schematic, which carries the trunk from each array to the comparator as an estimated load (capacitor array note).
 
 ## Sign-off
 
@@ -180,6 +180,7 @@ The project needs ngspice (with XSPICE and its Icarus shim `ivlng`), Yosys (with
 | `make flow` | runs the stock OpenROAD flow on the logic at its slow and fast corners under `build/flow/` (about 1.5 minutes, two threads) and types out the logic deck's kit-cell netlist from its final netlist |
 | `make converter` | synthesises the logic, runs the flow and runs the converter bench at tt: seven co-simulated frames, their codes, `error_lsb` and the power with its parts |
 | `make frame-cells` | runs the offset deck's frame once at tt with the logic on kit cells (the flow's netlist) in place of the co-simulated control, about 30 CPU minutes on the Yosys netlist |
+| `make auto-range` | runs the automatic range bench at tt: seven co-simulated frames in the automatic mode, each frame's code and range against the rule, `error_lsb` and `wrong_frames` |
 | `make offset` | runs the offset deck with its 30 mismatch samples at tt |
 | `make layout` | draws the comparator into `build/gds/comparator.gds` and one side's capacitor array into `build/gds/cdac.gds`, with the array's placement map in `build/gds/cdac_placement.txt` |
 | `make layout-plot` | draws `doc/comparator_layout.png` and `doc/cdac_layout.png` from those GDS files, with the klayout module of `PYTHON_EXE` |

@@ -1,6 +1,6 @@
 # angle-range datasheet
 
-angle-range is a 10-bit fully differential SAR ADC on SKY130 for the biopotential channel of an ECG and EEG sensor chip. It converts at 1.024 kS/s from a 32.768 kHz clock, 32 cycles a sample, and draws 118 nW at the typical corner (schematic, extracted comparator, run F3). The input is sampled on the bottom plates of two binary-weighted arrays of 1024 MIM units, and the code is found by charge redistribution with a two-stage dynamic comparator. A range pin switches both arrays from the wide reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. The converter has no trim.
+angle-range is a 10-bit fully differential SAR ADC on SKY130 for the biopotential channel of an ECG and EEG sensor chip. It converts at 1.024 kS/s from a 32.768 kHz clock, 32 cycles a sample, and draws 118 nW at the typical corner (schematic, extracted comparator, run F3). The input is sampled on the bottom plates of two binary-weighted arrays of 1024 MIM units, and the code is found by charge redistribution with a two-stage dynamic comparator. A range pin switches both arrays from the wide reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. In the automatic mode the logic chooses the range of each frame itself, with a fast attack and a slow release. The converter has no trim.
 
 Every figure below names its run, listed under Runs at the end, and says whether it comes from the model, the schematic or an extracted layout. The whole-frame benches simulate every analog block on transistors, the comparator as extracted from its layout and the other blocks from their schematics, with the SAR control co-simulated from its gate netlist. Such figures are marked "schematic, extracted comparator".
 
@@ -17,6 +17,8 @@ Every figure below names its run, listed under Runs at the end, and says whether
 | `clk` | in | conversion clock, 32 cycles a sample | 32.768 kHz, 0 to `vdd` |
 | `rst_n` | in | asynchronous reset, active low, released through a synchroniser, and turns every switch off | 0 to `vdd` |
 | `narrow` | in | range select, 1 for the narrow pair, synchronised and registered at cycle 0 | 0 to `vdd` |
+| `auto_range` | in | automatic range selection, 1 to let the logic choose each frame's range, synchronised | 0 to `vdd` |
+| `release_sel1`, `release_sel0` | in | release setting of the automatic mode, synchronised (Automatic range selection) | 0 to `vdd` |
 | `dout9` to `dout0` | out | code of the last frame, valid from the rise of `eoc` until the next rise | 0 to `vdd`, 10 fF in the benches |
 | `dout_narrow` | out | range in which `dout` was converted, loaded with `dout` | 0 to `vdd` |
 | `eoc` | out | high for cycle 31, when `dout` and `dout_narrow` are loaded | 0 to `vdd` |
@@ -48,7 +50,7 @@ A frame is 32 cycles of `clk` (30.5 us each). Each cycle begins at a rising edge
 
 | cycle | event |
 |---|---|
-| 0 | `narrow`, synchronised, is registered and drives the range selector, and every bottom-plate switch is off |
+| 0 | the range, `narrow` synchronised or the automatic rule's, is registered and drives the range selector, and every bottom-plate switch is off |
 | 1 to 19 | `smp` and `smp_top` are high, the bottom plates track the inputs and the top plates sit at `vcm` |
 | 19, falling edge | `smp_top` falls and the top plates float |
 | 20 | `smp` falls, the bottom plates float for one cycle (break before make) |
@@ -56,11 +58,51 @@ A frame is 32 cycles of `clk` (30.5 us each). Each cycle begins at a rising edge
 | 22 to 30 | the last decision is registered and the next bit set, one decision at each falling edge |
 | 31 | the LSB is registered, `dout` and `dout_narrow` are loaded and `eoc` is high |
 
-The hold, from `smp_top` falling to the last decision, lasts 11 cycles (336 us). A change of `narrow` before the rising edge of cycle 30 applies to the next frame. A change in cycles 30 and 31 applies to the next frame or the one after, and `dout_narrow` always gives the range of `dout`. After `rst_n` rises, the synchroniser takes two edges, and the first code appears at the end of the first whole frame.
+The hold, from `smp_top` falling to the last decision, lasts 11 cycles (336 us). A change of `narrow`, `auto_range` or `release_sel` before the rising edge of cycle 30 applies to the next frame. A change in cycles 30 and 31 applies to the next frame or the one after, and `dout_narrow` always gives the range of `dout`. After `rst_n` rises, the synchroniser takes two edges, and the first code appears at the end of the first whole frame.
 
 ![Frame timing](datasheet_timing.png)
 
 The diagram is drawn from the architecture's frame table (angle-range architecture, Frame). The converter bench's logic deck checks each of these edges on the netlist of kit cells, and the co-simulated benches check that `eoc` rises 11.5 cycles after `smp_top` falls, once every 32 cycles.
+
+## Automatic range selection
+
+With `auto_range` high the logic chooses each frame's range from the code of the frame before, as an automatic gain control does, and `narrow` has no effect. A loud code sends the next frame to the wide range at once (attack). A run of quiet wide codes sends it back to the narrow range (release). Reset starts in the wide range with no quiet frame counted. The architecture names the release pins `release[1:0]`, and they are `release_sel1` and `release_sel0` here, since `release` is a keyword of SystemVerilog.
+
+| code of the frame just ended | input it reads as | next frame |
+|---|---|---|
+| narrow, 0 to 127 or 896 to 1023, clipped included | beyond ±93.75 mV, 75 % of the narrow full scale | wide |
+| narrow, 128 to 895 | within ±93.75 mV | narrow |
+| wide, 448 to 575 (quiet) | within ±62.5 mV, half the narrow full scale | narrow after N quiet wide frames in a row, else wide |
+| wide, any other code | beyond ±62.5 mV | wide, and the count starts again |
+
+| `release_sel1`, `release_sel0` | N | release time at 1.024 kS/s |
+|---|---|---|
+| 0, 0 | 2 | 1.95 ms |
+| 0, 1 | 16 | 15.6 ms |
+| 1, 0 | 128 | 125 ms |
+| 1, 1 | 1024 | 1.00 s |
+
+The gap between the attack at ±93.75 mV and the release at ±62.5 mV is a quarter of the narrow full scale, so a signal near either threshold does not toggle the range from frame to frame. The short settings suit ECG, whose R waves come about once a second, and the long ones EEG, with long pauses between artefacts.
+
+The rule takes the code that is loaded into `dout` at cycle 31 and loads its decision at cycle 0 of the next frame, so it adds no latency. `auto_range` and `release_sel` pass through synchronisers as `narrow` does, and the pins at the rising edge of cycle 30 decide the next frame. While `auto_range` is low the count of quiet frames stays at zero, and a change of `release_sel` during a count applies from the next frame: a setting shorter than the count already reached releases at the next quiet frame.
+
+Each code reads as `(D - 511.5)` LSB of the range that `dout_narrow` gives, 976.6 uV in the wide range and 244.1 uV in the narrow one. A narrow code of 0 or 1023 is clipped: the input lay beyond -125 mV or +125 mV, so the code bounds the input and does not measure it. A signal that grows from 75 % to beyond 100 % of the narrow full scale within one sample period, 31.25 mV in 977 us, clips once in this way, and the next frame converts it in the wide range.
+
+On transistors at tt, with the automatic mode on from reset at the shortest release, the converter converted seven frames with every code exact in the range that `dout_narrow` gave and every range in the frame that the rule set (schematic, extracted comparator and arrays, control co-simulated, run U2):
+
+| frame | input (mV) | range | code | why this range |
+|---|---|---|---|---|
+| 0 | +27.83 | wide | 540 | reset |
+| 1 | -40.53 | wide | 470 | one quiet frame |
+| 2 | +199.71 | narrow | 1023, clipped | two quiet frames, release |
+| 3 | +199.71 | wide | 716 | clipped narrow code, attack |
+| 4 | -11.23 | wide | 500 | a loud frame before it |
+| 5 | +47.36 | wide | 560 | one quiet frame |
+| 6 | -51.64 | narrow | 300 | two quiet frames, release |
+
+The own rows `auto_range_function` and `auto_range_frames` judge this run's largest code error in its own range and its number of frames in another range than the rule's. The logic bench checks both thresholds on each side, every release setting, a count cut short by one loud code, reset in each state and a change of `auto_range` and of `release_sel` in every cycle of a frame (logic flow note, Logic bench).
+
+In the model at ff_hot the automatic mode keeps the top of the wide range and the floor of the narrow one, and gives 68.7 dB of dynamic range against 61.2 dB for the wide range and 56.7 dB for the narrow one (SNDR against level, under Curves). A steady tone goes narrow when its peaks stay below -18.06 dBFS of the wide range, and wide when they pass -14.54 dBFS. With the release after 2 or 16 frames a tone near a quarter of the sample rate can find N quiet samples in a row with its peaks above the release threshold, and then goes narrow at up to -15.0 and -17.0 dBFS (converter model note, Automatic range selection).
 
 ## Specification
 
@@ -103,7 +145,7 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 | `sndr_wide_mismatch` (own) | >= 60.5 dB, mean minus three sigma of 30 samples | 60.903 dB | tt | model, extracted arrays under mismatch with kT/C, no comparator term | C5 |
 | `sndr_narrow_mismatch` (own) | >= 60 dB, mean minus three sigma of 30 samples | 60.579 dB | tt | model, extracted arrays under mismatch with kT/C, no comparator term | C5 |
 
-The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). Every figure of this table comes from the clean-clone sign-off run C5 (`.ci/run` of commit 4f376f7, README), which ended SIGNOFF PASS on all three configurations with every bench on the extracted capacitor arrays. The README compares it with run C3 on the schematic arrays. The leakage rows of the power table below and the figures under Other figures that name D runs come from earlier runs on the schematic arrays. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error, and is the one that the `kickback` bench prints.
+The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). Every figure of this table comes from the clean-clone sign-off run C5 (`.ci/run` of commit 4f376f7, README), which ended SIGNOFF PASS on all three configurations with every bench on the extracted capacitor arrays. The README compares it with run C3 on the schematic arrays. The leakage rows of the power table below and the figures under Other figures that name D runs come from earlier runs on the schematic arrays. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error. The rows `kickback` and `kickback_low_supply` read it from the model bench, and the `kickback` bench runs the same deck only at the edges of the common-mode window.
 
 The function rows come from seven co-simulated frames at each corner: wide +0.6 V (beyond full scale, 1023), wide codes 300, 1021 and 2, narrow code 1021, narrow -0.15 V (beyond full scale, 0) and narrow code 2, with each input in range at the centre of its code, the common mode at both edges of its window and a range change between the fourth and fifth frames.
 
@@ -114,6 +156,19 @@ The function rows come from seven co-simulated frames at each corner: wide +0.6 
 ![Output spectrum in both ranges](datasheet_spectrum.png)
 
 The model at ff_hot, the corner with the lowest SNDR, converts 4096 samples of a coherent 249.25 Hz tone (997 cycles) at -1 dBFS in each range (run E1). Comparator noise, kT/C and the capacitor values of the extracted arrays are those of the block decks of that run. The floor is flat and shows no harmonic, because a corner run carries no capacitor mismatch. Quantisation, kT/C and the comparator's noise set it. The narrow range loses 4.5 dB against the wide one (55.75 against 60.28 dB), almost all of it to the comparator's 88 uV, which is 0.36 of a narrow LSB.
+
+### SNDR against level
+
+![SNDR against level in the three modes](datasheet_dynamic_range.png)
+
+The model at ff_hot converts the coherent tone of the SNDR rows at levels from -90 to 0 dBFS of the wide range in the wide, narrow and automatic modes (run R1, block parameters of that corner, extracted comparator and arrays). The automatic curve releases after 1024 frames and is drawn both from reset and from the narrow range, which differ only between the release and attack thresholds. We take a mode's dynamic range as the full scale of its largest range less the level at which the line of slope one through the sweep's points from 20 to 40 dB reaches 0 dB (converter model note, SNDR against level).
+
+| figure | wide | narrow | automatic |
+|---|---|---|---|
+| peak SNDR | 61.25 dB at 0 dBFS | 56.53 dB at -12.25 dBFS | 61.25 dB at 0 dBFS |
+| dynamic range | 61.2 dB | 56.7 dB | 68.7 dB |
+
+The architecture expected about 70 dB in the automatic mode. The narrow floor lies 7.5 dB below the wide floor, not the 12 dB of the references' ratio, because the comparator's 88 uV at ff_hot is 0.36 of a narrow LSB.
 
 ### Static linearity
 

@@ -79,7 +79,9 @@ At the fast corner the enable reaches the gate 0.59 ns after the rising edge of 
 
 The converter bench's logic deck simulates the flow's final netlist on kit cells at tt. The Makefile reads `6_final.v` into Yosys with the kit's cells as black boxes from the tt Liberty and writes JSON, and `scripts/synth_spice.py` types out `build/sar_logic_cells.spice` from it in the RTL's port order. The writer drops a cell with no signal pin when the kit's SPICE gives it no device (fill and tap cells) and keeps it when it has devices (decaps), and it leaves unused outputs open (the tie cell's LO and the tree's balancing loads). The flow writes its final netlist without fill and tap cells and places no decaps, so the netlist holds 348 cells in run F5 and held 278 in run F2.
 
-Run F3 is `signoff sim signoff/angle_range.toml converter --corner tt` on the netlist that run F2 writes. Every code came out exactly, and the logic deck's own frame check passed. Run F4 is the same on the netlist of run F1, with the tree of `clkbuf_8`. The logic deck has not been run on the netlist of run F5, so the figures below are of the logic before the automatic range selection, with 47 flip-flops against 63 now.
+Run F3 is `signoff sim signoff/angle_range.toml converter --corner tt` on the netlist that run F2 writes. Every code came out exactly, and the logic deck's own frame check passed. Run F4 is the same on the netlist of run F1, with the tree of `clkbuf_8`. The table below holds the logic before the automatic range selection, with 47 flip-flops.
+
+On the netlist of run F5, with the automatic range selection and 63 flip-flops, the logic deck at its old reltol of 2e-3 lost its frame, and it now runs at 1e-3 (failure note on the logic deck's counter). There it gave 74.66 nW at tt with the automatic mode off (tolerance study, run G9), against 56.7 nW before. The 16 new flip-flops (the quiet-frame counter of ten bits and the synchronisers of `auto_range` and `release_sel`) are clocked every cycle, and with the larger clock tree they take about 18 nW, though none of them changes state with the mode off. Gating the counter's clock to one edge a frame would take back most of the counter's share, and we leave it to the power work (angle-range architecture, Power toward 60 nW).
 
 | figure | Yosys netlist, clean-clone `signoff run` of commit 2445dee | flow's netlist, `clkbuf_8` tree, run F4 | flow's netlist, `clkbuf_2` tree, run F3 |
 |---|---|---|---|

@@ -44,7 +44,7 @@ The seven-frame converter deck has not been run at ten times tighter tolerances.
 
 ## Whole-frame decks and the logic deck
 
-The co-simulated whole-frame decks (`converter.sp`, `agreement.sp`, `offset.sp`, `conversion.sp`) and the converter bench's logic deck set most of the CPU time of a CI run (design review, R23). Each now sets its own options in its `.control` block ahead of `tran`, and `[spice]` stays the set of the other benches. We held every choice to this study's rule at ten times tighter tolerances: every code the same, and every top-plate residual (the differential top-plate voltage 50 ns before each rising edge of `clkc`) within 10 uV. The logic deck must keep its energy within 2 % and pass its own frame check.
+The co-simulated whole-frame decks (`converter.sp`, `agreement.sp`, `offset.sp`, `conversion.sp`, `auto_range.sp`) and the converter bench's logic deck set most of the CPU time of a CI run (design review, R23). Each now sets its own options in its `.control` block ahead of `tran`, and `[spice]` stays the set of the other benches. We held every choice to this study's rule at ten times tighter tolerances: every code the same, and every top-plate residual (the differential top-plate voltage 50 ns before each rising edge of `clkc`) within 10 uV. The logic deck must keep its energy within 2 % and pass its own frame check.
 
 Every figure in this section is schematic with the extracted comparator, control co-simulated from its gate netlist, except the logic deck's, which are the flow's netlist on kit cells. K0, K1 and K7 are `signoff sim` runs of the converter bench, and O1 one of the offset deck. The other W, F, K and G runs were made by `ngspice -b` on copies of the decks that `signoff sim` wrote (the `conversion` deck at tt and ff_hot, the `converter` bench at tt and ff_hot), with only the options, the maximum step and the saved vectors changed. The conversion copies at ff_hot convert the centre of code 1021 in place of 682. `scripts/residuals.py` compares two runs' residuals and `scripts/frame_profile.py` counts a frame's time points by phase. One ngspice thread a run, while five to seven other runs shared the 8 cores, so CPU times compare only roughly. Iteration and time-point counts are exact.
 
@@ -120,6 +120,19 @@ The logic deck converts one frame on the flow's netlist at tt. Its reference is 
 
 In G1 and G2 the frame counter stuck after reset: looser abstol, vntol and chgtol let a kit flip-flop take a wrong state, as the default trtol did in the failure note on the logic in transient. They stay at set B. The points of the logic deck lie within 5 ns of each clock edge, about 470 after the rising and 280 after the falling edge in each cycle of G0, at steps of about 8 ps while the clock tree and the 47 flip-flops switch.
 
+### Logic deck with the automatic range selection
+
+The logic with the automatic range selection has 63 flip-flops and 348 cells in the flow's netlist (run F5 of the logic flow note) against 47 and 278 before. On that netlist the logic deck at reltol 2e-3 with bypass (the chosen set of B5) failed its frame check in `signoff sim` of the converter bench at tt: the frame counter skipped from cycle 9 to 20 and from 26 to 0, so `eoc` never rose. The same netlist in Icarus with the kit's functional models passed the whole logic bench, so the fault lay in the simulation, not in the netlist. We ran copies of the deck that the failed run wrote, with only the option line changed, one ngspice thread each beside two to five other runs (G6 to G9).
+
+| run | options over the deck's set | CPU (s) | frame check | energy (nW over the frame) |
+|---|---|---|---|---|
+| G6 | reltol 2e-3, no bypass | 996 | fails, `eoc` never rises | none |
+| G7 | reltol 1e-3, no bypass | 1016 | passes | 74.65 |
+| G8, reference | reltol 1e-4, no bypass | 2253 | passes | 74.78 |
+| G9 | reltol 1e-3, `bypass=1` | 773 | passes | 74.66 |
+
+Bypass did not cause the failure (G6). At reltol 1e-3 the frame is right with and without bypass, and the energy lies within 0.17 % of G8, ten times tighter in reltol. The logic deck therefore takes reltol 1e-3 with bypass (G9). It costs about 1.6 times the CPU of the old netlist at 2e-3 (B5), 0.25 of it for the larger netlist and the rest for the tighter reltol.
+
 ### Device bypass
 
 ngspice's `bypass` option skips a device's evaluation while its terminal voltages move by less than the tolerances allow. Since 70 % of a frame's time goes to loading devices, we tried it over the chosen set on copies of the runs above, with two to four other runs on the machine.
@@ -149,19 +162,34 @@ Every code is the same. Copies of the first sample of each run with the top plat
 
 The agreement levels sit 0.3 LSB from a code edge, so we tried the agreement deck at reltol 1e-3 too, through `signoff sim signoff/angle_range.toml agreement` at each corner on a copy of the project that differs only in the deck's option line (runs A2 at tt, A3 at ss_cold and A4 at ff_hot, three at a time). At tt and ss_cold every code matched the model. At ff_hot the narrow level at +94.90 mV gave 901 in place of the 900 that set B gave at every corner in the sign-off run C2, and the project's row `agreement_exact_narrow` failed. A code moved at 0.3 LSB from its edge, 73 uV in the narrow range, so reltol 1e-3 is not enough at ff_hot, and the agreement deck stays at 5e-4. At 5e-4 the same bench at ff_hot (run A5, `signoff sim`, the project as chosen) gave 858, 141, 900 and 173, every code equal to the model's.
 
+### Automatic range deck
+
+The automatic range deck (`auto_range.sp`) runs seven frames at tt only. Its last frame converts narrow code 300 after a wide frame, and its last residuals there are about 0.12 mV. We ran it first at reltol 2e-3 through `signoff sim` (run U0, commit 87ebff8), and then copies of the deck that U0 wrote, with only the option line, the maximum step and the saved vectors changed and the top plates saved (U1 to U5, one ngspice thread each, run side by side with two to six other runs on the machine). U5 holds set C, ten times tighter than reltol 1e-3.
+
+| run | options over set B | maximum step | CPU (s) | points | codes | largest residual difference from U5 (uV) |
+|---|---|---|---|---|---|---|
+| U0, `signoff sim` | reltol 2e-3 | 5 us | 422 | not printed | 540, 470, 1023, 716, 500, 560, 301 | not saved |
+| U1 | reltol 2e-3 | 5 us | 405 | 25 052 | 540, 470, 1023, 716, 500, 560, 301 | 7.39 |
+| U4 | reltol 1e-3 | 5 us | 456 | 32 664 | 540, 470, 1023, 716, 500, 560, 300 | 3.50 |
+| U2 | reltol 5e-4 | 5 us | 675 | 42 812 | 540, 470, 1023, 716, 500, 560, 300 | 4.03 |
+| U3 | reltol 2e-4, abstol 1e-14, vntol 1e-8, chgtol 1e-16 | 1 us | 1148 | 94 383 | 540, 470, 1023, 716, 500, 560, 300 | 0.34 |
+| U5, reference | set C: reltol 1e-4, abstol 1e-14, vntol 1e-8, chgtol 1e-16 | 1 us | 1435 | 115 357 | 540, 470, 1023, 716, 500, 560, 300 | reference |
+
+At reltol 2e-3 the residual before the last decision of the narrow frame was +0.117 mV, within 5 uV of U5, and the comparator still decided the wrong way, so the code read 301 against 300. The rule held for every residual but not for the code, as at ff_hot in K1 and K3, where the comparator's regeneration and not the top plates moved. At reltol 1e-3 every code matched U5 and every residual lay within 3.50 uV of it, so the deck takes reltol 1e-3, as the offset deck, which also runs at tt only. It costs two thirds of the CPU of 5e-4 (U4 against U2).
+
 ### Chosen options
 
 | deck | options in its `.control` block | maximum step |
 |---|---|---|
 | `converter.sp`, `agreement.sp`, `conversion.sp` | `klu reltol=5e-4` over set B, so gear, abstol 1e-13, vntol 1e-7, chgtol 1e-15 and xtrtol 7 | 5 us |
-| `offset.sp` | `klu reltol=1e-3` over set B | 5 us |
-| `logic_power.sp` | `method=gear reltol=2e-3 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15 klu bypass=1` | 5 us |
+| `offset.sp`, `auto_range.sp` | `klu reltol=1e-3` over set B | 5 us |
+| `logic_power.sp` | `method=gear reltol=1e-3 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15 klu bypass=1` | 5 us |
 
 The whole-frame decks set only KLU and reltol over set B of `[spice]`, which the header of every run holds. Runs of the conversion deck at tt and the offset deck at tt with this line and with the whole set written out in the deck as at commit 52dc442 (`signoff sim`, run side by side) wrote byte-identical waveforms, code 682 and `offset_mv` 0.1221.
 
 The converter, agreement and conversion decks take reltol 5e-4, the largest tried that kept every code of the converter deck at ff_hot (K6), and the offset deck 1e-3 (Offset deck). Reltol 1e-3 costs about a third less but turned the fifth frame's code there (K3). Against the ten times tighter reference W8 (`reltol=5e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-16`, 1 us) the conversion frame at tt keeps its code and every residual within 1.33 uV, and against F5 the frame near full scale at ff_hot within 1.90 uV (F4). One frame now takes 1.6 to 1.9 CPU minutes while six to eight runs share the machine (W6, F4, and the offset deck by `signoff sim` at tt, run O1, 97 s with `offset_mv` 0.1221 as before), against about 2.8 with set B (W0). That misses the aim of 1.5 minutes. Reltol 1e-3 would meet it (W5, F2) but moves a code, and the rule comes first.
 
-The logic deck takes reltol 2e-3 with trtol 1, and device bypass (B5). Its frame check passes and its energy is within 0.2 % of G0 and 0.21 % of the reference G4, at 40 % of G0's CPU time under the same load. Abstol, vntol and chgtol stay, because ten times looser they stuck the counter (G1, G2).
+The logic deck took reltol 2e-3 with trtol 1, and device bypass (B5), until the automatic range selection. Its frame check passed and its energy was within 0.2 % of G0 and 0.21 % of the reference G4, at 40 % of G0's CPU time under the same load. On the logic with the automatic range selection it takes reltol 1e-3 with bypass (G9, Logic deck with the automatic range selection). Abstol, vntol and chgtol stay, because ten times looser they stuck the counter (G1, G2).
 
 Both keep the bench clock with its four breakpoints a cycle, the pre-roll of reset and 4.5 cycles, the input steps and the saved vectors as they were. The clock's edges are where the points are (Profile), and the kit cells need them listed (failure note on the logic in transient). The pre-roll holds about 5 % of a frame's points. The saved vectors are those that the measurements read.
 
