@@ -11,6 +11,8 @@ Two commands on a fresh clone, with the tools below installed. Each was run on a
 | `make converter` | draws the comparator and the capacitor array, synthesises the logic, runs the flow and then the converter bench at tt: each frame's level, common mode, range, code and ideal code, the largest code error and the power with its parts | 10.6 minutes of wall time, 19.7 CPU minutes (the converter deck and the logic deck run side by side) |
 | `make test` | the tests of the model, the measurement code, the flow report reader, the netlist writer and the array's layout, and the RTL bench on the RTL and the gate netlist | 5.5 s (Q1, before the array's test, which draws and extracts the array in about 3 s more) |
 
+Since Q1 the logic deck has grown with the automatic range selection and took 13.1 minutes in run C6 (CPU time), so `make converter` now takes about that long. `make auto-range` runs the automatic range bench at tt alone.
+
 `make check` is the whole sign-off, which `.ci/run` calls.
 
 ```
@@ -39,44 +41,47 @@ The converter model (`model/converter.py`) gives the SNDR and DNL rows. The `mod
 
 ## Results
 
-Rows marked C5 come from the clean-clone `.ci/run` of commit 4f376f7 (run C5, described under CPU time). Every bench there simulated the comparator and both capacitor arrays as extracted from their layouts and the other blocks from their schematics. Converter, agreement and offset figures are schematic with the extracted comparator and arrays, control co-simulated from its gate netlist. Model figures take their parameters from block simulations at the same corner. Other rows name their run, and the runs are listed below the table.
+Rows marked C6 come from the clean-clone `.ci/run` of commit e36e1c0 (run C6, described under CPU time), the first with the automatic range selection. Every bench there simulated the comparator and both capacitor arrays as extracted from their layouts and the other blocks from their schematics. Converter, agreement and offset figures are schematic with the extracted comparator and arrays, control co-simulated from its gate netlist. Model figures take their parameters from block simulations at the same corner. Other rows name their run, and the runs are listed below the table.
 
 | figure | specification | result | corner | source | run |
 |---|---|---|---|---|---|
-| SNDR, wide range, -1 dBFS at 249.25 Hz, 4096 samples | >= 56 dB | 60.51, 60.63, 60.28 dB | tt, ss_cold, ff_hot | model | C5 |
-| SNDR, narrow range | >= 50 dB (stretch 54) | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model | C5 |
-| wide DNL, mean plus three sigma of 30 mismatch samples | <= 0.6 LSB | 0.081 LSB | tt | model, extracted capacitor arrays under mismatch, in both configurations | C5 |
-| wide DNL of the drawn arrays without mismatch | <= 0.1 LSB (architecture's budget) | 0.013, 0.012, 0.015 LSB | tt, ss_cold, ff_hot | model, extracted arrays | C5 |
-| capacitor array DRC and LVS | clean, matched | clean, 1156 devices and 13 ports matched | | extracted | C5, `signoff/cdac.toml` |
-| top-plate parasitic of an array and its trunk | <= 2 % of the array (architecture's budget) | 1.64, 1.40, 1.95 % | tt, ss_cold, ff_hot | extracted array, estimated 60 fF trunk | C5 |
-| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C5 |
-| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -2.36 to +2.87 mV | tt | schematic, extracted comparator and arrays, all with mismatch | C5 |
-| differential top-plate droop | <= 100 uV | 5.8 uV | ff_hot | schematic, extracted comparator and arrays | C5 |
-| power of the whole converter, co-simulated front end plus logic deck | <= 350 nW (stretch 200) | 126.6 nW | tt | schematic, extracted comparator and arrays, logic deck on the flow's netlist | C5 |
-| model against transistors, four DC levels, wide and narrow | <= 1 LSB | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic, extracted comparator and arrays | C5 |
-| the same, no code may differ | 0 LSB (own rows `agreement_exact_wide`, `agreement_exact_narrow`) | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C5 |
-| code error of the whole converter, seven frames | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator and arrays | C5 |
-| logic bench failures, RTL and gate netlist | 0 | 0 | none | Icarus | C5 |
-| outputs unknown after reset | 0 | 0 | none | Icarus | C5 |
-| worst setup slack of the logic, 5% derate | >= 0 | 8255.709 ns | flow's slow and fast | flow's extracted layout | C5 |
-| worst hold slack of the logic, 5% derate | >= 0 | 0.206 ns | flow's slow and fast | flow's extracted layout | C5 |
-| violations after detailed routing | 0 | 0 | none | flow's routed layout | C5 |
-| clock-gating check of `clkc`, setup and hold slack | | 15256.546 and 0.656 ns | flow's slow and fast | flow's extracted layout | C5 |
-| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (own row) | 11.3 kOhm | ss_cold | schematic | C5 |
-| top-plate switch leakage difference | <= 1.5 pA (own row) | 0.006 pA | ff_hot | schematic | C5 |
-| smallest input beyond the comparator's own offset that it decides rightly in both signs, 4 and 8 kOhm returns | <= 61 uV (own row) | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted | C5 |
-| the same with the comparator's inputs at 0.8 and 1.0 V | <= 61 uV (own rows `kickback_inputs_0v8`, `kickback_inputs_1v0`) | 37.1 and 54.2 uV | ff_hot | extracted | C5 |
-| SNDR with each sample's arrays and kT/C, no comparator term, mean minus three sigma of 30 samples, wide and narrow | >= 60.5 and >= 60 dB (own rows `sndr_wide_mismatch`, `sndr_narrow_mismatch`) | 60.903 and 60.579 dB | tt | model, extracted capacitor arrays under mismatch | C5 |
-| the rows ending in `_low_supply`: code error, droop, comparator noise, top-plate leakage, kickback, wide and narrow SNDR | as their rows | 0 LSB, 6.7 uV, 97.5 uV rms, 0.006 pA, 28.3 uV, 60.33 and 55.78 dB | ff_hot at 1.62 V | as their rows | C5 |
-| comparator DRC and LVS | clean, matched | clean, 40 devices and 7 ports matched | | extracted | C5, `signoff/comparator.toml` |
+| SNDR, wide range, -1 dBFS at 249.25 Hz, 4096 samples | >= 56 dB | 60.51, 60.63, 60.28 dB | tt, ss_cold, ff_hot | model | C6 |
+| SNDR, narrow range | >= 50 dB (stretch 54) | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model | C6 |
+| wide DNL, mean plus three sigma of 30 mismatch samples | <= 0.6 LSB | 0.081 LSB | tt | model, extracted capacitor arrays under mismatch, in both configurations | C6 |
+| wide DNL of the drawn arrays without mismatch | <= 0.1 LSB (architecture's budget) | 0.013, 0.012, 0.015 LSB | tt, ss_cold, ff_hot | model, extracted arrays | C6 |
+| capacitor array DRC and LVS | clean, matched | clean, 1156 devices and 13 ports matched | | extracted | C6, `signoff/cdac.toml` |
+| top-plate parasitic of an array and its trunk | <= 2 % of the array (architecture's budget) | 1.64, 1.40, 1.95 % | tt, ss_cold, ff_hot | extracted array, estimated 60 fF trunk | C6 |
+| comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C6 |
+| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -2.47 to +2.51 mV | tt | schematic, extracted comparator and arrays, all with mismatch | C6 |
+| differential top-plate droop | <= 100 uV | 5.8 uV | ff_hot | schematic, extracted comparator and arrays | C6 |
+| power of the whole converter, co-simulated front end plus logic deck, automatic mode off | <= 350 nW (stretch 200) | 144.6 nW | tt | schematic, extracted comparator and arrays, logic deck on the flow's netlist | C6 |
+| model against transistors, four DC levels, wide and narrow | <= 1 LSB | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic, extracted comparator and arrays | C6 |
+| the same, no code may differ | 0 LSB (own rows `agreement_exact_wide`, `agreement_exact_narrow`) | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C6 |
+| code error of the whole converter, seven frames | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator and arrays | C6 |
+| logic bench failures, RTL and gate netlist, 2492 frames each with the automatic range cases | 0 | 0 | none | Icarus | C6 |
+| automatic mode at the shortest release, seven frames: largest code error in the range that `dout_narrow` gives | <= 1 LSB (own row `auto_range_function`) | 0 LSB | tt | schematic, extracted comparator and arrays | C6 |
+| the same run, frames in another range than the rule gives | 0 (own row `auto_range_frames`) | 0 | tt | schematic, extracted comparator and arrays | C6 |
+| dynamic range in the wide, narrow and automatic modes, tone of the SNDR rows | | 61.2, 56.7 and 68.7 dB | ff_hot | model | converter model note, run R1 |
+| outputs unknown after reset | 0 | 0 | none | Icarus | C6 |
+| worst setup slack of the logic, 5% derate | >= 0 | 8255.547 ns | flow's slow and fast | flow's extracted layout | C6 |
+| worst hold slack of the logic, 5% derate | >= 0 | 0.207 ns | flow's slow and fast | flow's extracted layout | C6 |
+| violations after detailed routing | 0 | 0 | none | flow's routed layout | C6 |
+| clock-gating check of `clkc`, setup and hold slack | | 15256.753 and 0.586 ns | flow's slow and fast | flow's extracted layout | C6 |
+| bit switch and selector on-resistance, 0.6 to 1.2 V | <= 20 kOhm (own row) | 11.3 kOhm | ss_cold | schematic | C6 |
+| top-plate switch leakage difference | <= 1.5 pA (own row) | 0.006 pA | ff_hot | schematic | C6 |
+| smallest input beyond the comparator's own offset that it decides rightly in both signs, 4 and 8 kOhm returns | <= 61 uV (own row) | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted | C6 |
+| the same with the comparator's inputs at 0.8 and 1.0 V | <= 61 uV (own rows `kickback_inputs_0v8`, `kickback_inputs_1v0`) | 37.1 and 54.2 uV | ff_hot | extracted | C6 |
+| SNDR with each sample's arrays and kT/C, no comparator term, mean minus three sigma of 30 samples, wide and narrow | >= 60.5 and >= 60 dB (own rows `sndr_wide_mismatch`, `sndr_narrow_mismatch`) | 60.903 and 60.579 dB | tt | model, extracted capacitor arrays under mismatch | C6 |
+| the rows ending in `_low_supply`: code error, droop, comparator noise, top-plate leakage, kickback, wide and narrow SNDR | as their rows | 0 LSB, 6.7 uV, 97.5 uV rms, 0.006 pA, 28.3 uV, 60.33 and 55.78 dB | ff_hot at 1.62 V | as their rows | C6 |
+| comparator DRC and LVS | clean, matched | clean, 40 devices and 7 ports matched | | extracted | C6, `signoff/comparator.toml` |
 | comparator offset without mismatch, decision time, energy a decision | | -0.005 mV, 0.54 us, 3.42 pJ | tt | extracted | comparator note, run L1 |
 | comparator offset over 30 mismatch samples, mean and sigma | | -0.085 and 1.12 mV | tt | extracted | comparator note, run L5 |
-| power parts: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 43.1, 26.8 and 56.6 nW | tt | as the power row | C5 |
-| front-end power parts: `vdd`, `refp_wide` | | 33.2 and 30.3 nW, 72.4 and 23.7 nW, 37.1 and 23.9 nW | ss_cold, ff_hot, ff_hot at 1.62 V | schematic, extracted comparator and arrays | C5 |
+| power parts: `vdd`, `refp_wide`, logic (`refn_wide` and `vcm` take energy back and count zero) | | 43.1, 26.8 and 74.7 nW | tt | as the power row | C6 |
+| front-end power parts: `vdd`, `refp_wide` | | 33.2 and 30.3 nW, 67.0 and 23.7 nW, 37.2 and 23.9 nW | ss_cold, ff_hot, ff_hot at 1.62 V | schematic, extracted comparator and arrays | C6 |
 | largest current between the range selector's wide and narrow pairs at a range change | | 0.053 and 0.110 uA | tt, ff_hot | schematic | failure note on the range selector pairs |
 | front-end supply leakage in conversion | | 0.649 nA | ff_hot | schematic, extracted comparator | failure note on the range selector pairs |
 
-On the drawn arrays the figures moved little from the schematic arrays of run C3. The arrays' wiring adds 0.739 fF between the top plate and each unit (3.7 % of the unit), which scales every bit alike, and their bottom plates carry 3.4 pF to `vss` and the substrate and 1.5 pF between bits, against the schematic's estimate of 1 fF a unit (capacitor array note). That charge is drawn from `refp_wide`, whose power rose by 7.4 nW at tt. The `vdd` part rose by 5.6 nW at ff_hot alone, which we have not traced.
+On the drawn arrays the figures moved little from the schematic arrays of run C3. The arrays' wiring adds 0.739 fF between the top plate and each unit (3.7 % of the unit), which scales every bit alike, and their bottom plates carry 3.4 pF to `vss` and the substrate and 1.5 pF between bits, against the schematic's estimate of 1 fF a unit (capacitor array note). That charge is drawn from `refp_wide`, whose power rose by 7.4 nW at tt. The `vdd` part rose by 5.6 nW at ff_hot alone in C5, and in C6 it read 67.0 nW again, as in C3 (below).
 
 | figure | schematic arrays, C3 | extracted arrays, C5 |
 |---|---|---|
@@ -93,65 +98,70 @@ On the drawn arrays the figures moved little from the schematic arrays of run C3
 
 The extracted netlist orders its units differently and adds the 132 edge dummies, so each mismatch sample of C5 is a new draw, not the draw of C3 on new wiring.
 
+Run C6 added the automatic range selection. The logic's power at tt rose from 56.6 to 74.7 nW with the mode off: its 16 new flip-flops (the count of quiet frames and the synchronisers of `auto_range` and `release_sel`) are clocked every cycle, and the clock tree grew with them (logic flow note). The front end's figures held, except two. The offset spread moved from -2.36 to +2.87 mV to -2.47 to +2.51 mV, because the co-simulated control gained three input buffers on transistors and every mismatch sample is therefore a new draw. The `vdd` part at ff_hot read 67.0 nW against 72.4 in C5 with the same deck options, so that figure moves by about 8 % between runs of the same deck, as it moved with reltol in the tolerance study (K5 against K6).
+
 The seven frames of the converter bench are, in order: wide +0.6 V (beyond full scale, must give 1023), wide code 300, wide 1021, wide 2, narrow 1021, narrow -0.15 V (beyond full scale, must give 0) and narrow 2. Each input in range sits at the centre of its code. The common mode is at `vcm` beyond full scale and at `vcm` - 0.1 V and `vcm` + 0.1 V elsewhere in each range, and the range changes between the fourth and fifth frames. Codes 1021 and 2 put one DAC side mostly on `refp` and the other on `refn`, where the comparator's kickback returns through unequal resistance (failure note on comparator kickback). The power is taken over the second frame. The front end leaks little (0.62 nA at ff_hot), so its `vdd` power is switching energy at every corner, mostly the comparator's (3.4 pJ a decision at tt), the switch drivers' and that of the control's boundary cells.
+
+The automatic range bench converts seven frames at tt with `auto_range` high from reset and the shortest release, two quiet frames. Two quiet wide codes (540 and 470) release the third frame to the narrow range, where a step to +199.7 mV clips at 1023. The attack puts the fourth frame, the same step, in the wide range (716). Two quiet wide codes (500 and 560) follow, and the seventh frame converts narrow code 300. Every code came out exact in the range that `dout_narrow` gave, and every range came in the frame that the rule set from the pins and the frame before (datasheet, Automatic range selection). The measurement of the converter, agreement, offset and automatic range benches now takes each frame's range from `dout_narrow` and checks it against that rule (design review, R25).
 
 The agreement bench converts four DC levels, each 0.3 LSB from a code edge, so a model transfer shifted by half an LSB either way changes one code in each range: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173). The common mode is at `vcm` for the first and last and at `vcm` - 0.1 V and `vcm` + 0.1 V for the others, and the range changes between the second and third frames. The model converts the same held inputs with the corner's own block parameters, and every code agreed at every corner. The agreement holds the model's static transfer to within 0.3 LSB, not its noise terms: the transistor frames are noiseless and the model converts them without noise, so comparator noise and kT/C rest on the block decks and on the tests of the parameter reader (converter model note, Agreement with the transistors). The project's rows `agreement_exact_wide` and `agreement_exact_narrow` judge the agreement figures at 0 codes at every corner.
 
 The extracted comparator keeps each finger as its own instance, so it draws mismatch in the offset samples too. On its own, over 30 samples at tt, it gave a sigma of 1.12 mV (comparator note, run L5), most of the converter's spread.
 
-Five faults are planted in C5, each a patch to a copy of the project. The sixth, on the automatic range selection, came after C5 and has been run by hand on both netlists of the logic bench (logic flow note, Logic bench), not yet under `signoff run`.
+Six faults are planted in C6, each a patch to a copy of the project, and each was caught.
 
-| fault | patch | caught by | figure in C5 |
+| fault | patch | caught by | figure in C6 |
 |---|---|---|---|
 | regular-threshold input PMOS in the bit switch | `tests/faults/input_pmos_regular.patch` | `switch_ron` row | 617.7 kOhm at ss_cold |
 | dummy unit drawn on the LSB bus and listed on the LSB in the schematic, so LVS still matches | `tests/faults/dummy_on_lsb.patch` | `dnl_wide` row of the model | 1.004 LSB |
-| decision window of the RTL ending a cycle early | `tests/faults/decision_window_short.patch` | `logic_bench` row | 656 failures |
-| attack window of the RTL on the code's top two bits, 256 codes from either end | `tests/faults/attack_window_wide.patch` | `logic_bench` row | not in C5, 4 failures by hand (run T3 of the logic flow note) |
+| decision window of the RTL ending a cycle early | `tests/faults/decision_window_short.patch` | `logic_bench` row | 5082 failures |
+| attack window of the RTL on the code's top two bits, 256 codes from either end | `tests/faults/attack_window_wide.patch` | `logic_bench` row | 4 failures |
 | via that drops `dan` onto the `dap` bar in the comparator's layout | `tests/faults/dan_bar_short.patch` | LVS in `signoff/comparator.toml` | LVS mismatch |
 | one unit of bit 5 landed on the bit 6 bus in the array's layout | `tests/faults/unit_on_wrong_bus.patch` | LVS in `signoff/cdac.toml` | MIM area of bit 5 279 against 288 um^2, bit 6 585 against 576 |
 
-Runs named above other than C5:
+Runs named above other than C6:
 
 | run | what it is |
 |---|---|
 | C3 | the clean-clone `.ci/run` of commit 00036db, with the arrays from their schematics, described under CPU time |
+| C5 | the clean-clone `.ci/run` of commit 4f376f7, on the extracted arrays before the automatic range selection, described under CPU time |
+| R1 | `signoff sim` of the model at ff_hot, from which the model draws SNDR against level in the three modes, recorded in the converter model note |
 | L1 | `signoff run signoff/comparator.toml`, recorded in the comparator note |
 | L5 | `comparator_noise` in 30 mismatch samples at tt through a scratch copy of the configuration, recorded in the comparator note |
 | Q1 | the quick start's two commands on fresh clones of commit 2724409 with an empty HOME |
 
 ## CPU time
 
-Run C5 is `.ci/run` in a clean clone of commit 4f376f7 with an empty HOME, timed by the shell's `time`, with every bench on the extracted arrays. It took 22.2 minutes of wall time and 146.5 CPU minutes of user time (1.5 of system time) on 8 cores, within the aims of 30 minutes and 160 CPU minutes. On a machine of 2 cores that should come to about 75 minutes, which was not measured. `signoff run` on `signoff/angle_range.toml` took 20.0 minutes for its 32 row items and 14 s for its three faults, and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` took about 25 s and on `signoff/cdac.toml` about 13 s, and both ended SIGNOFF PASS. The tests and `make flow` came ahead of them. The converter at tt, whose converter and logic decks run side by side, took 12.7 minutes.
+Run C6 is `.ci/run` in a clean clone of commit e36e1c0 with an empty HOME, timed by the shell's `time`, with every bench on the extracted arrays and the automatic range selection in the logic. It took 22.2 minutes of wall time and 149.6 CPU minutes of user time (1.6 of system time) on 8 cores, within the aims of 30 minutes and 160 CPU minutes. On a machine of 2 cores that should come to about 77 minutes, which was not measured. `signoff run` on `signoff/angle_range.toml` took 19.4 minutes for its 34 row items and 16 s for its four faults, and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` and on `signoff/cdac.toml` ended SIGNOFF PASS too. The tests and `make flow` came ahead of them. The commit after e36e1c0 records this run in the documents and in `signoff/pending`, and changes nothing that runs. The whole `.ci/run` was not rerun after it.
 
-The commits after 4f376f7 change documents and plots, move the layers and shape functions of the two layout scripts into `layout/shapes.py`, carry the fault patch of the array over to the moved lines, rename the model bench's function for the arrays' figures and add two tests of it. Both GDS files then held the same shapes and labels as before, compared shape by shape, pytest passed (105 cases), `signoff run` on `signoff/comparator.toml` and `signoff/cdac.toml` ended SIGNOFF PASS, and the model at tt printed the same figures as in C5. The whole `.ci/run` was not rerun after them.
+Against run C5 (commit 4f376f7, 22.2 minutes and 146.5 CPU minutes), the automatic range bench added 9.1 minutes and the logic deck 4.0 (13.1 against 9.1), because the logic grew from 47 to 63 flip-flops and its deck now needs reltol 1e-3 (tolerance study, Logic deck with the automatic range selection). The `kickback` and `kickback_low_supply` rows now read the kickback deck that the model bench runs at each corner for its decision error, so the `kickback` bench runs only at the two edges of the common-mode window and took 1.8 minutes against 5.6. The earlier clean-clone runs took 20.3 minutes and 134.1 CPU minutes (C3, commit 00036db, arrays from their schematics) and 20.9 minutes and 135.8 CPU minutes (C4, commit 1ba52d7). A run's time moves by up to a fifth with the load on the machine (C3 against C4).
 
-The earlier clean-clone runs, with the arrays from their schematics, took 20.3 minutes and 134.1 CPU minutes (C3, commit 00036db) and 20.9 minutes and 135.8 CPU minutes (C4, commit 1ba52d7, device bypass added to the logic deck). Each run of C5 took up to a tenth longer than in C3 with the same deck. A run's time moves by up to a fifth with the load on the machine (C3 against C4), and the converter deck at tt on the extracted arrays took 10.1 minutes beside three other runs (run M2 of the capacitor array note), so we do not put the difference down to the arrays.
+Each deck sets its own tolerances, chosen by what its figure needs and held to the rule of the tolerance study at ten times tighter (tolerance study, Whole-frame decks and the logic deck, and Block decks). Against run C2 of commit ef9c526, which took 45.3 minutes and 272.7 CPU minutes, a co-simulated frame costs less than half, and the droop and kickback decks less than half.
 
-Each deck now sets its own tolerances, chosen by what its figure needs and held to the rule of the tolerance study at ten times tighter (tolerance study, Whole-frame decks and the logic deck, and Block decks). Against run C2 of commit ef9c526, which took 45.3 minutes and 272.7 CPU minutes, a co-simulated frame costs less than half, the logic deck a third, and the droop and kickback decks less than half.
+Minutes a run, the analysis time that each deck's log prints (summed over the decks of a command bench), from the run folders of C6, where about eight runs shared the 8 cores at a time. One ngspice thread a run, except the converter at tt, which runs its logic deck in a second thread.
 
-Minutes a run, the analysis time that each deck's log prints (summed over the decks of a command bench), from the run folders of C5, where about eight runs shared the 8 cores at a time. One ngspice thread a run, except the converter at tt, which runs its logic deck in a second thread.
-
-| run | runs in C5 | minutes a run | minutes in all |
+| run | runs in C6 | minutes a run | minutes in all |
 |---|---|---|---|
-| `converter` bench at tt, seven co-simulated frames, with the logic deck on the flow's netlist beside it | 1 | 12.7 and 9.1 | 21.8 |
-| `converter` bench at ss_cold, ff_hot and ff_hot at 1.62 V, seven co-simulated frames | 3 | 13.2, 12.5 and 10.9 | 36.6 |
-| `agreement` bench, four co-simulated frames and the model's block decks | 3 | 9.2 to 10.2 (the deck 7.2 to 8.7) | 28.9 |
-| `offset` deck, one co-simulated frame a sample | 30 | 1.1 to 1.6 | 40.4 |
-| `model` bench at a corner: capacitor, attenuation, comparator, kickback and droop-frame decks | 4 | 1.4 to 2.0 | 7.1 |
+| `converter` bench at tt, seven co-simulated frames, with the logic deck on the flow's netlist beside it | 1 | 11.4 and 13.1 | 24.5 |
+| `converter` bench at ss_cold, ff_hot and ff_hot at 1.62 V, seven co-simulated frames | 3 | 12.4, 12.0 and 10.7 | 35.1 |
+| `offset` deck, one co-simulated frame a sample | 30 | 0.98 to 1.77 | 39.0 |
+| `agreement` bench, four co-simulated frames and the model's block decks | 3 | 8.6 to 8.8 (the deck 6.7 to 6.9) | 26.1 |
+| `auto_range` deck, seven co-simulated frames in the automatic mode | 1 | 9.1 | 9.1 |
+| `model` bench at a corner: capacitor, attenuation, comparator, kickback and droop-frame decks | 4 | 1.9 to 2.4 | 8.7 |
 | `model` bench in a mismatch sample, the capacitor deck alone | 30 | about 1 s | 0.3 wall |
-| `droop` deck, front end for four frames, at ff_hot and at ff_hot at 1.62 V | 2 | 3.1 and 3.4 | 6.5 |
-| `kickback` deck, six comparators, 12 bisection steps | 6 | 0.8 to 1.1 | 5.6 |
+| `droop` deck, front end for four frames, at ff_hot and at ff_hot at 1.62 V | 2 | 2.9 and 3.0 | 5.8 |
+| `kickback` deck, six comparators, 12 bisection steps, at ff_hot with the inputs at 0.8 and 1.0 V | 2 | 0.9 | 1.8 |
 | `comparator_noise` deck | 4 | 0.3 wall | 1.1 wall |
 | `switch_ron`, `topplate_leak`, `logic` and `flow` benches | 5 | a few seconds | |
-| the three faults of `signoff/angle_range.toml`, each its row alone | 3 | 14 s in all | 0.2 |
+| the four faults of `signoff/angle_range.toml`, each its row alone | 4 | 16 s in all | 0.3 |
 | `signoff run signoff/comparator.toml`: lock, DRC, LVS, extraction, `comparator_noise` at three corners on the extracted netlist and the planted layout fault | 1 | about 0.4 wall | 0.4 |
 | `signoff run signoff/cdac.toml`: lock, DRC, LVS, extraction, the model on the extracted arrays in 30 mismatch samples and the planted layout fault | 1 | about 0.2 wall | 0.4 (25 s of CPU in run A1 of the capacitor array note) |
-| `make flow`, the stock OpenROAD flow of the logic, two threads, and the logic's kit-cell netlist from its final netlist | 1, ahead of `signoff run` | 1.6 CPU, 1.4 wall (logic flow note, run F2) | 1.6 |
+| `make flow`, the stock OpenROAD flow of the logic, two threads, and the logic's kit-cell netlist from its final netlist | 1, ahead of `signoff run` | 1.8 CPU, 1.5 wall (logic flow note, run F5) | 1.8 |
 | `leakage`, `switch_drive` and `conversion` decks | 0, no row uses them | a few seconds, and about 2 for `conversion` (tolerance study, W6) | |
 | `make frame-cells`, the offset frame with the logic on kit cells | 0 | 29.8 CPU (`signoff sim` on the Yosys netlist, not rerun on the flow's) | |
 | `make crossings`, five crossings of five benches | 0 | 39 CPU, about 20 wall (crossings note, run X9, before the block decks' tolerances) | |
 
-The runs add up to about 151 minutes of the logs' analysis and wall times, against 146.5 CPU minutes of user time that `time` measured for the whole run. The two measures differ, so the table gives each run's share, and the total is the measured one.
+The runs add up to about 154 minutes of the logs' analysis and wall times, against 149.6 CPU minutes of user time that `time` measured for the whole run. The two measures differ, so the table gives each run's share, and the total is the measured one. The co-simulated frames of the converter and agreement decks took 1.53 to 1.77 minutes each and the logic deck 13.1, against the aims of 1.5 and 8 that `signoff/pending` holds.
 
 ## Layout of the repository
 

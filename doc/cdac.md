@@ -140,5 +140,5 @@ The top level is not drawn, so the trunks, the switches' wiring and the distance
 ## Open items
 
 - The bottom plates carry 3.4 pF to `vss` and the substrate and 1.5 pF between bits (A1). The buses under the strips add 1.8 and 1.1 pF of that (D2, the drawing without its buses). That charge comes from the references and the input every frame, and `refp_wide` now takes 26.8 nW at tt against 19.4 nW on the schematic arrays (converter at tt, run M2). Buses in local interconnect under the same strips, with guards of their own, took 0.7 pF off the capacitance to `vss` and 0.47 pF off that between bits, with the same wiring to `top` (D3, an extraction of a scratch copy, not checked for DRC). It is the first place to look in the power step.
-- In run C5 (README) the converter's `vdd` power at ff_hot rose from 66.8 to 72.4 nW against run C3 on the schematic arrays, while it held within 0.1 nW at the other corners. We have not traced it.
+- In run C5 (README) the converter's `vdd` power at ff_hot rose from 66.8 to 72.4 nW against run C3 on the schematic arrays, while it held within 0.1 nW at the other corners. In run C6, on the same arrays with the same deck options, it read 67.0 nW. The figure therefore moves by about 8 % from run to run of the same deck and does not come from the arrays. We have not traced what in the simulation moves it.
 - The top level, with the trunks and the two arrays mirrored about the comparator, is not drawn.

@@ -1,6 +1,6 @@
 # angle-range datasheet
 
-angle-range is a 10-bit fully differential SAR ADC on SKY130 for the biopotential channel of an ECG and EEG sensor chip. It converts at 1.024 kS/s from a 32.768 kHz clock, 32 cycles a sample, and draws 118 nW at the typical corner (schematic, extracted comparator, run F3). The input is sampled on the bottom plates of two binary-weighted arrays of 1024 MIM units, and the code is found by charge redistribution with a two-stage dynamic comparator. A range pin switches both arrays from the wide reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. In the automatic mode the logic chooses the range of each frame itself, with a fast attack and a slow release. The converter has no trim.
+angle-range is a 10-bit fully differential SAR ADC on SKY130 for the biopotential channel of an ECG and EEG sensor chip. It converts at 1.024 kS/s from a 32.768 kHz clock, 32 cycles a sample, and draws 144.6 nW at the typical corner (schematic, extracted comparator and arrays, run C6). The input is sampled on the bottom plates of two binary-weighted arrays of 1024 MIM units, and the code is found by charge redistribution with a two-stage dynamic comparator. A range pin switches both arrays from the wide reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. In the automatic mode the logic chooses the range of each frame itself, with a fast attack and a slow release. The converter has no trim.
 
 Every figure below names its run, listed under Runs at the end, and says whether it comes from the model, the schematic or an extracted layout. The whole-frame benches simulate every analog block on transistors, the comparator as extracted from its layout and the other blocks from their schematics, with the SAR control co-simulated from its gate netlist. Such figures are marked "schematic, extracted comparator".
 
@@ -88,7 +88,7 @@ The rule takes the code that is loaded into `dout` at cycle 31 and loads its dec
 
 Each code reads as `(D - 511.5)` LSB of the range that `dout_narrow` gives, 976.6 uV in the wide range and 244.1 uV in the narrow one. A narrow code of 0 or 1023 is clipped: the input lay beyond -125 mV or +125 mV, so the code bounds the input and does not measure it. A signal that grows from 75 % to beyond 100 % of the narrow full scale within one sample period, 31.25 mV in 977 us, clips once in this way, and the next frame converts it in the wide range.
 
-On transistors at tt, with the automatic mode on from reset at the shortest release, the converter converted seven frames with every code exact in the range that `dout_narrow` gave and every range in the frame that the rule set (schematic, extracted comparator and arrays, control co-simulated, run U2):
+On transistors at tt, with the automatic mode on from reset at the shortest release, the converter converted seven frames with every code exact in the range that `dout_narrow` gave and every range in the frame that the rule set (schematic, extracted comparator and arrays, control co-simulated, run C6):
 
 | frame | input (mV) | range | code | why this range |
 |---|---|---|---|---|
@@ -110,42 +110,44 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 
 | row | specification | result | corner | source | run |
 |---|---|---|---|---|---|
-| `sndr_wide` | >= 56 dB | 60.51, 60.63, 60.28 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C5 |
-| `sndr_narrow` | >= 50 dB | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C5 |
-| `dnl_wide` | <= 0.6 LSB, mean plus three sigma of 30 samples | 0.081 LSB | tt | model, extracted arrays, in both configurations | C5 |
-| `comparator_noise` | <= 150 uV rms, estimate from .noise | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C5 |
-| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -2.36 to +2.87 mV | tt | schematic, extracted comparator and arrays, all with mismatch | C5 |
-| `droop` | <= 100 uV | 5.8 uV | ff_hot | schematic, extracted comparator and arrays | C5 |
-| `power` | <= 350 nW | 126.6 nW | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist of kit cells | C5 |
-| `agreement_wide` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C5 |
-| `agreement_narrow` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C5 |
-| `function_typical` | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator and arrays | C5 |
-| `function_corners` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator and arrays | C5 |
-| `logic_bench` | 0 failures | 0 | none | RTL and gate netlist in Icarus | C5 |
-| `logic_reset` | 0 unknown outputs | 0 | none | RTL and gate netlist in Icarus | C5 |
-| `flow_setup` | >= 0 ns | 8255.709 ns | flow's slow and fast, 5% derate | flow's extracted layout | C5 |
-| `flow_hold` | >= 0 ns | 0.206 ns | flow's slow and fast, 5% derate | flow's extracted layout | C5 |
-| `flow_route` | 0 violations | 0 | | flow's routed layout | C5 |
-| `sndr_narrow_stretch` | >= 54 dB (stretch) | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C5 |
-| `power_stretch` | <= 200 nW (stretch) | 126.6 nW | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist of kit cells | C5 |
-| `switch_ron` (own) | <= 20 kOhm from 0.6 to 1.2 V | 11.25 kOhm | ss_cold | schematic | C5 |
-| `topplate_leak` (own) | <= 1.5 pA | 0.0056 pA | ff_hot | schematic | C5 |
-| `kickback` (own) | <= 61 uV | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted | C5 |
-| `function_low_supply` (own) | <= 1 LSB | 0 LSB | ff_hot at 1.62 V | schematic, extracted comparator and arrays | C5 |
-| `droop_low_supply` (own) | <= 100 uV | 6.7 uV | ff_hot at 1.62 V | schematic, extracted comparator and arrays | C5 |
-| `comparator_noise_low_supply` (own) | <= 150 uV rms | 97.5 uV rms | ff_hot at 1.62 V | extracted | C5 |
-| `topplate_leak_low_supply` (own) | <= 1.5 pA | 0.0056 pA | ff_hot at 1.62 V | schematic | C5 |
-| `kickback_low_supply` (own) | <= 61 uV | 28.3 uV | ff_hot at 1.62 V | extracted | C5 |
-| `kickback_inputs_0v8` (own) | <= 61 uV | 37.1 uV | ff_hot, comparator inputs at 0.8 V | extracted | C5 |
-| `kickback_inputs_1v0` (own) | <= 61 uV | 54.2 uV | ff_hot, comparator inputs at 1.0 V | extracted | C5 |
-| `sndr_wide_low_supply` (own) | >= 56 dB | 60.33 dB | ff_hot at 1.62 V | model, extracted comparator parameters | C5 |
-| `sndr_narrow_low_supply` (own) | >= 50 dB | 55.78 dB | ff_hot at 1.62 V | model, extracted comparator parameters | C5 |
-| `agreement_exact_wide` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C5 |
-| `agreement_exact_narrow` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C5 |
-| `sndr_wide_mismatch` (own) | >= 60.5 dB, mean minus three sigma of 30 samples | 60.903 dB | tt | model, extracted arrays under mismatch with kT/C, no comparator term | C5 |
-| `sndr_narrow_mismatch` (own) | >= 60 dB, mean minus three sigma of 30 samples | 60.579 dB | tt | model, extracted arrays under mismatch with kT/C, no comparator term | C5 |
+| `sndr_wide` | >= 56 dB | 60.51, 60.63, 60.28 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C6 |
+| `sndr_narrow` | >= 50 dB | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C6 |
+| `dnl_wide` | <= 0.6 LSB, mean plus three sigma of 30 samples | 0.081 LSB | tt | model, extracted arrays, in both configurations | C6 |
+| `comparator_noise` | <= 150 uV rms, estimate from .noise | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C6 |
+| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -2.47 to +2.51 mV | tt | schematic, extracted comparator and arrays, all with mismatch | C6 |
+| `droop` | <= 100 uV | 5.8 uV | ff_hot | schematic, extracted comparator and arrays | C6 |
+| `power` | <= 350 nW | 144.6 nW | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist of kit cells | C6 |
+| `agreement_wide` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C6 |
+| `agreement_narrow` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C6 |
+| `function_typical` | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator and arrays | C6 |
+| `function_corners` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator and arrays | C6 |
+| `logic_bench` | 0 failures | 0 | none | RTL and gate netlist in Icarus | C6 |
+| `logic_reset` | 0 unknown outputs | 0 | none | RTL and gate netlist in Icarus | C6 |
+| `flow_setup` | >= 0 ns | 8255.547 ns | flow's slow and fast, 5% derate | flow's extracted layout | C6 |
+| `flow_hold` | >= 0 ns | 0.207 ns | flow's slow and fast, 5% derate | flow's extracted layout | C6 |
+| `flow_route` | 0 violations | 0 | | flow's routed layout | C6 |
+| `sndr_narrow_stretch` | >= 54 dB (stretch) | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C6 |
+| `power_stretch` | <= 200 nW (stretch) | 144.6 nW | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist of kit cells | C6 |
+| `switch_ron` (own) | <= 20 kOhm from 0.6 to 1.2 V | 11.25 kOhm | ss_cold | schematic | C6 |
+| `topplate_leak` (own) | <= 1.5 pA | 0.0056 pA | ff_hot | schematic | C6 |
+| `kickback` (own) | <= 61 uV | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted, the model bench's kickback deck | C6 |
+| `function_low_supply` (own) | <= 1 LSB | 0 LSB | ff_hot at 1.62 V | schematic, extracted comparator and arrays | C6 |
+| `droop_low_supply` (own) | <= 100 uV | 6.7 uV | ff_hot at 1.62 V | schematic, extracted comparator and arrays | C6 |
+| `comparator_noise_low_supply` (own) | <= 150 uV rms | 97.5 uV rms | ff_hot at 1.62 V | extracted | C6 |
+| `topplate_leak_low_supply` (own) | <= 1.5 pA | 0.0056 pA | ff_hot at 1.62 V | schematic | C6 |
+| `kickback_low_supply` (own) | <= 61 uV | 28.3 uV | ff_hot at 1.62 V | extracted, the model bench's kickback deck | C6 |
+| `kickback_inputs_0v8` (own) | <= 61 uV | 37.1 uV | ff_hot, comparator inputs at 0.8 V | extracted | C6 |
+| `kickback_inputs_1v0` (own) | <= 61 uV | 54.2 uV | ff_hot, comparator inputs at 1.0 V | extracted | C6 |
+| `sndr_wide_low_supply` (own) | >= 56 dB | 60.33 dB | ff_hot at 1.62 V | model, extracted comparator parameters | C6 |
+| `sndr_narrow_low_supply` (own) | >= 50 dB | 55.78 dB | ff_hot at 1.62 V | model, extracted comparator parameters | C6 |
+| `agreement_exact_wide` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C6 |
+| `agreement_exact_narrow` (own) | 0 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C6 |
+| `sndr_wide_mismatch` (own) | >= 60.5 dB, mean minus three sigma of 30 samples | 60.903 dB | tt | model, extracted arrays under mismatch with kT/C, no comparator term | C6 |
+| `sndr_narrow_mismatch` (own) | >= 60 dB, mean minus three sigma of 30 samples | 60.579 dB | tt | model, extracted arrays under mismatch with kT/C, no comparator term | C6 |
+| `auto_range_function` (own) | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator and arrays, automatic mode | C6 |
+| `auto_range_frames` (own) | 0 frames | 0 | tt | schematic, extracted comparator and arrays, automatic mode | C6 |
 
-The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). Every figure of this table comes from the clean-clone sign-off run C5 (`.ci/run` of commit 4f376f7, README), which ended SIGNOFF PASS on all three configurations with every bench on the extracted capacitor arrays. The README compares it with run C3 on the schematic arrays. The leakage rows of the power table below and the figures under Other figures that name D runs come from earlier runs on the schematic arrays. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error. The rows `kickback` and `kickback_low_supply` read it from the model bench, and the `kickback` bench runs the same deck only at the edges of the common-mode window.
+The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). Every figure of this table comes from the clean-clone sign-off run C6 (`.ci/run` of commit e36e1c0, README), which ended SIGNOFF PASS on all three configurations with every bench on the extracted capacitor arrays and the automatic range selection in the logic. The README compares it with run C5 before the automatic range selection and with run C3 on the schematic arrays. The offset samples of C6 are new mismatch draws, since the co-simulated control gained three input buffers on transistors. The leakage rows of the power table below and the figures under Other figures that name D runs come from earlier runs on the schematic arrays. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error. The rows `kickback` and `kickback_low_supply` read it from the model bench, and the `kickback` bench runs the same deck only at the edges of the common-mode window.
 
 The function rows come from seven co-simulated frames at each corner: wide +0.6 V (beyond full scale, 1023), wide codes 300, 1021 and 2, narrow code 1021, narrow -0.15 V (beyond full scale, 0) and narrow code 2, with each input in range at the centre of its code, the common mode at both edges of its window and a range change between the fourth and fifth frames.
 
@@ -206,19 +208,19 @@ The converter bench takes each bench source's energy over the second frame, a wh
 
 | part (nW) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `vdd`, front end and the control's boundary cells | 43.11 | 33.17 | 72.38 |
+| `vdd`, front end and the control's boundary cells | 43.14 | 33.19 | 66.98 |
 | `refp_wide` | 26.83 | 30.33 | 23.68 |
 | `refn_wide`, which takes energy back | 0 | 0 | 0 |
 | `refp_narrow` and `refn_narrow` | 0 | 0 | 0 |
 | `vcm`, which takes energy back | 0 | 0 | 0 |
-| logic on kit cells, the flow's netlist | 56.62 | not simulated | not simulated |
-| whole converter | 126.56 | 63.50 without the logic | 96.06 without the logic |
+| logic on kit cells, the flow's netlist, automatic mode off | 74.66 | not simulated | not simulated |
+| whole converter | 144.63 | 63.52 without the logic | 90.66 without the logic |
 | front-end leakage current in conversion (nA) | 0.056 | 0.019 | 0.622 |
 | front-end leakage power | 0.101 | 0.031 | 1.232 |
 | leakage share of the `vdd` part | 0.23% | 0.09% | 1.7% |
-| runs | C5, D6 | C5, D6 | C5, D6 |
+| runs | C6, D6 | C6, D6 | C6, D6 |
 
-On the extracted arrays the `refp_wide` part rose by 7 to 8 nW at every corner against run C3 on the schematic arrays, since the arrays' bottom plates carry about 4.9 pF of wiring (capacitor array note). The `vdd` part held within 0.1 nW at tt and ss_cold, and rose from 66.8 to 72.4 nW at ff_hot, which we have not traced. The `vdd` part is switching energy at every corner, most of it the comparator's. Ten decisions a frame at the comparator's energy under Other figures give 35.1, 27.4 and 47.4 nW at tt, ss_cold and ff_hot. The rest is the switch drivers and the control's boundary cells. The leakage deck gives each block a supply of its own and holds the front end in its conversion state, with the comparator in reset. The boundary cells' leakage is in the `vdd` part but not in the leakage figure. The power of a narrow-range frame was not measured.
+On the extracted arrays the `refp_wide` part rose by 7 to 8 nW at every corner against run C3 on the schematic arrays, since the arrays' bottom plates carry about 4.9 pF of wiring (capacitor array note). The `vdd` part held within 0.1 nW at tt and ss_cold. At ff_hot it read 66.8 nW in C3, 72.4 in C5 and 67.0 in C6, with the same deck options, so that figure moves by about 8 % from run to run, as it moved with reltol in the tolerance study (K5 against K6). The `vdd` part is switching energy at every corner, most of it the comparator's. Ten decisions a frame at the comparator's energy under Other figures give 35.1, 27.4 and 47.4 nW at tt, ss_cold and ff_hot. The rest is the switch drivers and the control's boundary cells. The leakage deck gives each block a supply of its own and holds the front end in its conversion state, with the comparator in reset. The boundary cells' leakage is in the `vdd` part but not in the leakage figure. The power of a narrow-range frame was not measured. The logic drew 56.62 nW in run C5, before the automatic range selection. Its 16 new flip-flops are clocked every cycle whether the mode is on or off, and with the larger clock tree they take about 18 nW (logic flow note). In the automatic mode the count of quiet frames changes at most once a frame, which the logic deck, run with the mode off, does not include.
 
 ## Other figures
 
@@ -243,6 +245,7 @@ The injection of the top-plate switches is common mode. Its mismatch was not rer
 ## Not covered
 
 - The logic's energy is simulated at tt only, so the ss_cold and ff_hot power leaves it out.
+- The automatic mode was run on transistors at tt only, at the shortest release, and the logic's power was simulated with the mode off. The other settings and the thresholds rest on the logic bench.
 - Input settling, the input network's noise and the top-plate switches' injection are not in the model (converter model note, Parameters).
 - The model and the converter were run at one crossing only, ff at 1.62 V and 70 C (runs M6 and X10). The offset deck was not run at the crossings.
 
@@ -270,6 +273,9 @@ Each `signoff sim` run is of `signoff/angle_range.toml` from the project's root 
 | A1, A2, A3 | `signoff sim signoff/angle_range.toml agreement --corner C` | tt, ss_cold, ff_hot |
 | C3 | `.ci/run` of commit 00036db in a clean clone with an empty HOME, the whole `signoff run` of both configurations (README, CPU time) | every corner and crossing of the rows, 30 samples |
 | C5 | `.ci/run` of commit 4f376f7 in a clean clone with an empty HOME, the whole `signoff run` of all three configurations on the extracted arrays (README, CPU time) | every corner and crossing of the rows, 30 samples |
+| C6 | `.ci/run` of commit e36e1c0 in a clean clone with an empty HOME, the whole `signoff run` of all three configurations on the extracted arrays with the automatic range selection (README, CPU time) | every corner and crossing of the rows, 30 samples |
+| R1 | `signoff sim signoff/angle_range.toml model --corner ff_hot --samples 0` at commit dfa7d8f, from which the model draws SNDR against level (converter model note, SNDR against level) | ff_hot |
+| F5 | `make flow` at commit dfa7d8f, the logic with the automatic range selection (logic flow note) | flow's slow and fast |
 | M5 | `signoff sim signoff/angle_range.toml model --corner tt --samples 30 -j 1` (converter model note) | tt, 30 mismatch samples |
 | M6 | `signoff sim signoff/angle_range.toml model --corner ff_hot --at vdd=1.62 --samples 0` (converter model note) | ff_hot at 1.62 V |
 | L5 | `comparator_noise` in 30 mismatch samples through a scratch copy of the configuration with a samples row on `comparator_noise.offset_mv` (comparator note) | tt, 30 mismatch samples |

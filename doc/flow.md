@@ -48,7 +48,7 @@ The kit's other slow library at 1.60 V, `ss_n40C_1v60`, gives a `dfrtp_1` clock-
 
 ## Results
 
-All figures below come from the flow's extracted layout (OpenRCX parasitics of the routed block) in run F5: `make flow` at commit dfa7d8f, the first with the automatic range selection, 1.5 minutes of wall time and 1.8 CPU minutes of user time on two threads. `scripts/flow_figures.py`, the `flow` bench of `signoff/angle_range.toml`, read them from the flow's reports (`6_corners.rpt` and the router's log and DRC report), worst over both corners. No `signoff run` has been made on this logic yet. Run F2, `make flow` at commit 09f81a4 before the automatic range selection, gave the figures of the last column, and the clean-clone sign-off run C2 (README) gave the same worst figures as F2. Run F1, `make flow` in a clean clone of commit 7d0fc6b with the platform's tree of `clkbuf_8`, gave a hold slack of 0.194 ns and a gate hold slack of 0.559 ns at the fast corner, and the same setup slack within 0.2 ns.
+All figures below come from the flow's extracted layout (OpenRCX parasitics of the routed block) in run F5: `make flow` at commit dfa7d8f, the first with the automatic range selection, 1.5 minutes of wall time and 1.8 CPU minutes of user time on two threads. `scripts/flow_figures.py`, the `flow` bench of `signoff/angle_range.toml`, read them from the flow's reports (`6_corners.rpt` and the router's log and DRC report), worst over both corners. The clean-clone sign-off run C6 (README), at commit e36e1c0, gave the same worst figures. Run F2, `make flow` at commit 09f81a4 before the automatic range selection, gave the figures of the last column, and the clean-clone sign-off run C2 (README) gave the same worst figures as F2. Run F1, `make flow` in a clean clone of commit 7d0fc6b with the platform's tree of `clkbuf_8`, gave a hold slack of 0.194 ns and a gate hold slack of 0.559 ns at the fast corner, and the same setup slack within 0.2 ns.
 
 | figure | slow, F5 | fast, F5 | worst, F5 | worst, F2 |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The converter bench's logic deck simulates the flow's final netlist on kit cells
 
 Run F3 is `signoff sim signoff/angle_range.toml converter --corner tt` on the netlist that run F2 writes. Every code came out exactly, and the logic deck's own frame check passed. Run F4 is the same on the netlist of run F1, with the tree of `clkbuf_8`. The table below holds the logic before the automatic range selection, with 47 flip-flops.
 
-On the netlist of run F5, with the automatic range selection and 63 flip-flops, the logic deck at its old reltol of 2e-3 lost its frame, and it now runs at 1e-3 (failure note on the logic deck's counter). There it gave 74.66 nW at tt with the automatic mode off (tolerance study, run G9), against 56.7 nW before. The 16 new flip-flops (the quiet-frame counter of ten bits and the synchronisers of `auto_range` and `release_sel`) are clocked every cycle, and with the larger clock tree they take about 18 nW, though none of them changes state with the mode off. Gating the counter's clock to one edge a frame would take back most of the counter's share, and we leave it to the power work (angle-range architecture, Power toward 60 nW).
+On the netlist of run F5, with the automatic range selection and 63 flip-flops, the logic deck at its old reltol of 2e-3 lost its frame, and it now runs at 1e-3 (failure note on the logic deck's counter). There it gave 74.66 nW at tt with the automatic mode off (tolerance study, run G9), and the same in the clean-clone sign-off run C6 (README), against 56.7 nW before. The 16 new flip-flops (the quiet-frame counter of ten bits and the synchronisers of `auto_range` and `release_sel`) are clocked every cycle, and with the larger clock tree they take about 18 nW, though none of them changes state with the mode off. Gating the counter's clock to one edge a frame would take back most of the counter's share, and we leave it to the power work (angle-range architecture, Power toward 60 nW).
 
 | figure | Yosys netlist, clean-clone `signoff run` of commit 2445dee | flow's netlist, `clkbuf_8` tree, run F4 | flow's netlist, `clkbuf_2` tree, run F3 |
 |---|---|---|---|
