@@ -29,6 +29,8 @@ The binary search is monotonic in its input whatever the DAC, because two inputs
 | droop | `droop_frame.sp` | one frame of the front end at -0.49 V and `vcm` - 0.1 V (the worst case of the four-frame droop deck at ff_hot), signed change of `top_p - top_n` over the hold |
 | temperature, references, `vcm` | run's corner | |
 
+A corner run also prints `kickback_uv`, the smallest input that the same kickback deck decides rightly in both signs. The project's rows `kickback` and `kickback_low_supply` read it there, so the `kickback` bench runs that deck only at the edges of the common-mode window.
+
 The arrays are the extracted layout of the capacitor array note, whose bit capacitances include the wiring between the top plate and each unit's bottom plate, 0.739 fF a unit. A corner run also prints the DNL of those arrays without mismatch (`dnl_wide_systematic_lsb`), each array's own top-plate parasitic and the largest difference between the two sides' bits.
 
 Both arrays sit in one capacitor deck, so in a mismatch sample they draw in sequence from the sample's seed as they do in the converter. A mismatch run simulates only that deck. Its top plates then carry the arrays' own wiring, since the rest of the parasitic scales both sides alike and moves no code edge.
