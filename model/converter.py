@@ -163,16 +163,19 @@ def auto_ranges(wide_codes, narrow_codes, release_sel, state=range_rule.RESET_ST
     return ranges, (code, narrow, quiet)
 
 
-def convert_auto(params, vinp, vinn, release_sel, rng=None, state=range_rule.RESET_STATE):
-    """Codes of a sequence of frames in the automatic mode, and the range of each code.
+def both_ranges(params, vinp, vinn, rng=None):
+    """Codes of the same frames in the wide and in the narrow range, with the same draws.
 
-    A frame's kT/C and comparator noise do not depend on its range, so each
-    frame is converted in both ranges with the same draws and the rule takes
-    the code of the range that it chose.
+    A frame's kT/C and comparator noise do not depend on its range, so the
+    automatic mode takes each frame's code from one of the two.
     """
     twin = copy.deepcopy(rng)
-    wide_codes = convert(params, vinp, vinn, False, rng)
-    narrow_codes = convert(params, vinp, vinn, True, twin)
+    return convert(params, vinp, vinn, False, rng), convert(params, vinp, vinn, True, twin)
+
+
+def convert_auto(params, vinp, vinn, release_sel, rng=None, state=range_rule.RESET_STATE):
+    """Codes of a sequence of frames in the automatic mode, and the range of each code."""
+    wide_codes, narrow_codes = both_ranges(params, vinp, vinn, rng)
     ranges, _ = auto_ranges(wide_codes, narrow_codes, release_sel, state)
     return np.where(ranges, narrow_codes, wide_codes), ranges
 
@@ -242,8 +245,7 @@ def level_records(params, dbfs, release_sel, state=range_rule.RESET_STATE, seed=
     """
     vdiff = tone(params, False, dbfs)
     vinp, vinn = params.vcm + vdiff / 2, params.vcm - vdiff / 2
-    wide_codes = convert(params, vinp, vinn, False, np.random.default_rng(seed))
-    narrow_codes = convert(params, vinp, vinn, True, np.random.default_rng(seed))
+    wide_codes, narrow_codes = both_ranges(params, vinp, vinn, np.random.default_rng(seed))
     _, settled = auto_ranges(wide_codes, narrow_codes, release_sel, state)
     ranges, _ = auto_ranges(wide_codes, narrow_codes, release_sel, settled)
     auto_codes = np.where(ranges, narrow_codes, wide_codes)

@@ -7,11 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-# The offset bench runs this file as a script.
-if __package__:
-    from . import range_rule
-else:
-    import range_rule
+from . import range_rule
 
 BITS = 10
 CODES = 2 ** BITS
@@ -253,6 +249,12 @@ def parameter(name):
     return float(value)
 
 
+def reference_spans():
+    """refp - refn of the wide and the narrow pair at the run's corner."""
+    return (parameter("vrefp_wide") - parameter("vrefn_wide"),
+            parameter("vrefp_narrow") - parameter("vrefn_narrow"))
+
+
 def checked_frames(data, log, expected_frames):
     """Frames of a co-simulated run, each with its code, its range and its held inputs, after the
     control's log, the frame count and the timing of smp_top and eoc have been checked."""
@@ -275,8 +277,7 @@ def print_frame(index, frame, vref_wide, vref_narrow):
 
 def converter(data, log, expected_frames):
     """Code error of every frame, and the power of each source over the first whole wide frame."""
-    vref_wide = parameter("vrefp_wide") - parameter("vrefn_wide")
-    vref_narrow = parameter("vrefp_narrow") - parameter("vrefn_narrow")
+    vref_wide, vref_narrow = reference_spans()
     found = checked_frames(data, log, expected_frames)
     for index, frame in enumerate(found):
         print_frame(index, frame, vref_wide, vref_narrow)
@@ -291,8 +292,7 @@ def auto_range(data, log, expected_frames, planned=None):
     """Code error of every frame in the range that dout_narrow gives, and the number
     of frames converted in another range than the rule's. planned is the string of
     the rule's ranges (w or n a frame) that the deck was laid out to give."""
-    vref_wide = parameter("vrefp_wide") - parameter("vrefn_wide")
-    vref_narrow = parameter("vrefp_narrow") - parameter("vrefn_narrow")
+    vref_wide, vref_narrow = reference_spans()
     found = checked_frames(data, log, expected_frames)
     for index, frame in enumerate(found):
         print_frame(index, frame, vref_wide, vref_narrow)

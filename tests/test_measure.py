@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import measure  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 CLEAN_LOG = CASES / "cosim_clean.log"

@@ -88,6 +88,7 @@ In the automatic mode the logic chooses each frame's range from the code of the 
 | function | gives |
 |---|---|
 | `auto_ranges(wide_codes, narrow_codes, release_sel, state)` | the range of each frame from each frame's code in either range, and the rule's state (code, range, quiet count) after the last frame |
+| `both_ranges(params, vinp, vinn, rng)` | the codes of the same frames in the wide and the narrow range, with the same draws |
 | `convert_auto(params, vinp, vinn, release_sel, rng, state)` | the codes of a sequence of frames in the automatic mode and the range of each code |
 | `code_value(params, codes, narrow)` | the differential input that each code reads as in its range |
 | `level_records(params, dbfs, release_sel, state, seed)` | the test tone at a level of the wide range, converted in the wide, narrow and automatic modes and read as input |
