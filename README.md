@@ -132,7 +132,7 @@ Runs named above other than C6:
 
 ## CPU time
 
-Run C6 is `.ci/run` in a clean clone of commit e36e1c0 with an empty HOME, timed by the shell's `time`, with every bench on the extracted arrays and the automatic range selection in the logic. It took 22.2 minutes of wall time and 149.6 CPU minutes of user time (1.6 of system time) on 8 cores, within the aims of 30 minutes and 160 CPU minutes. On a machine of 2 cores that should come to about 77 minutes, which was not measured. `signoff run` on `signoff/angle_range.toml` took 19.4 minutes for its 34 row items and 16 s for its four faults, and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` and on `signoff/cdac.toml` ended SIGNOFF PASS too. The tests and `make flow` came ahead of them. The commit after e36e1c0 records this run in the documents and in `signoff/pending`, and changes nothing that runs. The whole `.ci/run` was not rerun after it.
+Run C6 is `.ci/run` in a clean clone of commit e36e1c0 with an empty HOME, timed by the shell's `time`, with every bench on the extracted arrays and the automatic range selection in the logic. It took 22.2 minutes of wall time and 149.6 CPU minutes of user time (1.6 of system time) on 8 cores, within the aims of 30 minutes and 160 CPU minutes. On a machine of 2 cores that should come to about 77 minutes, which was not measured. `signoff run` on `signoff/angle_range.toml` took 19.4 minutes for its 34 row items and 16 s for its four faults, and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` and on `signoff/cdac.toml` ended SIGNOFF PASS too. The tests and `make flow` came ahead of them. The two commits after e36e1c0 record this run in the documents and in `signoff/pending`. The third takes the model's conversion in both ranges into one function, takes the reference spans in one place in the measurement, and runs the measurement of the offset and automatic range benches as a module (`python3 -m model.measure`). After it pytest passed (120 cases), `signoff sim` of the offset deck in two mismatch samples gave the values of C6 (0.3662 and -0.8545 mV), and the measurement as a module read the automatic range run of C6 with the same figures. The whole `.ci/run` was not rerun after these commits.
 
 Against run C5 (commit 4f376f7, 22.2 minutes and 146.5 CPU minutes), the automatic range bench added 9.1 minutes and the logic deck 4.0 (13.1 against 9.1), because the logic grew from 47 to 63 flip-flops and its deck now needs reltol 1e-3 (tolerance study, Logic deck with the automatic range selection). The `kickback` and `kickback_low_supply` rows now read the kickback deck that the model bench runs at each corner for its decision error, so the `kickback` bench runs only at the two edges of the common-mode window and took 1.8 minutes against 5.6. The earlier clean-clone runs took 20.3 minutes and 134.1 CPU minutes (C3, commit 00036db, arrays from their schematics) and 20.9 minutes and 135.8 CPU minutes (C4, commit 1ba52d7). A run's time moves by up to a fifth with the load on the machine (C3 against C4).
 
