@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed twice before and during design, by reading and
 calculation, and the whole specification was reviewed once more when it was
-built. Each table keeps the failing cases that held, the fix that was built,
-and the test or run that covers it. No limit was eased.
+built. Three statements of the datasheet were later found wrong. Each table
+keeps the failing cases that held, the fix that was built, and the test or
+run that covers it. No limit was eased.
 
 First review
 ------------
@@ -412,3 +413,23 @@ Review of the whole specification built
      - Both quick-start commands on a fresh clone with an empty HOME
        (README, run Q1): ``make converter`` in 10.6 minutes of wall time
        with every frame's code printed, ``make test`` in 5.5 s.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - moderate
+     - The datasheet called ``dout`` valid from the rise of ``eoc``, did not
+       say that the logic's power omits wiring capacitance, and gave one
+       narrow offset draw.
+     - Pin table, power rows and offset row restated.
+     - Datasheet, README.

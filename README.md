@@ -27,15 +27,15 @@ Since Q1 the logic deck has grown with the automatic range selection and took 13
 
 The input is sampled on the bottom plates of two binary-weighted arrays of 1024 `cap_mim_m3_1` units (19.8 fF at tt). The top plates are held at `vcm` by leakage-controlled switches that open half a cycle before the input gates. Conventional charge redistribution then searches the code, one decision a cycle, with a two-stage dynamic comparator (integrating preamp, regenerative latch, NAND SR latch). The SAR control is synthesised from SystemVerilog to `sky130_fd_sc_hd` cells.
 
-The converter has no feedback amplifier and no self-biased block. The comparator is dynamic and clocked, and every switch is driven from the logic, so no loop can ring and no bias point has to start up. That is why the specification's rows hold no stability or start-up figure.
+The converter has no feedback amplifier and no self-biased block. The comparator is dynamic and clocked, and every switch is driven from the logic, so no loop can ring and no bias point has to start up. That is why the converter's rows hold no stability or start-up figure. The locked stability and start-up rows of the front-end amplifier wait for that amplifier, which is not built yet.
 
 ## Simulation
 
-The whole-frame benches (`converter`, `agreement`, `offset`, `auto_range`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the logic on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That netlist is the final netlist of the stock OpenROAD flow, with its clock tree and port buffers (logic flow note). That deck checks its own frame and fails on a wrong one, and it runs beside the co-simulated deck. Every bench simulates the comparator and both capacitor arrays as extracted from their layouts and the other blocks from their schematics, so figures from these benches are stated as schematic with the extracted comparator and arrays, control co-simulated from its gate netlist. The top level is a schematic, which carries the trunk from each array to the comparator as an estimated load (capacitor array note).
+The whole-frame benches (`converter`, `agreement`, `offset`, `auto_range`) run every analog block on transistors and co-simulate the SAR control. Icarus runs the Yosys gate netlist with the kit's functional models through ngspice's `d_cosim`. In the sign-off configuration the `sar_logic` cell is a wrapper typed out by `scripts/synth_spice.py` in the kit-cell netlist's port order: each input pin enters a kit buffer on transistors whose output a bridge reads, and each output leaves through a kit `buf_2` on transistors fed from `vdd`, so no ideal source touches an analog block. The logic's energy is not simulated there, so the converter bench adds one frame of the logic on kit cells, run alone at tt with the comparator's decisions as a pattern, for the power row. That netlist is the final netlist of the stock OpenROAD flow, with its clock tree and port buffers (logic flow note), on the kit cells' schematic netlists, without the cells' or the routing's wiring capacitance, which a chip adds. That deck checks its own frame and fails on a wrong one, and it runs beside the co-simulated deck. Every bench simulates the comparator and both capacitor arrays as extracted from their layouts and the other blocks from their schematics, so figures from these benches are stated as schematic with the extracted comparator and arrays, control co-simulated from its gate netlist. The top level is a schematic, which carries the trunk from each array to the comparator as an estimated load (capacitor array note).
 
 ## Sign-off
 
-`signoff` is the machine's sign-off command, and this project needs it. `make check` runs `signoff run` on `signoff/angle_range.toml` (kind models, every row of the specification and the project's own rows), on `signoff/comparator.toml` (kind analog, the drawn comparator) and on `signoff/cdac.toml` (kind analog, the drawn capacitor array with the `dnl_wide` row on the two extracted arrays alone). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. `signoff lock` compares the three copies of locked limits in `signoff/` with the lock.
+`signoff` is the machine's sign-off command, and this project needs it. `make check` runs `signoff run` on `signoff/angle_range.toml` (kind models, every row of the specification and the project's own rows), on `signoff/comparator.toml` (kind analog, the drawn comparator) and on `signoff/cdac.toml` (kind analog, the drawn capacitor array with the `dnl_wide` row on the two extracted arrays alone). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. `signoff lock` compares the six copies of locked limits in `signoff/` with the lock. The copies for the drawn analog core (`frontend.limits.toml`), the switch cells (`switches.limits.toml`) and the front-end amplifier (`amplifier.limits.toml`) are kept unchanged while those parts are not built. No configuration includes them yet, and `signoff/pending` lists each part and row as not built.
 
 The converter model (`model/converter.py`) gives the SNDR and DNL rows. The `model` bench simulates the model's blocks at the run's corner (both capacitor arrays, the front end's top-plate swing, the extracted comparator's noise, offset and kickback, and one droop frame of the front end) and builds the model from them, and in each mismatch sample it simulates the two capacitor arrays alone (converter model note). The `agreement` bench holds the model against four co-simulated frames at every corner. The logic goes through the kit's stock OpenROAD flow at its slow and fast corners (logic flow note).
 
@@ -52,9 +52,9 @@ Rows marked C6 come from the clean-clone `.ci/run` of commit e36e1c0 (run C6, de
 | capacitor array DRC and LVS | clean, matched | clean, 1156 devices and 13 ports matched | | extracted | C6, `signoff/cdac.toml` |
 | top-plate parasitic of an array and its trunk | <= 2 % of the array (architecture's budget) | 1.64, 1.40, 1.95 % | tt, ss_cold, ff_hot | extracted array, estimated 60 fF trunk | C6 |
 | comparator input-referred noise, estimate from .noise | <= 150 uV rms | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C6 |
-| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -2.47 to +2.51 mV | tt | schematic, extracted comparator and arrays, all with mismatch | C6 |
+| converter offset, 30 samples, mean minus and plus three sigma | within 6 mV | -2.47 to +2.51 mV in this draw (C6), and -3.31 to +3.83 mV in the draw of C2 | tt | schematic, extracted comparator and arrays, all with mismatch | C6, C2 |
 | differential top-plate droop | <= 100 uV | 5.8 uV | ff_hot | schematic, extracted comparator and arrays | C6 |
-| power of the whole converter, co-simulated front end plus logic deck, automatic mode off | <= 350 nW (stretch 200) | 144.6 nW | tt | schematic, extracted comparator and arrays, logic deck on the flow's netlist | C6 |
+| power of the whole converter, co-simulated front end plus logic deck, automatic mode off | <= 350 nW (stretch 200, claimed for the logic deck's netlist only) | 144.6 nW | tt | schematic, extracted comparator and arrays, logic deck on the flow's netlist, on the kit cells' schematic netlists, without the cells' or the routing's wiring capacitance, which a chip adds | C6 |
 | model against transistors, four DC levels, wide and narrow | <= 1 LSB | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic, extracted comparator and arrays | C6 |
 | the same, no code may differ | 0 LSB (own rows `agreement_exact_wide`, `agreement_exact_narrow`) | 0 and 0 LSB at each corner | tt, ss_cold, ff_hot | model and schematic | C6 |
 | code error of the whole converter, seven frames | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | schematic, extracted comparator and arrays | C6 |
@@ -123,6 +123,7 @@ Runs named above other than C6:
 
 | run | what it is |
 |---|---|
+| C2 | the clean-clone `.ci/run` of commit ef9c526, with the arrays from their schematics, whose offset samples are another draw |
 | C3 | the clean-clone `.ci/run` of commit 00036db, with the arrays from their schematics, described under CPU time |
 | C5 | the clean-clone `.ci/run` of commit 4f376f7, on the extracted arrays before the automatic range selection, described under CPU time |
 | R1 | `signoff sim` of the model at ff_hot, from which the model draws SNDR against level in the three modes, recorded in the converter model note |

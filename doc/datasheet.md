@@ -1,6 +1,6 @@
 # angle-range datasheet
 
-angle-range is a 10-bit fully differential SAR ADC on SKY130 for the biopotential channel of an ECG and EEG sensor chip. It converts at 1.024 kS/s from a 32.768 kHz clock, 32 cycles a sample, and draws 144.6 nW at the typical corner (schematic, extracted comparator and arrays, run C6). The input is sampled on the bottom plates of two binary-weighted arrays of 1024 MIM units, and the code is found by charge redistribution with a two-stage dynamic comparator. A range pin switches both arrays from the wide reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. In the automatic mode the logic chooses the range of each frame itself, with a fast attack and a slow release. The converter has no trim.
+angle-range is a 10-bit fully differential SAR ADC on SKY130 for the biopotential channel of an ECG and EEG sensor chip. It converts at 1.024 kS/s from a 32.768 kHz clock, 32 cycles a sample, and draws 144.6 nW at the typical corner (schematic, extracted comparator and arrays, run C6), with the logic's part on the kit cells' schematic netlists, without the cells' or the routing's wiring capacitance, which a chip adds. The input is sampled on the bottom plates of two binary-weighted arrays of 1024 MIM units, and the code is found by charge redistribution with a two-stage dynamic comparator. A range pin switches both arrays from the wide reference pair (1.0 V differential full scale, 977 uV LSB) to the narrow pair (0.25 V, 244 uV LSB), so a small EEG signal keeps most of its resolution. In the automatic mode the logic chooses the range of each frame itself, with a fast attack and a slow release. The converter has no trim.
 
 Every figure below names its run, listed under Runs at the end, and says whether it comes from the model, the schematic or an extracted layout. The whole-frame benches simulate every analog block on transistors, the comparator as extracted from its layout and the other blocks from their schematics, with the SAR control co-simulated from its gate netlist. Such figures are marked "schematic, extracted comparator".
 
@@ -19,8 +19,8 @@ Every figure below names its run, listed under Runs at the end, and says whether
 | `narrow` | in | range select, 1 for the narrow pair, synchronised and registered at cycle 0 | 0 to `vdd` |
 | `auto_range` | in | automatic range selection, 1 to let the logic choose each frame's range, synchronised | 0 to `vdd` |
 | `release_sel1`, `release_sel0` | in | release setting of the automatic mode, synchronised (Automatic range selection) | 0 to `vdd` |
-| `dout9` to `dout0` | out | code of the last frame, valid from the rise of `eoc` until the next rise | 0 to `vdd`, 10 fF in the benches |
-| `dout_narrow` | out | range in which `dout` was converted, loaded with `dout` | 0 to `vdd` |
+| `dout9` to `dout0` | out | code of the last frame, loaded on the rising edge of `clk` that raises `eoc` and held until the next, so it is taken on the falling edge of `eoc` | 0 to `vdd`, 10 fF in the benches |
+| `dout_narrow` | out | range in which `dout` was converted, loaded on the rising edge of `clk` that raises `eoc` and held until the next, so it is taken on the falling edge of `eoc` | 0 to `vdd` |
 | `eoc` | out | high for cycle 31, when `dout` and `dout_narrow` are loaded | 0 to `vdd` |
 
 The code is offset binary. With `Vdiff = vinp - vinn` and `LSB = 2 (refp - refn) / 1024` of the range in use, the code D satisfies `(D - 512) LSB <= Vdiff < (D - 511) LSB` and is clipped to 0 and 1023. Each input samples onto one array through its bit switches: 21.1 pF to the top plate at tt, 24.8 pF at ss_cold and 17.8 pF at ff_hot (model, capacitor deck on the extracted arrays in run C5), and about 3.4 pF of bottom-plate wiring to `vss` and the substrate (capacitor array note).
@@ -114,9 +114,9 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 | `sndr_narrow` | >= 50 dB | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C6 |
 | `dnl_wide` | <= 0.6 LSB, mean plus three sigma of 30 samples | 0.081 LSB | tt | model, extracted arrays, in both configurations | C6 |
 | `comparator_noise` | <= 150 uV rms, estimate from .noise | 79.0, 74.0, 88.1 uV rms | tt, ss_cold, ff_hot | extracted | C6 |
-| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -2.47 to +2.51 mV | tt | schematic, extracted comparator and arrays, all with mismatch | C6 |
+| `offset` | within ±6 mV, mean minus and plus three sigma of 30 samples | -2.47 to +2.51 mV in this draw (C6), and -3.31 to +3.83 mV in the draw of C2 | tt | schematic, extracted comparator and arrays, all with mismatch | C6, C2 |
 | `droop` | <= 100 uV | 5.8 uV | ff_hot | schematic, extracted comparator and arrays | C6 |
-| `power` | <= 350 nW | 144.6 nW | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist of kit cells | C6 |
+| `power` | <= 350 nW | 144.6 nW | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist, on the kit cells' schematic netlists, without the cells' or the routing's wiring capacitance, which a chip adds | C6 |
 | `agreement_wide` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C6 |
 | `agreement_narrow` | <= 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | model against schematic, extracted comparator and arrays | C6 |
 | `function_typical` | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator and arrays | C6 |
@@ -127,7 +127,7 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 | `flow_hold` | >= 0 ns | 0.207 ns | flow's slow and fast, 5% derate | flow's extracted layout | C6 |
 | `flow_route` | 0 violations | 0 | | flow's routed layout | C6 |
 | `sndr_narrow_stretch` | >= 54 dB (stretch) | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C6 |
-| `power_stretch` | <= 200 nW (stretch) | 144.6 nW | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist of kit cells | C6 |
+| `power_stretch` | <= 200 nW (stretch) | 144.6 nW, claimed for that netlist only | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist, on the kit cells' schematic netlists, without the cells' or the routing's wiring capacitance, which a chip adds | C6 |
 | `switch_ron` (own) | <= 20 kOhm from 0.6 to 1.2 V | 11.25 kOhm | ss_cold | schematic | C6 |
 | `topplate_leak` (own) | <= 1.5 pA | 0.0056 pA | ff_hot | schematic | C6 |
 | `kickback` (own) | <= 61 uV | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted, the model bench's kickback deck | C6 |
@@ -147,7 +147,7 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 | `auto_range_function` (own) | <= 1 LSB | 0 LSB | tt | schematic, extracted comparator and arrays, automatic mode | C6 |
 | `auto_range_frames` (own) | 0 frames | 0 | tt | schematic, extracted comparator and arrays, automatic mode | C6 |
 
-The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). Every figure of this table comes from the clean-clone sign-off run C6 (`.ci/run` of commit e36e1c0, README), which ended SIGNOFF PASS on all three configurations with every bench on the extracted capacitor arrays and the automatic range selection in the logic. The README compares it with run C5 before the automatic range selection and with run C3 on the schematic arrays. The offset samples of C6 are new mismatch draws, since the co-simulated control gained three input buffers on transistors. The leakage rows of the power table below and the figures under Other figures that name D runs come from earlier runs on the schematic arrays. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error. The rows `kickback` and `kickback_low_supply` read it from the model bench, and the `kickback` bench runs the same deck only at the edges of the common-mode window.
+The agreement bench converts four DC levels on transistors and in the model with the same corner's block parameters: wide +338.18 mV (code 858) and -361.62 mV (code 141), narrow +94.90 mV (code 900) and -82.69 mV (code 173), each 0.3 LSB from a code edge, with the common mode at `vcm` and at the edges of its window. The two gave the same code at every level and corner. The own rows `agreement_exact_wide` and `agreement_exact_narrow` judge the same figures at 0 codes, so a model transfer shifted by more than 0.3 LSB fails them. The agreement holds the model's static transfer, not its noise terms (converter model note, Agreement with the transistors). The flow rows are the worst over the flow's slow and fast corners with a 5% derate (logic flow note). The rows ending in `_low_supply` hold ff devices at 70 C with the supply at 1.62 V, the crossing of the specification's ranges that the corners leave out (crossings note). The SNDR rows with mismatch convert the tone with each sample's arrays and kT/C alone, since a mismatch sample simulates the capacitor arrays and not the comparator (converter model note, Capacitor mismatch in SNDR). Every figure of this table comes from the clean-clone sign-off run C6 (`.ci/run` of commit e36e1c0, README), which ended SIGNOFF PASS on all three configurations with every bench on the extracted capacitor arrays and the automatic range selection in the logic. The README compares it with run C5 before the automatic range selection and with run C3 on the schematic arrays. The offset samples of C6 are new mismatch draws, since the co-simulated control gained three input buffers on transistors. Each netlist change draws the samples anew. The spread of 30 samples is 30 % narrower in the draw of C6 than in that of C2, which ran on the schematic arrays. The leakage rows of the power table below and the figures under Other figures that name D runs come from earlier runs on the schematic arrays. The kickback figure comes from the `kickback` deck that each model run simulates for its decision error. The rows `kickback` and `kickback_low_supply` read it from the model bench, and the `kickback` bench runs the same deck only at the edges of the common-mode window.
 
 The function rows come from seven co-simulated frames at each corner: wide +0.6 V (beyond full scale, 1023), wide codes 300, 1021 and 2, narrow code 1021, narrow -0.15 V (beyond full scale, 0) and narrow code 2, with each input in range at the centre of its code, the common mode at both edges of its window and a range change between the fourth and fifth frames.
 
@@ -204,7 +204,7 @@ One side's array, 161.97 um by 253.13 um: 1024 units of 3 x 3 um in a common-cen
 
 ## Power
 
-The converter bench takes each bench source's energy over the second frame, a whole wide-range frame (code 300), at 1.024 kS/s. `vdd` is the front end with the control's boundary cells. A source that takes energy back, as `refn_wide` and `vcm` do, counts zero, because a reference buffer does not return the energy that it sinks. The logic's energy is simulated at tt alone, by one frame of the flow's final netlist on kit cells, with its clock tree and port buffers. Leakage is the front end's `vdd` current in conversion from the `leakage` deck (run D6) times the supply, and its share is taken of the `vdd` part.
+The converter bench takes each bench source's energy over the second frame, a whole wide-range frame (code 300), at 1.024 kS/s. `vdd` is the front end with the control's boundary cells. A source that takes energy back, as `refn_wide` and `vcm` do, counts zero, because a reference buffer does not return the energy that it sinks. The logic's energy is simulated at tt alone, by one frame of the flow's final netlist on kit cells, with its clock tree and port buffers. The logic's part is on the kit cells' schematic netlists, without the cells' or the routing's wiring capacitance, which a chip adds. Leakage is the front end's `vdd` current in conversion from the `leakage` deck (run D6) times the supply, and its share is taken of the `vdd` part.
 
 | part (nW) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -213,7 +213,7 @@ The converter bench takes each bench source's energy over the second frame, a wh
 | `refn_wide`, which takes energy back | 0 | 0 | 0 |
 | `refp_narrow` and `refn_narrow` | 0 | 0 | 0 |
 | `vcm`, which takes energy back | 0 | 0 | 0 |
-| logic on kit cells, the flow's netlist, automatic mode off | 74.66 | not simulated | not simulated |
+| logic, the flow's netlist, on the kit cells' schematic netlists, automatic mode off | 74.66 | not simulated | not simulated |
 | whole converter | 144.63 | 63.52 without the logic | 90.66 without the logic |
 | front-end leakage current in conversion (nA) | 0.056 | 0.019 | 0.622 |
 | front-end leakage power | 0.101 | 0.031 | 1.232 |
@@ -245,6 +245,7 @@ The injection of the top-plate switches is common mode. Its mismatch was not rer
 ## Not covered
 
 - The logic's energy is simulated at tt only, so the ss_cold and ff_hot power leaves it out.
+- The logic's part of the power is on the kit cells' schematic netlists, without the cells' or the routing's wiring capacitance, which a chip adds. The `power_stretch` row is claimed for that netlist only.
 - The automatic mode was run on transistors at tt only, at the shortest release, and the logic's power was simulated with the mode off. The other settings and the thresholds rest on the logic bench.
 - Input settling, the input network's noise and the top-plate switches' injection are not in the model (converter model note, Parameters).
 - The model and the converter were run at one crossing only, ff at 1.62 V and 70 C (runs M6 and X10). The offset deck was not run at the crossings.

@@ -77,7 +77,7 @@ At the fast corner the enable reaches the gate 0.59 ns after the rising edge of 
 
 ## Logic deck
 
-The converter bench's logic deck simulates the flow's final netlist on kit cells at tt. The Makefile reads `6_final.v` into Yosys with the kit's cells as black boxes from the tt Liberty and writes JSON, and `scripts/synth_spice.py` types out `build/sar_logic_cells.spice` from it in the RTL's port order. The writer drops a cell with no signal pin when the kit's SPICE gives it no device (fill and tap cells) and keeps it when it has devices (decaps), and it leaves unused outputs open (the tie cell's LO and the tree's balancing loads). The flow writes its final netlist without fill and tap cells and places no decaps, so the netlist holds 348 cells in run F5 and held 278 in run F2.
+The converter bench's logic deck simulates the flow's final netlist on kit cells at tt. The kit cells are their schematic netlists, so every figure of the deck is without the cells' or the routing's wiring capacitance, which a chip adds. The Makefile reads `6_final.v` into Yosys with the kit's cells as black boxes from the tt Liberty and writes JSON, and `scripts/synth_spice.py` types out `build/sar_logic_cells.spice` from it in the RTL's port order. The writer drops a cell with no signal pin when the kit's SPICE gives it no device (fill and tap cells) and keeps it when it has devices (decaps), and it leaves unused outputs open (the tie cell's LO and the tree's balancing loads). The flow writes its final netlist without fill and tap cells and places no decaps, so the netlist holds 348 cells in run F5 and held 278 in run F2.
 
 Run F3 is `signoff sim signoff/angle_range.toml converter --corner tt` on the netlist that run F2 writes. Every code came out exactly, and the logic deck's own frame check passed. Run F4 is the same on the netlist of run F1, with the tree of `clkbuf_8`. The table below holds the logic before the automatic range selection, with 47 flip-flops.
 
