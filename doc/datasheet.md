@@ -127,7 +127,7 @@ Rows of the specification's locked limits first, then the project's own rows. A 
 | `flow_hold` | >= 0 ns | 0.207 ns | flow's slow and fast, 5% derate | flow's extracted layout | C6 |
 | `flow_route` | 0 violations | 0 | | flow's routed layout | C6 |
 | `sndr_narrow_stretch` | >= 54 dB (stretch) | 56.91, 57.43, 55.75 dB | tt, ss_cold, ff_hot | model, extracted comparator parameters | C6 |
-| `power_stretch` | <= 200 nW (stretch) | 144.6 nW, claimed for that netlist only | tt | schematic, extracted comparator and arrays, and the logic deck on the flow's netlist, on the kit cells' schematic netlists, without the cells' or the routing's wiring capacitance, which a chip adds | C6 |
+| `power_stretch` | <= 200 nW (stretch) | 144.6 nW, claimed for that netlist only | tt | as the `power` row | C6 |
 | `switch_ron` (own) | <= 20 kOhm from 0.6 to 1.2 V | 11.25 kOhm | ss_cold | schematic | C6 |
 | `topplate_leak` (own) | <= 1.5 pA | 0.0056 pA | ff_hot | schematic | C6 |
 | `kickback` (own) | <= 61 uV | 25.9, 10.7, 45.4 uV | tt, ss_cold, ff_hot | extracted, the model bench's kickback deck | C6 |
