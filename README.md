@@ -136,7 +136,7 @@ Runs named above other than C6:
 
 Run C6 is `.ci/run` in a clean clone of commit e36e1c0 with an empty HOME, timed by the shell's `time`, with every bench on the extracted arrays and the automatic range selection in the logic. It took 22.2 minutes of wall time and 149.6 CPU minutes of user time (1.6 of system time) on 8 cores, within the aims of 30 minutes and 160 CPU minutes. On a machine of 2 cores that should come to about 77 minutes, which was not measured. `signoff run` on `signoff/angle_range.toml` took 19.4 minutes for its 34 row items and 16 s for its four faults, and ended SIGNOFF PASS. `signoff run` on `signoff/comparator.toml` and on `signoff/cdac.toml` ended SIGNOFF PASS too. The tests and `make flow` came ahead of them. The two commits after e36e1c0 record this run in the documents and in `signoff/pending`. The third takes the model's conversion in both ranges into one function, takes the reference spans in one place in the measurement, and runs the measurement of the offset and automatic range benches as a module (`python3 -m model.measure`). After it pytest passed (120 cases), `signoff sim` of the offset deck in two mismatch samples gave the values of C6 (0.3662 and -0.8545 mV), and the measurement as a module read the automatic range run of C6 with the same figures. The whole `.ci/run` was not rerun after these commits.
 
-Run C7 is `.ci/run` in a clean clone of commit fc79273 with an empty HOME, with the netlists and decks of C6 and six copies of locked limits. It ended SIGNOFF PASS on all three configurations with every figure of C6, and took 45.7 minutes of wall time and 299.9 CPU minutes of user time (2.4 of system time) on 8 cores. That misses both aims, so `ci_time` stands in `signoff/pending`. Every deck ran slower on this machine than in C6: the converter deck at tt took 24.3 minutes against 11.4, the agreement deck 15.0 to 16.1 against 6.7 to 6.9, the logic deck 21.7 against 13.1, and the automatic range deck 19.4 against 9.1. The kickback deck at ff_hot, run again after C7 with two runs on the idle machine, took 1.2 minutes against 0.9 in C6 with eight runs sharing the cores. No netlist or deck changed between the two runs, so the difference lies in the machine. The commit after fc79273 records this run in the README and in `signoff/pending` only, and the whole `.ci/run` was not rerun after it.
+Run C7 is `.ci/run` in a clean clone of commit fc79273 with an empty HOME, with the netlists and decks of C6 and six copies of locked limits. It ended SIGNOFF PASS on all three configurations with every figure of C6, and took 45.7 minutes of wall time and 299.9 CPU minutes of user time (2.4 of system time) on 8 cores. That misses both aims, so `ci_time` stands in `signoff/pending`. Every deck ran slower on this machine than in C6: the converter deck at tt took 24.3 minutes against 11.4, the agreement deck 15.0 to 16.1 against 6.7 to 6.9, the logic deck 21.7 against 13.1, and the automatic range deck 19.4 against 9.1. The kickback deck at ff_hot, run again after C7 with two runs on the idle machine, took 1.2 minutes against 0.9 in C6 with eight runs sharing the cores. No netlist or deck changed between the two runs, so the difference lies in the machine. The commits after fc79273 record this run in the README and in `signoff/pending` and shorten one row of the datasheet, and the whole `.ci/run` was not rerun after them.
 
 Against run C5 (commit 4f376f7, 22.2 minutes and 146.5 CPU minutes), the automatic range bench added 9.1 minutes and the logic deck 4.0 (13.1 against 9.1), because the logic grew from 47 to 63 flip-flops and its deck now needs reltol 1e-3 (tolerance study, Logic deck with the automatic range selection). The `kickback` and `kickback_low_supply` rows now read the kickback deck that the model bench runs at each corner for its decision error, so the `kickback` bench runs only at the two edges of the common-mode window and took 1.8 minutes against 5.6. The earlier clean-clone runs took 20.3 minutes and 134.1 CPU minutes (C3, commit 00036db, arrays from their schematics) and 20.9 minutes and 135.8 CPU minutes (C4, commit 1ba52d7). A run's time moves by up to a fifth with the load on the machine (C3 against C4).
 
