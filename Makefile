@@ -107,7 +107,7 @@ offset: $(SIGNOFF_PREREQS)
 build/frame_cells.toml: $(CONFIG)
 	sed -e 's#^schematic = "build/sar_logic_cosim.spice"#schematic = "build/sar_logic_on_cells.spice"#' \
 	  -e 's#^options = .*#options = "method=gear reltol=1e-4 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15"#' \
-	  -e 's#^minutes = 20$$#minutes = 90#' $< > $@
+	  -e '/^name = "offset"/,/^minutes/ s#^minutes = .*#minutes = 90#' $< > $@
 
 frame-cells: $(SIGNOFF_PREREQS) build/frame_cells.toml
 	signoff sim build/frame_cells.toml offset --corner tt --samples 0

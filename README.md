@@ -127,6 +127,8 @@ Runs named above other than C6:
 | C3 | the clean-clone `.ci/run` of commit 00036db, with the arrays from their schematics, described under CPU time |
 | C5 | the clean-clone `.ci/run` of commit 4f376f7, on the extracted arrays before the automatic range selection, described under CPU time |
 | C7 | the clean-clone `.ci/run` of commit fc79273, with the netlists and decks of C6 on a slower machine, described under CPU time |
+| T1 | `signoff sim` of the offset deck at tt in two mismatch samples at commit dde9086, recorded in the note on the bench time-outs |
+| T2 | `signoff sim` of the automatic range deck at tt at commit dde9086, recorded in the note on the bench time-outs |
 | R1 | `signoff sim` of the model at ff_hot, from which the model draws SNDR against level in the three modes, recorded in the converter model note |
 | L1 | `signoff run signoff/comparator.toml`, recorded in the comparator note |
 | L5 | `comparator_noise` in 30 mismatch samples at tt through a scratch copy of the configuration, recorded in the comparator note |
