@@ -9,4 +9,6 @@ Each bench of the configuration has a time-out (`minutes`), and a run that reach
 The `frame-cells` target of the Makefile copied the configuration with every `minutes = 20` raised to 90. That had been meant for the offset bench, whose time-out had since become 5 minutes, so the copy raised the model's and the automatic range bench's instead and left the offset frame on kit cells, about 30 CPU minutes, with 5.
 
 ## Fix
-Every time-out is now at least twice the bench's longest run in C7: 50 minutes for the converter, 40 for the agreement and the automatic range benches, 10 for an offset sample and for the conversion deck, and 20 for the model as before. A time-out is there to end a hung run, and the CPU aim of the whole run stays in `signoff/pending` as `ci_time`. The `frame-cells` target now raises the offset bench's time-out alone, by its name.
+The clean-clone run C8 (commit 9f1e68b) ended SIGNOFF PASS on all three configurations with every figure of C6, with the time-outs raised to 50 minutes for the converter and 40 for the agreement and automatic range benches. There the automatic range deck took 22.9 minutes, beyond its old time-out of 20, which bears out the cause. The converter's runs took 27.6 to 31.3 minutes, the agreement bench's decks 21.3 to 22.1 in all, an offset frame 2.9 to 3.6 and the model bench 3.3 to 4.1.
+
+Every time-out is now at least twice the bench's longest run in C8: 65 minutes for the converter, 45 for the agreement bench, 50 for the automatic range bench, 10 for an offset sample and for the conversion deck, and 20 for the model as before. A time-out is there to end a hung run, and the CPU aim of the whole run stays in `signoff/pending` as `ci_time`. The `frame-cells` target now raises the offset bench's time-out alone, by its name.
