@@ -141,7 +141,7 @@ Run C6 is `.ci/run` in a clean clone of commit e36e1c0 with an empty HOME, timed
 
 Run C7 is `.ci/run` in a clean clone of commit fc79273 with an empty HOME, with the netlists and decks of C6 and six copies of locked limits. It ended SIGNOFF PASS on all three configurations with every figure of C6, and took 45.7 minutes of wall time and 299.9 CPU minutes of user time (2.4 of system time) on 8 cores. That misses both aims, so `ci_time` stands in `signoff/pending`. Every deck ran slower on this machine than in C6: the converter deck at tt took 24.3 minutes against 11.4, the agreement deck 15.0 to 16.1 against 6.7 to 6.9, the logic deck 21.7 against 13.1, and the automatic range deck 19.4 against 9.1. The kickback deck at ff_hot, run again after C7 with two runs on the idle machine, took 1.2 minutes against 0.9 in C6 with eight runs sharing the cores. No netlist or deck changed between the two runs, so the difference lies in the machine. The commits after fc79273 record this run in the README and in `signoff/pending` and shorten one row of the datasheet, and the whole `.ci/run` was not rerun after them.
 
-Run C8 is `.ci/run` in a clean clone of commit 9f1e68b with an empty HOME, after the CI run of commit dde9086 had failed on a bench time-out (note on the bench time-outs). Its netlists and decks were those of C6, with longer time-outs. It ended SIGNOFF PASS on all three configurations, and every worst figure and every range of the sign-off table equalled those of C6. It took 52.8 minutes of wall time and 347.3 CPU minutes of user time (2.6 of system time) on 8 cores, which misses both aims. The converter deck took 27.6 to 31.3 minutes a corner, the logic deck 25.1, the agreement deck 17.1 to 18.2, the automatic range deck 22.9 and an offset frame 2.9 to 3.6. The commits after 9f1e68b raise three time-outs again to at least twice the longest run of C8, record the run in the documents and in `signoff/pending`, and add a comment to the configuration. After them `signoff validate` read the configuration, `signoff lock` passed and pytest passed (120 cases). The whole `.ci/run` was not rerun.
+Run C8 is `.ci/run` in a clean clone of commit 9f1e68b with an empty HOME, after the CI run of commit dde9086 had failed in the `spec` check. Its output on record does not name the row, and we take a bench time-out as the cause (note on the bench time-outs). Its netlists and decks were those of C6, with longer time-outs. It ended SIGNOFF PASS on all three configurations, and every worst figure and every range of the sign-off table equalled those of C6. It took 52.8 minutes of wall time and 347.3 CPU minutes of user time (2.6 of system time) on 8 cores, which misses both aims. The converter deck took 27.6 to 31.3 minutes a corner, the logic deck 25.1, the agreement deck 17.1 to 18.2, the automatic range deck 22.9 and an offset frame 2.9 to 3.6. The commits after 9f1e68b raise three time-outs again to at least twice the longest run of C8, record the run in the documents and in `signoff/pending`, and add a comment to the configuration. After them `signoff validate` read the configuration, `signoff lock` passed and pytest passed (120 cases). The whole `.ci/run` was not rerun.
 
 Against run C5 (commit 4f376f7, 22.2 minutes and 146.5 CPU minutes), the automatic range bench added 9.1 minutes and the logic deck 4.0 (13.1 against 9.1), because the logic grew from 47 to 63 flip-flops and its deck now needs reltol 1e-3 (tolerance study, Logic deck with the automatic range selection). The `kickback` and `kickback_low_supply` rows now read the kickback deck that the model bench runs at each corner for its decision error, so the `kickback` bench runs only at the two edges of the common-mode window and took 1.8 minutes against 5.6. The earlier clean-clone runs took 20.3 minutes and 134.1 CPU minutes (C3, commit 00036db, arrays from their schematics) and 20.9 minutes and 135.8 CPU minutes (C4, commit 1ba52d7). A run's time moves by up to a fifth with the load on the machine (C3 against C4).
 
